@@ -1,0 +1,81 @@
+# Plumb
+
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it names the folder that holds the sky130A kit)
+endif
+PDK ?= sky130A
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+XSCHEM_HOME := $(CURDIR)/build/xschem-home
+
+UNIT_SIDE := 1.66
+DRIVERS := cdac_drv_d9 cdac_drv_d0
+DRIVE_cdac_drv_d9 := --wn 6 --wp 20
+DRIVE_cdac_drv_d0 := --wn 0.42 --wp 0.42
+CELLS := cdac_unit $(DRIVERS)
+
+GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+SCHEMATICS := $(DRIVERS:%=build/xschem/%.sch)
+
+.PHONY: all venv cells schematics test signoff clean
+.DELETE_ON_ERROR:
+
+all: signoff
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+cells: $(GDS) $(NETLISTS)
+
+schematics: $(SCHEMATICS)
+
+# Magic Tcl from the generators
+build/tcl/cdac_unit.tcl: $(wildcard plumb/layout/*.py) | venv
+	@mkdir -p $(@D)
+	$(PYTHON) -m plumb unit --side $(UNIT_SIDE) -o $@
+
+build/tcl/cdac_drv_%.tcl: $(wildcard plumb/layout/*.py) | venv
+	@mkdir -p $(@D)
+	$(PYTHON) -m plumb driver --cell cdac_drv_$* $(DRIVE_cdac_drv_$*) -o $@
+
+# GDS from Magic, which refuses a cell with DRC errors
+build/gds/%.gds: build/tcl/%.tcl plumb/layout/write_gds.tcl
+	@mkdir -p $(@D) build/mag
+	rm -f build/mag/$*.mag
+	cd build/mag && CELL=$* CELL_TCL=../tcl/$*.tcl GDS_OUT=../gds/$*.gds \
+		magic -dnull -noconsole -rcfile $(MAGICRC) ../../plumb/layout/write_gds.tcl > ../mag/$*.log 2>&1 \
+		|| { tail -20 ../mag/$*.log; exit 1; }
+	test -s $@
+
+# driver schematics from the generator; the committed copies in xschem/ are held to these
+build/xschem/cdac_drv_%.sch: $(wildcard plumb/*.py plumb/layout/*.py) | venv
+	@mkdir -p $(@D)
+	$(PYTHON) -m plumb driver-sch --cell cdac_drv_$* $(DRIVE_cdac_drv_$*) -o $@
+
+build/xschem/cdac_unit.sch: xschem/cdac_unit.sch
+	@mkdir -p $(@D)
+	cp $< $@
+
+# SPICE netlists from xschem
+build/netlist/%.spice: build/xschem/%.sch
+	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+		--tcl 'set top_subckt 1; set lvs_netlist 1; set undo_type memory' -o $(CURDIR)/build/netlist $<
+	grep -q '^.subckt $* ' $@
+
+test: cells | venv
+	$(PYTHON) -m pytest -v tests
+
+signoff: cells | venv
+	. $(VENV)/bin/activate && signoff run signoff/cdac10.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,267 @@
+# Bottom-plate driver
+
+import math
+
+from .magic import Canvas, LayoutError, Rect, to_nm
+
+# sky130 lvt devices, nm
+NFET_L_NM = 150
+PFET_L_MIN_NM = 350
+W_MIN_NM = 420
+FINGER_MAX_NM = 50000
+
+END_SD = 270
+MID_SD = 280
+CONTACT = 170
+CONTACT_TO_GATE = 55
+CONTACT_INSET_Y = 60
+ENDCAP = 130
+BAR_GAP = 120
+BAR_HEIGHT = 350
+PAD_OFFSET = 450
+STUB = 320
+TRACK = 330
+TRACK_PITCH = 650
+RAIL = 480
+TAP_GAP = 400
+NWELL_OVER_PDIFF = 180
+NWELL_SPACING = 1270
+MET2_SPACING = 140
+
+NETS = ("D", "DN", "A", "B", "BOT")
+
+
+class Mos:
+    """One lvt device of nf equal fingers, gates vertical.
+
+    The device is drawn with its diffusion between y0 and y0 + w, and faces
+    the routing channel on the gate-bar side (up for nfets, down for pfets).
+    """
+
+    def __init__(self, name, kind, w, l, nf, gate, drain, source, pad_shift=0):
+        self.name, self.kind = name, kind
+        self.w, self.l, self.nf = w, l, nf
+        self.gate, self.drain, self.source = gate, drain, source
+        self.pad_shift = pad_shift
+
+    @property
+    def width(self):
+        return 2 * END_SD + self.nf * self.l + (self.nf - 1) * MID_SD
+
+    def columns(self, x0):
+        """Centres of the source and drain contact columns, left to right."""
+        centres = [x0 + END_SD - CONTACT_TO_GATE - CONTACT // 2]
+        x = x0 + END_SD
+        for _ in range(self.nf - 1):
+            x += self.l
+            centres.append(x + MID_SD // 2)
+            x += MID_SD
+        centres.append(x + self.l + CONTACT_TO_GATE + CONTACT // 2)
+        return centres
+
+    def gate_x(self, x0):
+        x = x0 + END_SD
+        for _ in range(self.nf):
+            yield x
+            x += self.l + MID_SD
+
+    def pad_x(self, x0):
+        return x0 - PAD_OFFSET - self.pad_shift
+
+    def draw(self, canvas, x0, y0, up):
+        """Paint the device; return its gate pad, drain strap and drain stub x."""
+        diff, contact, fet = (("ndiff", "ndc", "nfetlvt") if self.kind == "n"
+                              else ("pdiff", "pdc", "pfetlvt"))
+        w = self.w
+
+        # flip y for a device that faces down
+        def box(layer, xa, ya, xb, yb):
+            if up:
+                return canvas.paint(layer, xa, y0 + ya, xb, y0 + yb)
+            return canvas.paint(layer, xa, y0 + w - yb, xb, y0 + w - ya)
+
+        # diffusion and gates
+        box(diff, x0, 0, x0 + self.width, w)
+        gates = list(self.gate_x(x0))
+        for gx in gates:
+            box(fet, gx, 0, gx + self.l, w)
+            box("poly", gx, -ENDCAP, gx + self.l, 0)
+            box("poly", gx, w, gx + self.l, w + BAR_GAP)
+
+        # gate bar and its contact pad
+        px = self.pad_x(x0)
+        bar_y0, bar_y1 = w + BAR_GAP, w + BAR_GAP + BAR_HEIGHT
+        box("poly", px - 80, bar_y0, gates[-1] + self.l, bar_y1)
+        box("pc", px, w + 210, px + CONTACT, w + 380)
+        box("locali", px - 80, w + 200, px + 250, w + 390)
+        box("mcon", px, w + 210, px + CONTACT, w + 380)
+        box("metal1", px - 75, w + 135, px + 245, w + 455)
+        box("via1", px - 45, w + 165, px + 215, w + 425)
+        pad = box("metal2", px - 75, w + 135, px + 245, w + 455)
+
+        # source and drain columns
+        columns = self.columns(x0)
+        drains = columns[1::2]
+        for index, cx in enumerate(columns):
+            box(contact, cx - 85, CONTACT_INSET_Y, cx + 85, w - CONTACT_INSET_Y)
+            box("locali", cx - 85, CONTACT_INSET_Y - 80, cx + 85, w - CONTACT_INSET_Y + 80)
+            box("mcon", cx - 85, CONTACT_INSET_Y, cx + 85, w - CONTACT_INSET_Y)
+            if index % 2:
+                box("metal1", cx - 160, 0, cx + 160, w)
+            else:
+                box("metal1", cx - 115, -TAP_GAP - 100, cx + 115, w)
+
+        # drain strap on met2
+        mid = w // 2
+        for cx in drains:
+            box("via1", cx - 130, mid - 130, cx + 130, mid + 130)
+        strap = box("metal2", drains[0] - 160, mid - 160, drains[-1] + 160, mid + 160)
+        return pad, strap, drains[-1]
+
+
+def fingers(width_nm, finger_max_nm, what):
+    count = max(1, math.ceil(width_nm / finger_max_nm))
+    if width_nm % count or (width_nm // count) % 5:
+        raise LayoutError(f"{what} of {width_nm / 1000} um does not split into {count} fingers on the grid")
+    return width_nm // count, count
+
+
+def driver_devices(wn_um, wp_um, finger_max_um=4.0, lp_um=0.35):
+    """The devices of a driver with the given output widths."""
+    wn = to_nm(wn_um, "output nfet width")
+    wp = to_nm(wp_um, "output pfet width")
+    lp = to_nm(lp_um, "pfet length")
+    finger_max = to_nm(finger_max_um, "finger limit")
+    if finger_max > FINGER_MAX_NM:
+        raise LayoutError(f"finger limit {finger_max_um} um is over the 50 um that the plan allows")
+    if finger_max < W_MIN_NM:
+        raise LayoutError(f"finger limit {finger_max_um} um is under the 0.42 um device minimum")
+    for value, what in ((wn, "output nfet width"), (wp, "output pfet width")):
+        if value < W_MIN_NM:
+            raise LayoutError(f"{what} {value / 1000} um is under the 0.42 um device minimum")
+    if lp < PFET_L_MIN_NM:
+        raise LayoutError(f"pfet length {lp_um} um is under 0.35 um")
+    fn, nfn = fingers(wn, finger_max, "output nfet width")
+    fp, nfp = fingers(wp, finger_max, "output pfet width")
+    return [
+        # input inverter, VDD domain
+        (Mos("MNI", "n", 420, NFET_L_NM, 1, "D", "DN", "VSS"),
+         Mos("MPI", "p", 420, lp, 1, "D", "DN", "VDD")),
+        # level shifter into the VREF domain
+        (Mos("MN1", "n", 1000, NFET_L_NM, 1, "D", "A", "VSS"),
+         Mos("MP1", "p", 840, lp, 1, "B", "A", "VREF", pad_shift=700)),
+        (Mos("MN2", "n", 1000, NFET_L_NM, 1, "DN", "B", "VSS"),
+         Mos("MP2", "p", 840, lp, 1, "A", "B", "VREF", pad_shift=700)),
+        # output stage
+        (Mos("MNO", "n", fn, NFET_L_NM, nfn, "A", "BOT", "VSS"),
+         Mos("MPO", "p", fp, lp, nfp, "A", "BOT", "VREF")),
+    ]
+
+
+def driver_canvas(cell, wn_um, wp_um, finger_max_um=4.0, lp_um=0.35):
+    columns = driver_devices(wn_um, wp_um, finger_max_um, lp_um)
+    canvas = Canvas(cell)
+
+    # place the columns
+    x = 0
+    places = []
+    for index, (nmos, pmos) in enumerate(columns):
+        left = max(PAD_OFFSET + nmos.pad_shift, PAD_OFFSET + pmos.pad_shift) + 400
+        if index == 1:
+            left += NWELL_SPACING
+        x += left
+        places.append(x)
+        x += max(nmos.width, pmos.width)
+    right = x + 400
+
+    # rows: VSS rail and tap, nfets, channel, pfets, tap and rails
+    yn = RAIL + TAP_GAP
+    wn_max = max(nmos.w for nmos, _ in columns)
+    wp_max = max(pmos.w for _, pmos in columns)
+    channel_y0 = yn + wn_max + BAR_GAP + BAR_HEIGHT + 300
+    tracks = {net: channel_y0 + TRACK // 2 + index * TRACK_PITCH for index, net in enumerate(NETS)}
+    channel_y1 = channel_y0 + len(NETS) * TRACK_PITCH
+    yp_top = channel_y1 + 300 + BAR_GAP + BAR_HEIGHT + wp_max
+    top = yp_top + TAP_GAP + RAIL
+
+    # draw the devices
+    stubs = []
+    pads = {}
+    for x0, (nmos, pmos) in zip(places, columns):
+        for mos, y0, up in ((nmos, yn, True), (pmos, yp_top - pmos.w, False)):
+            pad, strap, drain_x = mos.draw(canvas, x0, y0, up)
+            pads[mos.name] = pad
+            stubs.append((mos.gate, pad.cx, pad, up))
+            stubs.append((mos.drain, drain_x, strap, up))
+
+    # run the stubs into the channel on met2 and drop them onto met3 tracks
+    spans = {}
+    for net, sx, start, up in stubs:
+        ty = tracks[net]
+        if up:
+            canvas.paint("metal2", sx - STUB // 2, start.y0, sx + STUB // 2, ty + 185)
+        else:
+            canvas.paint("metal2", sx - STUB // 2, ty - 185, sx + STUB // 2, start.y1)
+        canvas.paint("via2", sx - 140, ty - 140, sx + 140, ty + 140)
+        low, high = spans.get(net, (sx, sx))
+        spans[net] = (min(low, sx), max(high, sx))
+    check_stubs(stubs, tracks)
+    track_rects = {}
+    for net, (low, high) in spans.items():
+        ty = tracks[net]
+        track_rects[net] = canvas.paint("metal3", low - 165, ty - 165, max(high, low + 800) + 165, ty + 165)
+
+    # VSS rail and substrate tap
+    vss = canvas.paint("metal1", 0, 0, right, RAIL)
+    canvas.paint("psubdiff", 200, 100, right - 200, RAIL - 100)
+    canvas.paint("psc", 320, 155, right - 320, RAIL - 155)
+    canvas.paint("locali", 240, 120, right - 240, RAIL - 120)
+    canvas.paint("mcon", 320, 155, right - 320, RAIL - 155)
+
+    # wells, taps and rails for the VDD and VREF domains
+    split = places[1] - PAD_OFFSET - 400 - NWELL_SPACING // 2
+    half_gap = (NWELL_SPACING + 1) // 2
+    domains = (("VDD", 0, split - 70, 0, split - half_gap, columns[0][1].w),
+               ("VREF", split + 70, right, split + half_gap, right, max(p.w for _, p in columns[1:])))
+    rails = {}
+    for net, rail_x0, rail_x1, well_x0, well_x1, wp in domains:
+        tap_x0 = well_x0 + NWELL_OVER_PDIFF + (200 if well_x0 == 0 else 0)
+        tap_x1 = well_x1 - NWELL_OVER_PDIFF - (200 if well_x1 == right else 0)
+        canvas.paint("nwell", tap_x0 - NWELL_OVER_PDIFF, yp_top - wp - NWELL_OVER_PDIFF,
+                     tap_x1 + NWELL_OVER_PDIFF, top - 100 + NWELL_OVER_PDIFF)
+        rails[net] = canvas.paint("metal1", rail_x0, top - RAIL, rail_x1, top)
+        canvas.paint("nsubdiff", tap_x0, top - RAIL + 100, tap_x1, top - 100)
+        canvas.paint("nsc", tap_x0 + 120, top - RAIL + 155, tap_x1 - 120, top - 155)
+        canvas.paint("locali", tap_x0 + 40, top - RAIL + 120, tap_x1 - 40, top - 120)
+        canvas.paint("mcon", tap_x0 + 120, top - RAIL + 155, tap_x1 - 120, top - 155)
+
+    # ports
+    canvas.label("D", "metal3", track_rects["D"])
+    canvas.label("BOT", "metal3", track_rects["BOT"])
+    canvas.label("VDD", "metal1", rails["VDD"])
+    canvas.label("VREF", "metal1", rails["VREF"])
+    canvas.label("VSS", "metal1", vss)
+    return canvas
+
+
+def check_stubs(stubs, tracks):
+    """Refuse two stubs of different nets that would touch on met2."""
+    reach = []
+    for net, sx, start, up in stubs:
+        ty = tracks[net]
+        y0, y1 = (start.y0, ty + 185) if up else (ty - 185, start.y1)
+        reach.append((net, sx, y0, y1))
+    for index, (net, sx, y0, y1) in enumerate(reach):
+        for other, ox, oy0, oy1 in reach[index + 1:]:
+            if other == net:
+                continue
+            apart_x = abs(sx - ox) >= STUB + MET2_SPACING
+            apart_y = y1 + MET2_SPACING <= oy0 or oy1 + MET2_SPACING <= y0
+            if not (apart_x or apart_y):
+                raise LayoutError(f"met2 stubs of {net} and {other} collide at x = {sx} nm and {ox} nm")
+
+
+def driver_tcl(cell, wn_um, wp_um, finger_max_um=4.0, lp_um=0.35):
+    canvas = driver_canvas(cell, wn_um, wp_um, finger_max_um, lp_um)
+    title = f"{cell}, output nfet {float(wn_um):g} um, pfet {float(wp_um):g} um, written by plumb"
+    return canvas.tcl(title)

@@ -1,0 +1,88 @@
+# Magic Tcl canvas
+
+GRID_NM = 5
+
+
+class LayoutError(ValueError):
+    pass
+
+
+def to_nm(value, what):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise LayoutError(f"{what} must be a number in um, not {value!r}") from None
+    if number != number or number in (float("inf"), float("-inf")):
+        raise LayoutError(f"{what} must be a finite number, not {value!r}")
+    nm = round(number * 1000)
+    if abs(number * 1000 - nm) > 1e-6 or nm % GRID_NM:
+        raise LayoutError(f"{what} = {value} um is off the {GRID_NM / 1000:.3f} um grid")
+    return nm
+
+
+def um(nm):
+    return f"{nm / 1000:.3f}um"
+
+
+class Rect:
+    __slots__ = ("x0", "y0", "x1", "y1")
+
+    def __init__(self, x0, y0, x1, y1):
+        if x1 <= x0 or y1 <= y0:
+            raise LayoutError(f"empty rectangle {x0} {y0} {x1} {y1} nm")
+        self.x0, self.y0, self.x1, self.y1 = x0, y0, x1, y1
+
+    @property
+    def width(self):
+        return self.x1 - self.x0
+
+    @property
+    def height(self):
+        return self.y1 - self.y0
+
+    @property
+    def cx(self):
+        return (self.x0 + self.x1) // 2
+
+    @property
+    def cy(self):
+        return (self.y0 + self.y1) // 2
+
+
+class Canvas:
+    """Shapes in nm, written out as Magic paint commands."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.shapes = []
+        self.labels = []
+
+    def paint(self, layer, x0, y0, x1, y1):
+        rect = Rect(x0, y0, x1, y1)
+        for value in (x0, y0, x1, y1):
+            if value % GRID_NM:
+                raise LayoutError(f"{layer} edge {value} nm is off the grid")
+        self.shapes.append((layer, rect))
+        return rect
+
+    def label(self, name, layer, rect):
+        self.labels.append((name, layer, rect))
+
+    def bbox(self):
+        rects = [rect for _, rect in self.shapes]
+        return Rect(min(r.x0 for r in rects), min(r.y0 for r in rects),
+                    max(r.x1 for r in rects), max(r.y1 for r in rects))
+
+    def tcl(self, title):
+        lines = [f"# {title}", "drc off", "snap internal",
+                 f"load {self.cell} -silent", ""]
+        for layer, r in self.shapes:
+            lines.append(f"box {um(r.x0)} {um(r.y0)} {um(r.x1)} {um(r.y1)}; paint {layer}")
+        lines.append("")
+        for order, (name, layer, r) in enumerate(self.labels, start=1):
+            lines.append(f"box {um(r.x0)} {um(r.y0)} {um(r.x1)} {um(r.y1)}")
+            lines.append(f"label {name} FreeSans 0.1um 0 0 0 c {layer}")
+            lines.append(f"port make {order}")
+        lines.append("")
+        lines.append(f"save {self.cell}")
+        return "\n".join(lines) + "\n"

@@ -1,0 +1,32 @@
+# CDAC unit capacitor
+
+from .magic import Canvas, LayoutError, to_nm
+
+CAPM_MIN_NM = 1000
+M3_OVER_CAPM_NM = 140
+CAPM_OVER_VIA_NM = 80
+
+
+def unit_canvas(side_um, cell="cdac_unit"):
+    side = to_nm(side_um, "unit side")
+    if side < CAPM_MIN_NM:
+        raise LayoutError(f"unit side {side_um} um is under the capm minimum width of 1.0 um")
+    canvas = Canvas(cell)
+
+    # draw the plates
+    canvas.paint("metal3", -M3_OVER_CAPM_NM, -M3_OVER_CAPM_NM,
+                 side + M3_OVER_CAPM_NM, side + M3_OVER_CAPM_NM)
+    canvas.paint("mimcap", 0, 0, side, side)
+    canvas.paint("mimcc", CAPM_OVER_VIA_NM, CAPM_OVER_VIA_NM,
+                 side - CAPM_OVER_VIA_NM, side - CAPM_OVER_VIA_NM)
+    top = canvas.paint("metal4", 0, 0, side, side)
+
+    # label the plates
+    canvas.label("TOP", "metal4", top)
+    edge = -M3_OVER_CAPM_NM
+    canvas.label("BOT", "metal3", canvas.paint("metal3", edge, edge, edge + 100, edge + 100))
+    return canvas
+
+
+def unit_tcl(side_um, cell="cdac_unit"):
+    return unit_canvas(side_um, cell).tcl(f"{cell}, unit side {float(side_um):.3f} um, written by plumb")

@@ -1,0 +1,38 @@
+# xschem schematics of generated cells
+
+from .layout.driver import driver_devices
+
+HEADER = "v {{xschem version=3.4.5 file_version=1.2\n* {note}\n}}\nG {{}}\nK {{}}\nV {{}}\nS {{}}\nE {{}}\n"
+
+# pin offsets of the kit's fet symbols: drain, gate, source, body
+NFET_PINS = {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)}
+PFET_PINS = {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)}
+
+
+def fet_line(mos, x, y):
+    model = "nfet_01v8_lvt" if mos.kind == "n" else "pfet_01v8_lvt"
+    return (f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={mos.name} "
+            f"L={mos.l / 1000:g} W={mos.w / 1000:g} nf=1 mult={mos.nf} model={model} spiceprefix=X}}")
+
+
+def label_line(net, x, y, flip):
+    return f"C {{lab_pin.sym}} {x} {y} 0 {1 if flip else 0} {{name=l_{x}_{y} lab={net}}}"
+
+
+def driver_schematic(cell, wn_um, wp_um, finger_max_um=4.0, lp_um=0.35):
+    """An xschem schematic of the driver, device for device as drawn."""
+    lines = [HEADER.format(note=f"{cell}: written by plumb.schematic, edit the generator and not this file").rstrip("\n")]
+    x = 0
+    for nmos, pmos in driver_devices(wn_um, wp_um, finger_max_um, lp_um):
+        for mos, y in ((pmos, -200), (nmos, 200)):
+            pins = NFET_PINS if mos.kind == "n" else PFET_PINS
+            body = "VSS" if mos.kind == "n" else mos.source
+            nets = {"D": mos.drain, "G": mos.gate, "S": mos.source, "B": body}
+            lines.append(fet_line(mos, x, y))
+            for pin, (dx, dy) in pins.items():
+                lines.append(label_line(nets[pin], x + dx, y + dy, pin != "G"))
+        x += 300
+    for index, (port, symbol) in enumerate((("D", "ipin"), ("BOT", "opin"), ("VDD", "iopin"),
+                                             ("VREF", "iopin"), ("VSS", "iopin"))):
+        lines.append(f"C {{{symbol}.sym}} -200 {-200 + 60 * index} 0 0 {{name=p{index + 1} lab={port}}}")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,23 @@
+# Design review
+
+The plan of Plumb was reviewed twice. This table names each finding of the first
+review (R1 to R12) with the test or run that covers it now, or with the row of
+`signoff/pending` that holds it until its part is built. A pending row is printed
+by every CI run and blocks every release.
+
+## First review
+
+| ID | Finding | Covered by |
+|---|---|---|
+| R1 | A transmission gate cannot hold the top plate, so the sampler must be a bootstrapped nfet_01v8_lvt with no pfet on TOP, and its device voltages must be printed by an own bench. | Not built. Pending rows `plumb:sampler`, `plumb:sampler:device_voltages`, `cdac10:spec:track` and `cdac10:spec:droop`. |
+| R2 | Nothing checked that the block samples at all. | Not built. The locked row `track` is run by every `signoff run` and fails, and it stands as `cdac10:spec:track`. |
+| R3 | The droop bench tested the wrong inputs over the wrong time. | Not built. Pending row `cdac10:spec:droop`, whose bench must use 0, VREF/2 and VREF of the corner, the magnitude of the change over 800 ns, from the settled code. |
+| R4 | The drop_sqrt fault could not be caught once the array is rebuilt. | Partly. The driver generator draws every device in fingers of at most 50 um and refuses a wider finger (`tests/test_driver_tcl.py`). The faults stand as `plumb:fault:drop_sqrt` and `plumb:fault:drop_sqrt_mc`. |
+| R5 | CI did not fit 60 minutes on 2 cores. | `.ci/run` prints the time of each step; `doc/ci_times.md` sets them beside the plan's table. |
+| R6 | The centroid check failed the plan's own placement. | Not built. Pending rows `plumb:array` and `plumb:check_layout`. |
+| R7 | The documents comparison would flag the worked example that it must reproduce. | Not built. Pending row `plumb:documents`. |
+| R8 | Budgets were taken at nominal passives, not at the judged corners. | The D9 driver rows `msb_pull_down` and `msb_pull_up` are judged at ss, 1.08 V and 85 C against 1.39 kOhm, and `msb_driver_settle` loads the driver with the kit's MIM model, so the load is 8.09 fF a unit at ss with cap high. `plumb size` itself stands as `plumb:bound`. |
+| R9 | The fit could not notice a lost seed. | Not built. Pending row `plumb:fit`. |
+| R10 | The area figure was below what the capm rules allow. | Not built. The stretch row stands as `plumb:stretch:area`, because signoff only notes a stretch row of a block with no layout. The area of each drawn cell is printed by every run (`cdac_drv_d9.area_um2`). |
+| R11 | Leakage during a weight measurement biases the mid step. | Not built. Pending rows `cdac10:spec:mid_sigma` and the other weights rows. |
+| R12 | A slow driver would be clipped, not measured. | The own bench `drvsettle` gives each edge of the D9 driver a 200 ns window, four times the 45 to 55 ns of an eighth-size switch. The locked settle bench stands as `cdac10:spec:msb_settle` and `plumb:fault:eighth_switch`. |
