@@ -90,7 +90,10 @@ def spice_value(text):
     match = SPICE_NUMBER.match(text)
     if not match or match.group(2).lower() not in SCALE:
         raise PostError(f"{text!r} is not a SPICE number")
-    return float(match.group(1)) * SCALE[match.group(2).lower()]
+    try:
+        return float(match.group(1)) * SCALE[match.group(2).lower()]
+    except ValueError:
+        raise PostError(f"{text!r} is not a SPICE number") from None
 
 
 def device_params(fields):
@@ -151,6 +154,8 @@ def hand_resistance(finger_current, fingers):
 
 
 def finger_count(total, finger):
+    if finger <= 0:
+        raise PostError(f"a lone finger of {finger:g} um has no width")
     count = total / finger
     if abs(count - round(count)) > 1e-6:
         raise PostError(f"the output width {total:g} um is not a whole number of {finger:g} um fingers")
@@ -180,12 +185,17 @@ def drive(folder):
 
 
 def split(folder):
-    values = read_table(os.path.join(folder, "split.txt"), ["v(bs9)", "v(bs0)", "v(be9)", "v(be0)", "v(vref)"])
+    values = read_table(os.path.join(folder, "split.txt"),
+                        ["v(bs9)", "v(bs0)", "v(be9)", "v(be0)", "v(vref)", "i(vref)"])
     lsb = single(values, "v(vref)") / 1024
     if lsb <= 0:
         raise PostError(f"VREF of {lsb * 1024:g} V gives no LSB")
     shifts = [abs(single(values, f"v(bs{bit})") - single(values, f"v(be{bit})")) / lsb for bit in "90"]
-    return {"shift_lsb": max(shifts), "low_lsb_d9": single(values, "v(bs9)") / lsb}
+    # VREF feeds two D9 and D0 pairs, all with the code low
+    pair_ua = -single(values, "i(vref)") / 2 * 1e6
+    if pair_ua < 0:
+        raise PostError(f"VREF takes {-pair_ua:g} uA back, so the supplies are crossed")
+    return {"shift_lsb": max(shifts), "low_lsb_d9": single(values, "v(bs9)") / lsb, "vref_pair_ua": pair_ua}
 
 
 def read_text(path):

@@ -112,7 +112,8 @@ class Mos:
                 box("metal1", cx - 115, -TAP_GAP - 100, cx + 115, w)
 
         # drain strap on met2
-        mid = w // 2
+        # keep the strap on the grid when the finger is an odd number of grid steps
+        mid = w // 2 // 5 * 5
         for cx in drains:
             box("via1", cx - 130, mid - 130, cx + 130, mid + 130)
         strap = box("metal2", drains[0] - 160, mid - 160, drains[-1] + 160, mid + 160)
@@ -123,6 +124,8 @@ def fingers(width_nm, finger_max_nm, what):
     count = max(1, math.ceil(width_nm / finger_max_nm))
     if width_nm % count or (width_nm // count) % 5:
         raise LayoutError(f"{what} of {width_nm / 1000} um does not split into {count} fingers on the grid")
+    if width_nm // count < W_MIN_NM:
+        raise LayoutError(f"{what} of {width_nm / 1000} um gives fingers under the 0.42 um device minimum")
     return width_nm // count, count
 
 

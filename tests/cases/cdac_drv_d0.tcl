@@ -1,0 +1,245 @@
+# cdac_drv_d0, output nfet 0.42 um, pfet 0.42 um, written by plumb
+drc off
+snap internal
+load cdac_drv_d0 -silent
+
+box 0.850um 0.880um 1.540um 1.300um; paint ndiff
+box 1.120um 0.880um 1.270um 1.300um; paint nfetlvt
+box 1.120um 0.750um 1.270um 0.880um; paint poly
+box 1.120um 1.300um 1.270um 1.420um; paint poly
+box 0.320um 1.420um 1.270um 1.770um; paint poly
+box 0.400um 1.510um 0.570um 1.680um; paint pc
+box 0.320um 1.500um 0.650um 1.690um; paint locali
+box 0.400um 1.510um 0.570um 1.680um; paint mcon
+box 0.325um 1.435um 0.645um 1.755um; paint metal1
+box 0.355um 1.465um 0.615um 1.725um; paint via1
+box 0.325um 1.435um 0.645um 1.755um; paint metal2
+box 0.895um 0.940um 1.065um 1.240um; paint ndc
+box 0.895um 0.860um 1.065um 1.320um; paint locali
+box 0.895um 0.940um 1.065um 1.240um; paint mcon
+box 0.865um 0.380um 1.095um 1.300um; paint metal1
+box 1.325um 0.940um 1.495um 1.240um; paint ndc
+box 1.325um 0.860um 1.495um 1.320um; paint locali
+box 1.325um 0.940um 1.495um 1.240um; paint mcon
+box 1.250um 0.880um 1.570um 1.300um; paint metal1
+box 1.280um 0.960um 1.540um 1.220um; paint via1
+box 1.250um 0.930um 1.570um 1.250um; paint metal2
+box 0.850um 7.090um 1.740um 7.510um; paint pdiff
+box 1.120um 7.090um 1.470um 7.510um; paint pfetlvt
+box 1.120um 7.510um 1.470um 7.640um; paint poly
+box 1.120um 6.970um 1.470um 7.090um; paint poly
+box 0.320um 6.620um 1.470um 6.970um; paint poly
+box 0.400um 6.710um 0.570um 6.880um; paint pc
+box 0.320um 6.700um 0.650um 6.890um; paint locali
+box 0.400um 6.710um 0.570um 6.880um; paint mcon
+box 0.325um 6.635um 0.645um 6.955um; paint metal1
+box 0.355um 6.665um 0.615um 6.925um; paint via1
+box 0.325um 6.635um 0.645um 6.955um; paint metal2
+box 0.895um 7.150um 1.065um 7.450um; paint pdc
+box 0.895um 7.070um 1.065um 7.530um; paint locali
+box 0.895um 7.150um 1.065um 7.450um; paint mcon
+box 0.865um 7.090um 1.095um 8.010um; paint metal1
+box 1.525um 7.150um 1.695um 7.450um; paint pdc
+box 1.525um 7.070um 1.695um 7.530um; paint locali
+box 1.525um 7.150um 1.695um 7.450um; paint mcon
+box 1.450um 7.090um 1.770um 7.510um; paint metal1
+box 1.480um 7.170um 1.740um 7.430um; paint via1
+box 1.450um 7.140um 1.770um 7.460um; paint metal2
+box 4.560um 0.880um 5.250um 1.880um; paint ndiff
+box 4.830um 0.880um 4.980um 1.880um; paint nfetlvt
+box 4.830um 0.750um 4.980um 0.880um; paint poly
+box 4.830um 1.880um 4.980um 2.000um; paint poly
+box 4.030um 2.000um 4.980um 2.350um; paint poly
+box 4.110um 2.090um 4.280um 2.260um; paint pc
+box 4.030um 2.080um 4.360um 2.270um; paint locali
+box 4.110um 2.090um 4.280um 2.260um; paint mcon
+box 4.035um 2.015um 4.355um 2.335um; paint metal1
+box 4.065um 2.045um 4.325um 2.305um; paint via1
+box 4.035um 2.015um 4.355um 2.335um; paint metal2
+box 4.605um 0.940um 4.775um 1.820um; paint ndc
+box 4.605um 0.860um 4.775um 1.900um; paint locali
+box 4.605um 0.940um 4.775um 1.820um; paint mcon
+box 4.575um 0.380um 4.805um 1.880um; paint metal1
+box 5.035um 0.940um 5.205um 1.820um; paint ndc
+box 5.035um 0.860um 5.205um 1.900um; paint locali
+box 5.035um 0.940um 5.205um 1.820um; paint mcon
+box 4.960um 0.880um 5.280um 1.880um; paint metal1
+box 4.990um 1.250um 5.250um 1.510um; paint via1
+box 4.960um 1.220um 5.280um 1.540um; paint metal2
+box 4.560um 6.670um 5.450um 7.510um; paint pdiff
+box 4.830um 6.670um 5.180um 7.510um; paint pfetlvt
+box 4.830um 7.510um 5.180um 7.640um; paint poly
+box 4.830um 6.550um 5.180um 6.670um; paint poly
+box 3.330um 6.200um 5.180um 6.550um; paint poly
+box 3.410um 6.290um 3.580um 6.460um; paint pc
+box 3.330um 6.280um 3.660um 6.470um; paint locali
+box 3.410um 6.290um 3.580um 6.460um; paint mcon
+box 3.335um 6.215um 3.655um 6.535um; paint metal1
+box 3.365um 6.245um 3.625um 6.505um; paint via1
+box 3.335um 6.215um 3.655um 6.535um; paint metal2
+box 4.605um 6.730um 4.775um 7.450um; paint pdc
+box 4.605um 6.650um 4.775um 7.530um; paint locali
+box 4.605um 6.730um 4.775um 7.450um; paint mcon
+box 4.575um 6.670um 4.805um 8.010um; paint metal1
+box 5.235um 6.730um 5.405um 7.450um; paint pdc
+box 5.235um 6.650um 5.405um 7.530um; paint locali
+box 5.235um 6.730um 5.405um 7.450um; paint mcon
+box 5.160um 6.670um 5.480um 7.510um; paint metal1
+box 5.190um 6.960um 5.450um 7.220um; paint via1
+box 5.160um 6.930um 5.480um 7.250um; paint metal2
+box 7.000um 0.880um 7.690um 1.880um; paint ndiff
+box 7.270um 0.880um 7.420um 1.880um; paint nfetlvt
+box 7.270um 0.750um 7.420um 0.880um; paint poly
+box 7.270um 1.880um 7.420um 2.000um; paint poly
+box 6.470um 2.000um 7.420um 2.350um; paint poly
+box 6.550um 2.090um 6.720um 2.260um; paint pc
+box 6.470um 2.080um 6.800um 2.270um; paint locali
+box 6.550um 2.090um 6.720um 2.260um; paint mcon
+box 6.475um 2.015um 6.795um 2.335um; paint metal1
+box 6.505um 2.045um 6.765um 2.305um; paint via1
+box 6.475um 2.015um 6.795um 2.335um; paint metal2
+box 7.045um 0.940um 7.215um 1.820um; paint ndc
+box 7.045um 0.860um 7.215um 1.900um; paint locali
+box 7.045um 0.940um 7.215um 1.820um; paint mcon
+box 7.015um 0.380um 7.245um 1.880um; paint metal1
+box 7.475um 0.940um 7.645um 1.820um; paint ndc
+box 7.475um 0.860um 7.645um 1.900um; paint locali
+box 7.475um 0.940um 7.645um 1.820um; paint mcon
+box 7.400um 0.880um 7.720um 1.880um; paint metal1
+box 7.430um 1.250um 7.690um 1.510um; paint via1
+box 7.400um 1.220um 7.720um 1.540um; paint metal2
+box 7.000um 6.670um 7.890um 7.510um; paint pdiff
+box 7.270um 6.670um 7.620um 7.510um; paint pfetlvt
+box 7.270um 7.510um 7.620um 7.640um; paint poly
+box 7.270um 6.550um 7.620um 6.670um; paint poly
+box 5.770um 6.200um 7.620um 6.550um; paint poly
+box 5.850um 6.290um 6.020um 6.460um; paint pc
+box 5.770um 6.280um 6.100um 6.470um; paint locali
+box 5.850um 6.290um 6.020um 6.460um; paint mcon
+box 5.775um 6.215um 6.095um 6.535um; paint metal1
+box 5.805um 6.245um 6.065um 6.505um; paint via1
+box 5.775um 6.215um 6.095um 6.535um; paint metal2
+box 7.045um 6.730um 7.215um 7.450um; paint pdc
+box 7.045um 6.650um 7.215um 7.530um; paint locali
+box 7.045um 6.730um 7.215um 7.450um; paint mcon
+box 7.015um 6.670um 7.245um 8.010um; paint metal1
+box 7.675um 6.730um 7.845um 7.450um; paint pdc
+box 7.675um 6.650um 7.845um 7.530um; paint locali
+box 7.675um 6.730um 7.845um 7.450um; paint mcon
+box 7.600um 6.670um 7.920um 7.510um; paint metal1
+box 7.630um 6.960um 7.890um 7.220um; paint via1
+box 7.600um 6.930um 7.920um 7.250um; paint metal2
+box 8.740um 0.880um 9.430um 1.300um; paint ndiff
+box 9.010um 0.880um 9.160um 1.300um; paint nfetlvt
+box 9.010um 0.750um 9.160um 0.880um; paint poly
+box 9.010um 1.300um 9.160um 1.420um; paint poly
+box 8.210um 1.420um 9.160um 1.770um; paint poly
+box 8.290um 1.510um 8.460um 1.680um; paint pc
+box 8.210um 1.500um 8.540um 1.690um; paint locali
+box 8.290um 1.510um 8.460um 1.680um; paint mcon
+box 8.215um 1.435um 8.535um 1.755um; paint metal1
+box 8.245um 1.465um 8.505um 1.725um; paint via1
+box 8.215um 1.435um 8.535um 1.755um; paint metal2
+box 8.785um 0.940um 8.955um 1.240um; paint ndc
+box 8.785um 0.860um 8.955um 1.320um; paint locali
+box 8.785um 0.940um 8.955um 1.240um; paint mcon
+box 8.755um 0.380um 8.985um 1.300um; paint metal1
+box 9.215um 0.940um 9.385um 1.240um; paint ndc
+box 9.215um 0.860um 9.385um 1.320um; paint locali
+box 9.215um 0.940um 9.385um 1.240um; paint mcon
+box 9.140um 0.880um 9.460um 1.300um; paint metal1
+box 9.170um 0.960um 9.430um 1.220um; paint via1
+box 9.140um 0.930um 9.460um 1.250um; paint metal2
+box 8.740um 7.090um 9.630um 7.510um; paint pdiff
+box 9.010um 7.090um 9.360um 7.510um; paint pfetlvt
+box 9.010um 7.510um 9.360um 7.640um; paint poly
+box 9.010um 6.970um 9.360um 7.090um; paint poly
+box 8.210um 6.620um 9.360um 6.970um; paint poly
+box 8.290um 6.710um 8.460um 6.880um; paint pc
+box 8.210um 6.700um 8.540um 6.890um; paint locali
+box 8.290um 6.710um 8.460um 6.880um; paint mcon
+box 8.215um 6.635um 8.535um 6.955um; paint metal1
+box 8.245um 6.665um 8.505um 6.925um; paint via1
+box 8.215um 6.635um 8.535um 6.955um; paint metal2
+box 8.785um 7.150um 8.955um 7.450um; paint pdc
+box 8.785um 7.070um 8.955um 7.530um; paint locali
+box 8.785um 7.150um 8.955um 7.450um; paint mcon
+box 8.755um 7.090um 8.985um 8.010um; paint metal1
+box 9.415um 7.150um 9.585um 7.450um; paint pdc
+box 9.415um 7.070um 9.585um 7.530um; paint locali
+box 9.415um 7.150um 9.585um 7.450um; paint mcon
+box 9.340um 7.090um 9.660um 7.510um; paint metal1
+box 9.370um 7.170um 9.630um 7.430um; paint via1
+box 9.340um 7.140um 9.660um 7.460um; paint metal2
+box 0.325um 1.435um 0.645um 3.000um; paint metal2
+box 0.345um 2.675um 0.625um 2.955um; paint via2
+box 1.250um 0.930um 1.570um 3.650um; paint metal2
+box 1.270um 3.325um 1.550um 3.605um; paint via2
+box 0.325um 2.630um 0.645um 6.955um; paint metal2
+box 0.345um 2.675um 0.625um 2.955um; paint via2
+box 1.450um 3.280um 1.770um 7.460um; paint metal2
+box 1.470um 3.325um 1.750um 3.605um; paint via2
+box 4.035um 2.015um 4.355um 3.000um; paint metal2
+box 4.055um 2.675um 4.335um 2.955um; paint via2
+box 4.960um 1.220um 5.280um 4.300um; paint metal2
+box 4.980um 3.975um 5.260um 4.255um; paint via2
+box 3.335um 4.580um 3.655um 6.535um; paint metal2
+box 3.355um 4.625um 3.635um 4.905um; paint via2
+box 5.160um 3.930um 5.480um 7.250um; paint metal2
+box 5.180um 3.975um 5.460um 4.255um; paint via2
+box 6.475um 2.015um 6.795um 3.650um; paint metal2
+box 6.495um 3.325um 6.775um 3.605um; paint via2
+box 7.400um 1.220um 7.720um 4.950um; paint metal2
+box 7.420um 4.625um 7.700um 4.905um; paint via2
+box 5.775um 3.930um 6.095um 6.535um; paint metal2
+box 5.795um 3.975um 6.075um 4.255um; paint via2
+box 7.600um 4.580um 7.920um 7.250um; paint metal2
+box 7.620um 4.625um 7.900um 4.905um; paint via2
+box 8.215um 1.435um 8.535um 4.300um; paint metal2
+box 8.235um 3.975um 8.515um 4.255um; paint via2
+box 9.140um 0.930um 9.460um 5.600um; paint metal2
+box 9.160um 5.275um 9.440um 5.555um; paint via2
+box 8.215um 3.930um 8.535um 6.955um; paint metal2
+box 8.235um 3.975um 8.515um 4.255um; paint via2
+box 9.340um 5.230um 9.660um 7.460um; paint metal2
+box 9.360um 5.275um 9.640um 5.555um; paint via2
+box 0.320um 2.650um 4.360um 2.980um; paint metal3
+box 1.245um 3.300um 6.800um 3.630um; paint metal3
+box 4.955um 3.950um 8.540um 4.280um; paint metal3
+box 3.330um 4.600um 7.925um 4.930um; paint metal3
+box 9.135um 5.250um 10.265um 5.580um; paint metal3
+box 0.000um 0.000um 10.030um 0.480um; paint metal1
+box 0.200um 0.100um 9.830um 0.380um; paint psubdiff
+box 0.320um 0.155um 9.710um 0.325um; paint psc
+box 0.240um 0.120um 9.790um 0.360um; paint locali
+box 0.320um 0.155um 9.710um 0.325um; paint mcon
+box 0.200um 6.910um 2.440um 8.470um; paint nwell
+box 0.000um 7.910um 3.005um 8.390um; paint metal1
+box 0.380um 8.010um 2.260um 8.290um; paint nsubdiff
+box 0.500um 8.065um 2.140um 8.235um; paint nsc
+box 0.420um 8.030um 2.220um 8.270um; paint locali
+box 0.500um 8.065um 2.140um 8.235um; paint mcon
+box 3.710um 6.490um 9.830um 8.470um; paint nwell
+box 3.145um 7.910um 10.030um 8.390um; paint metal1
+box 3.890um 8.010um 9.650um 8.290um; paint nsubdiff
+box 4.010um 8.065um 9.530um 8.235um; paint nsc
+box 3.930um 8.030um 9.610um 8.270um; paint locali
+box 4.010um 8.065um 9.530um 8.235um; paint mcon
+
+box 0.320um 2.650um 4.360um 2.980um
+label D FreeSans 0.1um 0 0 0 c metal3
+port make 1
+box 9.135um 5.250um 10.265um 5.580um
+label BOT FreeSans 0.1um 0 0 0 c metal3
+port make 2
+box 0.000um 7.910um 3.005um 8.390um
+label VDD FreeSans 0.1um 0 0 0 c metal1
+port make 3
+box 3.145um 7.910um 10.030um 8.390um
+label VREF FreeSans 0.1um 0 0 0 c metal1
+port make 4
+box 0.000um 0.000um 10.030um 0.480um
+label VSS FreeSans 0.1um 0 0 0 c metal1
+port make 5
+
+save cdac_drv_d0
