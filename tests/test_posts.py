@@ -12,6 +12,8 @@ from plumb import posts
 from plumb.layout.driver import driver_devices
 from plumb.posts import PostError
 
+from makefile import make_variable
+
 HERE = Path(__file__).parent
 ROOT = HERE.parent
 CASES = HERE / "cases" / "posts"
@@ -163,17 +165,9 @@ def test_drvsettle_good_case():
 
 # check the bench lone fingers against the drawn fingers
 
-def make_variable(name):
-    for line in (ROOT / "Makefile").read_text().splitlines():
-        match = re.match(rf"^{re.escape(name)}\s*:?=\s*(.*)$", line)
-        if match:
-            return match.group(1).split()
-    raise AssertionError(f"the Makefile sets no {name}")
-
-
 @pytest.mark.parametrize("bit", ["9", "0"])
 def test_bench_lone_fingers_match_drawn_fingers(bit):
-    tokens = make_variable(f"DRIVE_cdac_drv_d{bit}")
+    tokens = make_variable(f"DRIVE_cdac_drv_d{bit}").split()
     sizes = dict(zip(tokens[::2], tokens[1::2]))
     nmos, pmos = driver_devices(sizes["--wn"], sizes["--wp"], sizes.get("--finger-max", "4"))[-1]
     deck = (ROOT / "benches" / "drive.sp").read_text()

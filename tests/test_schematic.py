@@ -8,19 +8,12 @@ import pytest
 from plumb.cli import main
 from plumb.schematic import driver_schematic
 
+from makefile import make_variable
+
 ROOT = Path(__file__).parent.parent
 DRIVERS = ["cdac_drv_d9", "cdac_drv_d0"]
 FLAGS = {"--wn": "wn_um", "--wp": "wp_um", "--finger-max": "finger_max_um"}
 DEVICE = re.compile(r"^C \{sky130_fd_pr/(\w+)\.sym\} .* \{(.*)\}$")
-
-
-def make_variable(name):
-    """The value of a ':=' variable of the Makefile."""
-    for line in (ROOT / "Makefile").read_text().splitlines():
-        match = re.match(rf"^{re.escape(name)}\s*:?=\s*(.*)$", line)
-        if match:
-            return match.group(1).strip()
-    raise AssertionError(f"the Makefile sets no {name}")
 
 
 def drive_arguments(cell):

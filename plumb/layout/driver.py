@@ -2,7 +2,7 @@
 
 import math
 
-from .magic import Canvas, LayoutError, Rect, to_nm
+from .magic import Canvas, LayoutError, to_nm
 
 # sky130 lvt devices, nm
 NFET_L_NM = 150
@@ -189,11 +189,9 @@ def driver_canvas(cell, wn_um, wp_um, finger_max_um=4.0, lp_um=0.35):
 
     # draw the devices
     stubs = []
-    pads = {}
     for x0, (nmos, pmos) in zip(places, columns):
         for mos, y0, up in ((nmos, yn, True), (pmos, yp_top - pmos.w, False)):
             pad, strap, drain_x = mos.draw(canvas, x0, y0, up)
-            pads[mos.name] = pad
             stubs.append((mos.gate, pad.cx, pad, up))
             stubs.append((mos.drain, drain_x, strap, up))
 

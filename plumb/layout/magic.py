@@ -33,20 +33,8 @@ class Rect:
         self.x0, self.y0, self.x1, self.y1 = x0, y0, x1, y1
 
     @property
-    def width(self):
-        return self.x1 - self.x0
-
-    @property
-    def height(self):
-        return self.y1 - self.y0
-
-    @property
     def cx(self):
         return (self.x0 + self.x1) // 2
-
-    @property
-    def cy(self):
-        return (self.y0 + self.y1) // 2
 
 
 class Canvas:
@@ -67,11 +55,6 @@ class Canvas:
 
     def label(self, name, layer, rect):
         self.labels.append((name, layer, rect))
-
-    def bbox(self):
-        rects = [rect for _, rect in self.shapes]
-        return Rect(min(r.x0 for r in rects), min(r.y0 for r in rects),
-                    max(r.x1 for r in rects), max(r.y1 for r in rects))
 
     def tcl(self, title):
         lines = [f"# {title}", "drc off", "snap internal",
