@@ -4,7 +4,6 @@ ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it names the folder that holds the sky130A kit)
 endif
 PDK ?= sky130A
-MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 VENV := .venv
 PYTHON := $(VENV)/bin/python
@@ -46,14 +45,10 @@ build/tcl/cdac_drv_%.tcl: $(wildcard plumb/layout/*.py) | venv
 	@mkdir -p $(@D)
 	$(PYTHON) -m plumb driver --cell cdac_drv_$* $(DRIVE_cdac_drv_$*) -o $@
 
-# GDS from Magic, which refuses a cell with DRC errors
-build/gds/%.gds: build/tcl/%.tcl plumb/layout/write_gds.tcl
+# GDS from Magic, which refuses a cell with DRC errors or a rejected command
+build/gds/%.gds: build/tcl/%.tcl plumb/layout/write_gds.tcl plumb/layout/build_cell.sh
 	@mkdir -p $(@D) build/mag
-	rm -f build/mag/$*.mag
-	cd build/mag && CELL=$* CELL_TCL=../tcl/$*.tcl GDS_OUT=../gds/$*.gds \
-		magic -dnull -noconsole -rcfile $(MAGICRC) ../../plumb/layout/write_gds.tcl > ../mag/$*.log 2>&1 \
-		|| { tail -20 ../mag/$*.log; exit 1; }
-	test -s $@
+	plumb/layout/build_cell.sh $* $< $@ build/mag/$*.log
 
 # driver schematics from the generator; the committed copies in xschem/ are held to these
 build/xschem/cdac_drv_%.sch: $(wildcard plumb/*.py plumb/layout/*.py) | venv

@@ -2,16 +2,27 @@
 # Magic is run with CELL, CELL_TCL and GDS_OUT in the environment.
 
 set cell $env(CELL)
-source $env(CELL_TCL)
+if {![file readable $env(CELL_TCL)]} {
+    puts "magic: no drawing $env(CELL_TCL)"
+    exit 1
+}
+
+# stop at the first command of the drawing that fails
+if {[catch {source $env(CELL_TCL)} message]} {
+    puts "magic: $env(CELL_TCL) failed: $message"
+    exit 1
+}
 load $cell
 select top cell
 drc on
-drc catchup
+drc style drc(full)
+
+# check before catching up, or the count comes back empty
 drc check
+drc catchup
 set errors [drc list count total]
 if {$errors != 0} {
-    puts "magic drc: $cell has $errors errors"
-    foreach item [drc listall why] { puts $item }
+    puts "magic drc: $cell has $errors errors; no GDS was written"
     exit 1
 }
 gds write $env(GDS_OUT)
