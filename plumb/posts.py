@@ -14,11 +14,7 @@ class PostError(RuntimeError):
 
 def read_table(path, names):
     """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise PostError(f"cannot read {path}: {error.strerror}") from None
+    lines = [line.split() for line in read_text(path).splitlines() if line.strip()]
     if len(lines) < 2:
         raise PostError(f"{path} has no data row")
     header, rows = lines[0], lines[1:]
