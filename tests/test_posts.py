@@ -255,33 +255,22 @@ def test_drive_netlist_without_cell_fails(cell, tmp_path):
     print(f"{cell} missing: {error.value}")
 
 
-def test_drive_fingers_of_another_width_fail(tmp_path):
+# edit one line of the drive case: a lone finger of another width, a garbled width, a zero width
+
+@pytest.mark.parametrize("file, old, new, match", [
+    ("run.sp", "nfet_01v8_lvt w=3 ", "nfet_01v8_lvt w=4 ", "whole number"),
+    ("cells.spice", "w=3 l=0.15", "w=3.0.0 l=0.15", None),
+    ("run.sp", "nfet_01v8_lvt w=3 ", "nfet_01v8_lvt w=0 ", None),
+], ids=["other_width", "garbled_width", "zero_width"])
+def test_drive_edited_case_fails(file, old, new, match, tmp_path):
     folder = copy_case("drive", tmp_path)
-
-    # make the lone D9 nfet 4 um against drawn 3 um fingers
-    path = folder / "run.sp"
-    path.write_text(path.read_text().replace("nfet_01v8_lvt w=3 ", "nfet_01v8_lvt w=4 "))
-    with pytest.raises(PostError, match="whole number") as error:
+    path = folder / file
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    with pytest.raises(PostError, match=match) as error:
         posts.drive(folder)
-    print(f"lone finger 4 um: {error.value}")
-
-
-def test_drive_garbled_width_fails(tmp_path):
-    folder = copy_case("drive", tmp_path)
-    path = folder / "cells.spice"
-    path.write_text(path.read_text().replace("w=3 l=0.15", "w=3.0.0 l=0.15"))
-    with pytest.raises(PostError) as error:
-        posts.drive(folder)
-    print(f"garbled width: {error.value}")
-
-
-def test_drive_zero_lone_width_fails(tmp_path):
-    folder = copy_case("drive", tmp_path)
-    path = folder / "run.sp"
-    path.write_text(path.read_text().replace("nfet_01v8_lvt w=3 ", "nfet_01v8_lvt w=0 "))
-    with pytest.raises(PostError) as error:
-        posts.drive(folder)
-    print(f"zero lone width: {error.value}")
+    print(f"{file}: {new.strip()}: {error.value}")
 
 
 # pick the worst of two values in either order

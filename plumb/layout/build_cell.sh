@@ -5,7 +5,8 @@ set -euo pipefail
 cell=$1 drawing=$(realpath -m "$2") gds=$(realpath -m "$3") log=$(realpath -m "$4")
 here=$(dirname "$(realpath "$0")")
 : "${PDK_ROOT:?PDK_ROOT is not set}"
-rc="$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
+kit=${PDK:-sky130A}
+rc="$PDK_ROOT/$kit/libs.tech/magic/$kit.magicrc"
 
 # run in the folder of the log, where Magic leaves its .mag
 rm -f "$gds" "$(dirname "$log")/$cell.mag"

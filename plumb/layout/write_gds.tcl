@@ -2,12 +2,7 @@
 # Magic is run with CELL, CELL_TCL and GDS_OUT in the environment.
 
 set cell $env(CELL)
-if {![file readable $env(CELL_TCL)]} {
-    puts "magic: no drawing $env(CELL_TCL)"
-    exit 1
-}
-
-# stop at the first command of the drawing that fails
+# stop on a missing drawing or a Tcl error in it
 if {[catch {source $env(CELL_TCL)} message]} {
     puts "magic: $env(CELL_TCL) failed: $message"
     exit 1
