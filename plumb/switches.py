@@ -1,0 +1,235 @@
+# Driver and sampler budgets at their judged corners
+
+import math
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+
+from .kit import corner_header, run_ngspice
+from .layout.driver import FINGER_LIMIT_UM, NFET_L_NM, PFET_L_MIN_NM, drawable_width
+
+VDS = 0.05
+MHZ = 1e6
+
+# finger widths of the first R.W table, and the margin above its highest R.W
+ANCHORS_UM = [0.42, 0.5, 0.6, 0.84, 1.0, 1.5, 2.0, 3.0, 4.0]
+RW_SPREAD = 1.1
+
+# timing of one 1 MS/s conversion
+BIT_NS = 20.0
+SETTLE_SHARE = 0.5
+CONVERSION_NS = 800.0
+TRACK_NS = 160.0
+
+# error shares in LSB
+SETTLE_LSB = 0.5
+DROOP_LSB = 0.25
+TRACK_LSB = 0.25
+TURN_OFF_LSB = 0.25
+
+# TOP trails the ramping gate by about a threshold, so half of full scale is left after the ramp
+TRACK_STEP_LSB = 512
+
+# corners of the budgets: process, passives, temperature, VDD and VREF
+CORNERS = {
+    "tt": ("tt", "typical", 27, 1.2),
+    "settle": ("ss", "high", 85, 1.08),
+    "droop": ("ff", "low", 85, 1.32),
+    "turn_off": ("ff", "low", 85, 1.08),
+}
+
+
+class SizeError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Driver:
+    bit: int
+    load_pf: float
+    time_constants: float
+    r_limit_ohm: float
+    r_target_ohm: float
+    wn_asked_um: float
+    wn_um: float
+    wn_fingers: int
+    rw_n_ohm_um: float
+    wp_asked_um: float
+    wp_um: float
+    wp_fingers: int
+    rw_p_ohm_um: float
+
+    @property
+    def r_down_ohm(self):
+        return self.rw_n_ohm_um / self.wn_um
+
+    @property
+    def r_up_ohm(self):
+        return self.rw_p_ohm_um / self.wp_um
+
+
+def table(text, names):
+    """Columns of a one-row wrdata table."""
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
+        raise SizeError(f"ngspice wrote {len(lines)} lines where a header and one row were expected")
+    header, row = lines
+    values = {}
+    for name in names:
+        if header.count(name) != 1:
+            raise SizeError(f"ngspice output has no single column {name}")
+        try:
+            values[name] = float(row[header.index(name)])
+        except ValueError:
+            raise SizeError(f"ngspice output {name} = {row[header.index(name)]!r} is not a number") from None
+        if not math.isfinite(values[name]):
+            raise SizeError(f"ngspice output {name} is {values[name]}")
+    return values
+
+
+def unit_cap_deck(kit, corner, side_um):
+    process, passives, temp, _ = CORNERS[corner]
+    return (f"* unit capacitor at the {corner} budget corner\n"
+            + corner_header(kit, process, passives, temp)
+            + f"xunit top 0 sky130_fd_pr__cap_mim_m3_1 w={side_um:g} l={side_um:g}\n"
+            "vtop top 0 dc 0 ac 1\n"
+            ".control\nac lin 1 1meg 1meg\nlet i_unit = imag(i(vtop))\n"
+            "set wr_singlescale\nset wr_vecnames\nwrdata unit.txt i_unit\n.endc\n.end\n")
+
+
+def measure_unit(kit, corner, side_um):
+    """Capacitance of one drawn unit in the kit's MIM model at a budget corner, fF."""
+    text = run_ngspice(unit_cap_deck(kit, corner, side_um), ["unit.txt"])["unit.txt"]
+    current = abs(table(text, ["i_unit"])["i_unit"])
+    if current <= 0:
+        raise SizeError(f"the unit at {corner} draws no current")
+    return current / (2 * math.pi * MHZ) * 1e15
+
+
+def rw_deck(kit, widths_n, widths_p):
+    process, passives, temp, vref = CORNERS["settle"]
+    lines = [f"* R.W of the output devices at ss, {vref} V and {temp} C, gates at VREF",
+             corner_header(kit, process, passives, temp).rstrip(),
+             f"vref vref 0 {vref}"]
+    names = []
+    for index, width in enumerate(widths_n):
+        lines.append(f"vn{index} n{index} 0 {VDS}")
+        lines.append(f"xn{index} n{index} vref 0 0 sky130_fd_pr__nfet_01v8_lvt w={width:g} l={NFET_L_NM / 1000:g}")
+        names.append(f"i(vn{index})")
+    for index, width in enumerate(widths_p):
+        lines.append(f"vp{index} p{index} 0 {vref - VDS:.4f}")
+        lines.append(f"xp{index} p{index} 0 vref vref sky130_fd_pr__pfet_01v8_lvt w={width:g} "
+                     f"l={PFET_L_MIN_NM / 1000:g}")
+        names.append(f"i(vp{index})")
+    lines += [".control", "op", "set wr_singlescale", "set wr_vecnames",
+              "wrdata rw.txt " + " ".join(names), ".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+def measure_rw(kit, widths_n, widths_p):
+    """R times W in ohm um of one finger of each width, 50 mV from its rail."""
+    widths_n, widths_p = sorted(set(widths_n)), sorted(set(widths_p))
+    deck, names = rw_deck(kit, widths_n, widths_p)
+    values = table(run_ngspice(deck, ["rw.txt"])["rw.txt"], names)
+    rw_n, rw_p = {}, {}
+    for index, width in enumerate(widths_n):
+        # the nfet pulls its node down, so its source current is negative
+        current = -values[f"i(vn{index})"]
+        if current <= 0:
+            raise SizeError(f"a {width} um nfet carries {current:g} A at {VDS} V")
+        rw_n[width] = VDS / current * width
+    for index, width in enumerate(widths_p):
+        current = values[f"i(vp{index})"]
+        if current <= 0:
+            raise SizeError(f"a {width} um pfet carries {current:g} A at {VDS} V")
+        rw_p[width] = VDS / current * width
+    return rw_n, rw_p
+
+
+def settle_load(bits, bit, cu_ff):
+    """The bit's plates in series with the rest of the array, pF."""
+    total = 2 ** bits * cu_ff
+    plates = 2 ** bit * cu_ff
+    return plates * (total - plates) / total / 1000
+
+
+def driver_limits(bits, bit, cu_ff):
+    load = settle_load(bits, bit, cu_ff)
+    steps = math.log(2 ** bit / SETTLE_LSB)
+    limit = BIT_NS * 1e-9 / (steps * load * 1e-12)
+    return load, steps, limit, limit * SETTLE_SHARE
+
+
+def candidates(low_um, high_um):
+    """Every drawable width from the one that holds low_um up to the one that holds high_um."""
+    shape = drawable_width(low_um)
+    last = drawable_width(high_um)
+    shapes = [shape]
+    while shape.width_um < last.width_um:
+        shape = drawable_width(shape.width_um + 0.001)
+        shapes.append(shape)
+    return shapes
+
+
+def narrowest(shapes, resistivity, target, what):
+    for shape in shapes:
+        if resistivity[shape.finger_um] / shape.width_um <= target:
+            return shape
+    raise SizeError(f"no {what} up to {shapes[-1].width_um} um reaches {target:.0f} ohm")
+
+
+def size_drivers(kit, bits, cu_settle_ff):
+    """The narrowest output devices of every bit that meet half its settling limit."""
+    limits = {bit: driver_limits(bits, bit, cu_settle_ff) for bit in range(bits)}
+
+    # bound R.W over the finger widths from a coarse table
+    rw_n, rw_p = measure_rw(kit, ANCHORS_UM, ANCHORS_UM)
+    spans = {"n": (min(rw_n.values()), max(rw_n.values()) * RW_SPREAD),
+             "p": (min(rw_p.values()), max(rw_p.values()) * RW_SPREAD)}
+
+    # measure every drawable width between the bounds, finger by finger
+    shapes = {(bit, kind): candidates(low / limits[bit][3], high / limits[bit][3])
+              for bit in limits for kind, (low, high) in spans.items()}
+    fingers_n = [shape.finger_um for (bit, kind), found in shapes.items() if kind == "n" for shape in found]
+    fingers_p = [shape.finger_um for (bit, kind), found in shapes.items() if kind == "p" for shape in found]
+    rw_n, rw_p = measure_rw(kit, fingers_n, fingers_p)
+
+    drivers = []
+    for bit in range(bits - 1, -1, -1):
+        load, steps, limit, target = limits[bit]
+        shape_n = narrowest(shapes[bit, "n"], rw_n, target, f"D{bit} nfet")
+        shape_p = narrowest(shapes[bit, "p"], rw_p, target, f"D{bit} pfet")
+        rn, rp = rw_n[shape_n.finger_um], rw_p[shape_p.finger_um]
+        drivers.append(Driver(bit=bit, load_pf=load, time_constants=steps, r_limit_ohm=limit,
+                              r_target_ohm=target,
+                              wn_asked_um=rn / target, wn_um=shape_n.width_um, wn_fingers=shape_n.count,
+                              rw_n_ohm_um=rn,
+                              wp_asked_um=rp / target, wp_um=shape_p.width_um, wp_fingers=shape_p.count,
+                              rw_p_ohm_um=rp))
+    return drivers
+
+
+def sampler_budgets(bits, cu):
+    """Budgets of the sampler, each at its own corner."""
+    units = 2 ** bits
+    settle_total = units * cu["settle"] * 1e-15
+    droop_total = units * cu["droop"] * 1e-15
+    turn_off_total = units * cu["turn_off"] * 1e-15
+    droop_lsb = CORNERS["droop"][3] / units
+    turn_off_lsb = CORNERS["turn_off"][3] / units
+    steps = math.log(TRACK_STEP_LSB / TRACK_LSB)
+    return {
+        "switch_ohm": TRACK_NS * 1e-9 / (steps * settle_total),
+        "track_time_constants": steps,
+        "leak_na": DROOP_LSB * droop_lsb * droop_total / (CONVERSION_NS * 1e-9) * 1e9,
+        "turn_off_fc": TURN_OFF_LSB * turn_off_lsb * turn_off_total * 1e15,
+        "total_settle_pf": settle_total * 1e12,
+        "total_droop_pf": droop_total * 1e12,
+        "total_turn_off_pf": turn_off_total * 1e12,
+    }
+
+
+def measure_units(kit, side_um):
+    """The drawn unit at every budget corner, run side by side."""
+    with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
+        futures = {corner: pool.submit(measure_unit, kit, corner, side_um) for corner in CORNERS}
+        return {corner: future.result() for corner, future in futures.items()}
