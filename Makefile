@@ -9,18 +9,19 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-UNIT_SIDE := 1.66
-DRIVERS := cdac_drv_d9 cdac_drv_d0
-DRIVE_cdac_drv_d9 := --wn 6 --wp 20
-DRIVE_cdac_drv_d0 := --wn 0.42 --wp 0.42
+RECORD := build/records/cdac10.toml
+SIZER := $(addprefix plumb/,bound.py kit.py records.py sizing.py switches.py layout/driver.py layout/magic.py)
+BITS := 9 8 7 6 5 4 3 2 1 0
+DRIVERS := $(BITS:%=cdac_drv_d%)
 CELLS := cdac_unit $(DRIVERS)
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SCHEMATICS := $(DRIVERS:%=build/xschem/%.sch)
 
-.PHONY: all venv cells schematics test signoff clean
+.PHONY: all venv size cells schematics test signoff clean
 .DELETE_ON_ERROR:
+.SECONDARY:
 
 all: signoff
 
@@ -36,14 +37,21 @@ cells: $(GDS) $(NETLISTS)
 
 schematics: $(SCHEMATICS)
 
-# Magic Tcl from the generators
-build/tcl/cdac_unit.tcl: $(wildcard plumb/layout/*.py) | venv
-	@mkdir -p $(@D)
-	$(PYTHON) -m plumb unit --side $(UNIT_SIDE) -o $@
+# size the default configuration; the committed records/cdac10.toml is held to this copy
+size: $(RECORD)
 
-build/tcl/cdac_drv_%.tcl: $(wildcard plumb/layout/*.py) | venv
+$(RECORD) $(RECORD:.toml=.spice) &: $(SIZER) | venv
 	@mkdir -p $(@D)
-	$(PYTHON) -m plumb driver --cell cdac_drv_$* $(DRIVE_cdac_drv_$*) -o $@
+	$(PYTHON) -m plumb size -o $@
+
+# Magic Tcl from the generators, at the sizes of the record
+build/tcl/cdac_unit.tcl: $(RECORD) $(wildcard plumb/layout/*.py) | venv
+	@mkdir -p $(@D)
+	$(PYTHON) -m plumb unit --record $(RECORD) -o $@
+
+build/tcl/cdac_drv_d%.tcl: $(RECORD) $(wildcard plumb/layout/*.py) | venv
+	@mkdir -p $(@D)
+	$(PYTHON) -m plumb driver --cell cdac_drv_d$* --record $(RECORD) --bit $* -o $@
 
 # GDS from Magic, which refuses a cell with DRC errors or a rejected command
 build/gds/%.gds: build/tcl/%.tcl plumb/layout/write_gds.tcl plumb/layout/build_cell.sh
@@ -51,9 +59,9 @@ build/gds/%.gds: build/tcl/%.tcl plumb/layout/write_gds.tcl plumb/layout/build_c
 	plumb/layout/build_cell.sh $* $< $@ build/mag/$*.log
 
 # driver schematics from the generator; the committed copies in xschem/ are held to these
-build/xschem/cdac_drv_%.sch: $(wildcard plumb/*.py plumb/layout/*.py) | venv
+build/xschem/cdac_drv_d%.sch: $(RECORD) $(wildcard plumb/*.py plumb/layout/*.py) | venv
 	@mkdir -p $(@D)
-	$(PYTHON) -m plumb driver-sch --cell cdac_drv_$* $(DRIVE_cdac_drv_$*) -o $@
+	$(PYTHON) -m plumb driver-sch --cell cdac_drv_d$* --record $(RECORD) --bit $* -o $@
 
 build/xschem/cdac_unit.sch: xschem/cdac_unit.sch
 	@mkdir -p $(@D)

@@ -2,8 +2,9 @@
 
 import math
 import os
-import re
 import sys
+
+from .records import RecordError, read_sizing
 
 VDS = 0.05
 
@@ -78,105 +79,30 @@ def unitcap(folder):
     return {"c_ff": current / (2 * math.pi * 1e6) * 1e15}
 
 
-SPICE_NUMBER = re.compile(r"^([-+0-9.eE]+)([a-zA-Z]*)$")
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-
-
-def spice_value(text):
-    match = SPICE_NUMBER.match(text)
-    if not match or match.group(2).lower() not in SCALE:
-        raise PostError(f"{text!r} is not a SPICE number")
+def drive(folder, record_path):
+    """Each driver's resistance against the sizer's R.W over the record's width and its settling limit."""
     try:
-        return float(match.group(1)) * SCALE[match.group(2).lower()]
-    except ValueError:
-        raise PostError(f"{text!r} is not a SPICE number") from None
-
-
-def device_params(fields):
-    params = {}
-    for field in fields:
-        if "=" in field:
-            key, value = field.split("=", 1)
-            params[key.lower()] = value
-    return params
-
-
-def output_width(netlist, cell, kind):
-    """Total drawn width of the output devices (gate a, one end on BOT) of one kind in a cell."""
-    model = f"sky130_fd_pr__{kind}fet_01v8_lvt"
-    inside, total, seen = False, 0.0, False
-    for line in netlist.splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0].lower() == ".subckt":
-            inside = len(fields) > 1 and fields[1] == cell
-            seen = seen or inside
-            continue
-        if fields[0].lower() == ".ends":
-            inside = False
-            continue
-        if not inside or not fields[0].lower().startswith("x") or len(fields) < 6:
-            continue
-        # extraction names either end of a finger its drain
-        if fields[5] != model or "BOT" not in (fields[1], fields[3]) or fields[2].lower() != "a":
-            continue
-        params = device_params(fields[6:])
-        if "w" not in params:
-            raise PostError(f"{cell}: output device {fields[0]} has no width")
-        total += spice_value(params["w"]) * spice_value(params.get("m", "1"))
-    if not seen:
-        raise PostError(f"cells.spice holds no subcircuit {cell}")
-    if total <= 0:
-        raise PostError(f"{cell} has no {kind}fet output device")
-    return total
-
-
-def lone_width(deck, name):
-    for line in deck.splitlines():
-        fields = line.split()
-        if fields and fields[0].lower() == name:
-            params = device_params(fields[5:])
-            if "w" in params:
-                return spice_value(params["w"])
-    raise PostError(f"the deck has no device {name} with a width")
-
-
-def hand_resistance(finger_current, fingers):
-    """Output resistance from one finger's drain current at VDS."""
-    if finger_current <= 0 or fingers <= 0:
-        raise PostError(f"no hand figure from a current of {finger_current:g} A and {fingers:g} fingers")
-    return VDS / (finger_current * fingers)
-
-
-def finger_count(total, finger):
-    if finger <= 0:
-        raise PostError(f"a lone finger of {finger:g} um has no width")
-    count = total / finger
-    if abs(count - round(count)) > 1e-6:
-        raise PostError(f"the output width {total:g} um is not a whole number of {finger:g} um fingers")
-    return round(count)
-
-
-def drive(folder):
-    columns = ["i(vdn9)", "i(vup9)", "i(vdn0)", "i(vup0)", "i(vln9)", "i(vlp9)", "i(vln0)", "i(vlp0)"]
+        drivers = read_sizing(record_path)["drivers"]
+    except RecordError as error:
+        raise PostError(str(error)) from None
+    columns = [f"i(v{way}{bit})" for bit in sorted(drivers, reverse=True) for way in ("dn", "up")]
     values = read_table(os.path.join(folder, "drive.txt"), columns)
-    netlist = read_text(os.path.join(folder, "cells.spice"))
-    deck = read_text(os.path.join(folder, "run.sp"))
-    figures = {}
-    for bit, cell in (("9", "cdac_drv_d9"), ("0", "cdac_drv_d0")):
+    figures, sizer, budget = {}, {}, {}
+    for bit in sorted(drivers, reverse=True):
+        driver = drivers[bit]
         # pull-down sinks current from its source, pull-up feeds current into its source
-        for sense, kind, sign in (("down", "n", -1), ("up", "p", 1)):
-            source = f"i(v{'dn' if sense == 'down' else 'up'}{bit})"
-            lone = f"i(vl{kind}{bit})"
-            current = sign * single(values, source)
-            finger = sign * single(values, lone)
+        for sense, way, sign, predicted in (("down", "dn", -1, driver["rw_n_ohm_um"] / driver["wn_um"]),
+                                            ("up", "up", 1, driver["rw_p_ohm_um"] / driver["wp_um"])):
+            current = sign * single(values, f"i(v{way}{bit})")
             if current <= 0:
-                raise PostError(f"{cell} pull-{sense} current {current:g} A has the wrong sense")
-            fingers = finger_count(output_width(netlist, cell, kind), lone_width(deck, f"xlone_{kind}{bit}"))
+                raise PostError(f"D{bit} pull-{sense} current {current:g} A has the wrong sense")
             resistance = VDS / current
             figures[f"r_{sense}_d{bit}_ohm"] = resistance
-            figures[f"hand_{sense}_d{bit}"] = resistance / hand_resistance(finger, fingers)
+            sizer[f"D{bit} pull-{sense}"] = resistance / predicted
+            budget[f"D{bit} pull-{sense}"] = resistance / driver["r_limit_ohm"]
+    figures["sizer_ratio_min"] = min(sizer.values())
+    figures["sizer_ratio_max"] = max(sizer.values())
+    figures["budget_ratio_max"] = max(budget.values())
     return figures
 
 
@@ -212,23 +138,28 @@ def drvsettle(folder):
 
 POSTS = {"unitcap": unitcap, "drive": drive, "split": split, "drvsettle": drvsettle}
 
+# posts that read the sizing record as well as the run's output
+RECORD_POSTS = {"drive"}
+
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in POSTS:
-        print(f"usage: python3 -m plumb.posts {{{','.join(POSTS)}}}", file=sys.stderr)
+    name = argv[0] if argv else None
+    if name not in POSTS or len(argv) != (2 if name in RECORD_POSTS else 1):
+        print(f"usage: python3 -m plumb.posts {{{','.join(sorted(set(POSTS) - RECORD_POSTS))}}}\n"
+              f"       python3 -m plumb.posts {{{','.join(sorted(RECORD_POSTS))}}} RECORD", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("plumb.posts: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        figures = POSTS[argv[0]](folder)
+        figures = POSTS[name](folder, *argv[1:])
     except PostError as error:
-        print(f"plumb.posts {argv[0]}: {error}", file=sys.stderr)
+        print(f"plumb.posts {name}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
     return 0
 
 

@@ -1,6 +1,6 @@
 # xschem schematics of generated cells
 
-from .layout.driver import driver_devices
+from .layout.driver import FINGER_LIMIT_UM, driver_devices
 
 HEADER = "v {{xschem version=3.4.5 file_version=1.2\n* {note}\n}}\nG {{}}\nK {{}}\nV {{}}\nS {{}}\nE {{}}\n"
 
@@ -19,7 +19,7 @@ def label_line(net, x, y, flip):
     return f"C {{lab_pin.sym}} {x} {y} 0 {1 if flip else 0} {{name=l_{x}_{y} lab={net}}}"
 
 
-def driver_schematic(cell, wn_um, wp_um, finger_max_um=4.0, lp_um=0.35):
+def driver_schematic(cell, wn_um, wp_um, finger_max_um=FINGER_LIMIT_UM, lp_um=0.35):
     """An xschem schematic of the driver, device for device as drawn."""
     lines = [HEADER.format(note=f"{cell}: written by plumb.schematic, edit the generator and not this file").rstrip("\n")]
     x = 0

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from plumb.cli import main
-from plumb.layout.driver import check_stubs, driver_devices, driver_tcl, fingers
+from plumb.layout.driver import check_stubs, drawable_width, driver_devices, driver_tcl, fingers
 from plumb.layout.magic import LayoutError, Rect
 from plumb.schematic import driver_schematic
 
@@ -72,14 +72,14 @@ def test_finger_limit_at_50_passes():
 
 # refuse widths that do not split on the grid
 
-@pytest.mark.parametrize("width, count", [
-    # split 4005 nm, odd, into 2 fingers
-    ("4.005", 2),
-    # split 16005 nm into 5 fingers of 3201 nm, off the grid
-    ("16.005", 5),
+@pytest.mark.parametrize("width", [
+    # split 4015 nm into 2, 3 or 4 fingers, none on the grid
+    "4.015",
+    # split 16005 nm into 5 to 10 fingers, none on the grid
+    "16.005",
 ])
-def test_width_that_cannot_split_fails(width, count):
-    with pytest.raises(LayoutError, match=f"does not split into {count} fingers") as error:
+def test_width_that_cannot_split_fails(width):
+    with pytest.raises(LayoutError, match="does not split into equal fingers") as error:
         driver_devices(width, "0.42")
     print(f"wn {width} refused: {error.value}")
 
@@ -216,3 +216,56 @@ def test_check_stubs_judges_vertical_gap(order, gap, collides):
 def test_check_stubs_accepts_same_net_overlap():
     check_stubs([up_stub("BOT", 2000), up_stub("BOT", 2100)], TRACKS)
     print("two BOT stubs overlap without complaint")
+
+
+# draw every width the sizer can ask for
+
+LISTED_UM = [0.42, 0.421, 0.5, 1.0, 1.001, 2.993, 4.001, 7.61, 10.0, 15.2061, 33.333, 50.0]
+SHOWN_UM = [0.421, 4.001, 10.0, 15.2061, 50.0]
+
+
+def test_drawable_widths_are_drawn():
+    asked = LISTED_UM + [nm / 1000 for nm in range(420, 12001, 5)]
+    for index, width in enumerate(asked):
+        shape = drawable_width(width)
+        drawn_nm = round(shape.width_um * 1000)
+        assert drawn_nm >= width * 1000 - 1e-6, f"{width} um drawn as {shape.width_um} um"
+        assert drawn_nm - width * 1000 <= 5 * shape.count + 1e-6, f"{width} um drawn as {shape.width_um} um"
+
+        # check the output fingers the layout takes for it
+        stage = output_stage(driver_devices(shape.width_um, "0.42"))
+        nmos = stage["MNO"]
+        assert (nmos.w, nmos.nf) == (round(shape.finger_um * 1000), shape.count)
+        assert nmos.w % 5 == 0 and 420 <= nmos.w <= 4000, f"{width} um finger {nmos.w} nm"
+        if index < len(LISTED_UM) and width in SHOWN_UM:
+            print(f"{width} um asked, {shape.width_um:g} um drawn as {nmos.nf} x {nmos.w} nm")
+    print(f"{len(asked)} widths from 0.42 to 50 um drawn")
+
+
+def test_ten_micron_output_is_drawn():
+    stage = output_stage(driver_devices("10.0", "10.0"))
+    assert stage["MNO"].w * stage["MNO"].nf == 10000
+    assert stage["MPO"].w * stage["MPO"].nf == 10000
+    print(f"10 um drawn as {stage['MNO'].nf} x {stage['MNO'].w} nm, "
+          f"drawable_width gives {drawable_width(10.0).width_um:g} um")
+
+
+def test_width_under_minimum_rounds_up():
+    shape = drawable_width(0.3)
+    assert (shape.width_um, shape.finger_um, shape.count) == (0.42, 0.42, 1)
+    print(f"0.3 um asked, {shape.width_um} um drawn")
+
+
+def test_width_that_does_not_split_names_a_drawable_one():
+    with pytest.raises(LayoutError, match="does not split") as error:
+        driver_devices("16.005", "0.42")
+    suggested = drawable_width(16.005).width_um
+    assert f"{suggested:g} um does" in str(error.value)
+    driver_devices(suggested, "0.42")
+    print(f"16.005 um refused: {error.value}")
+
+
+def test_width_off_grid_fails():
+    with pytest.raises(LayoutError, match="off the 0.005 um grid") as error:
+        driver_devices("10.001", "0.42")
+    print(f"10.001 um refused: {error.value}")

@@ -9,10 +9,7 @@ from pathlib import Path
 import pytest
 
 from plumb import posts
-from plumb.layout.driver import driver_devices
 from plumb.posts import PostError
-
-from makefile import make_variable
 
 HERE = Path(__file__).parent
 ROOT = HERE.parent
@@ -22,24 +19,50 @@ MHZ = 1e6
 
 # name each post's data file and a column it needs
 FILES = {"unitcap": ("unitcap.txt", "i_bot_imag"),
-         "drive": ("drive.txt", "i(vlp0)"),
+         "drive": ("drive.txt", "i(vup0)"),
          "split": ("split.txt", "v(vref)"),
          "drvsettle": ("drvsettle.txt", "up_ns")}
 
-# count the drive case's output fingers by hand
-FINGERS = {("down", "9"): 2, ("up", "9"): 5, ("down", "0"): 1, ("up", "0"): 1}
-
 # list the project's rows these posts feed
-ROWS = ["unit_cap", "msb_pull_down", "msb_pull_up", "hand_down_d9", "hand_up_d9",
-        "hand_down_d0", "hand_up_d0", "msb_driver_settle", "split_vref_high"]
+ROWS = ["unit_cap", "msb_pull_down", "msb_pull_up", "sizer_low", "sizer_high", "driver_budget",
+        "msb_driver_settle", "msb_driver_settle_vref_high", "msb_driver_settle_vref_low",
+        "split_vref_high", "split_vref_low"]
 with open(ROOT / "signoff" / "cdac10.toml", "rb") as handle:
     SPECS = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+
+
+def run_post(post, folder):
+    """Run a post on a case folder, with the folder's own record where the post reads one."""
+    if post in posts.RECORD_POSTS:
+        return posts.POSTS[post](folder, folder / "record.toml")
+    return posts.POSTS[post](folder)
 
 
 def copy_case(name, tmp_path):
     folder = tmp_path / name
     shutil.copytree(CASES / name, folder)
     return folder
+
+
+def record_drivers(folder):
+    with open(folder / "record.toml", "rb") as handle:
+        return {driver["bit"]: driver for driver in tomllib.load(handle)["driver"]}
+
+
+def predicted(driver, sense):
+    if sense == "down":
+        return driver["rw_n_ohm_um"] / driver["wn_um"]
+    return driver["rw_p_ohm_um"] / driver["wp_um"]
+
+
+def set_resistances(folder, resistances):
+    """Write every driver of the drive case at the sizer's resistance, except those given."""
+    changes = {}
+    for bit, driver in record_drivers(folder).items():
+        for sense, way, sign in (("down", "dn", -1), ("up", "up", 1)):
+            resistance = resistances.get((sense, bit), predicted(driver, sense))
+            changes[f"i(v{way}{bit})"] = sign * VDS / resistance
+    set_columns(folder / "drive.txt", changes)
 
 
 def read_rows(path):
@@ -94,53 +117,99 @@ def test_unitcap_good_case():
 
 
 def test_drive_good_case():
-    figures = posts.drive(CASES / "drive")
+    figures = run_post("drive", CASES / "drive")
 
-    # take the case's currents and the lone finger currents
-    source = {("down", "9"): -1.43e-04, ("up", "9"): 9.44e-05, ("down", "0"): -7.07e-06, ("up", "0"): 1.688e-06}
-    lone = {("down", "9"): -7.15e-05, ("up", "9"): 1.889e-05, ("down", "0"): -7.072e-06, ("up", "0"): 1.688e-06}
-    assert len(figures) == 8
-    for (sense, bit), fingers in FINGERS.items():
-        current, finger = abs(source[sense, bit]), abs(lone[sense, bit])
-        resistance = VDS / current
-        ratio = resistance / (VDS / (fingers * finger))
-        assert figures[f"r_{sense}_d{bit}_ohm"] == pytest.approx(resistance, rel=1e-12)
-        assert figures[f"hand_{sense}_d{bit}"] == pytest.approx(ratio, rel=1e-12)
-        print(f"D{bit} pull-{sense}: {resistance:.1f} ohm, {fingers} fingers, hand ratio {ratio:.5f}")
+    # take D9 pull-down and D0 pull-up from the case and the record's R.W over its width
+    r_down_d9 = VDS / 7.1433276134e-05
+    r_up_d0 = VDS / 1.6878206113e-06
+    ratio_down_d9 = r_down_d9 / (2094.95 / 2.995)
+    ratio_up_d0 = r_up_d0 / (12441.8 / 0.42)
+    assert len(figures) == 23
+    assert figures["r_down_d9_ohm"] == pytest.approx(r_down_d9, rel=1e-9)
+    assert figures["r_up_d0_ohm"] == pytest.approx(r_up_d0, rel=1e-9)
+    assert figures["sizer_ratio_min"] <= min(ratio_down_d9, ratio_up_d0) * (1 + 1e-5)
+    assert figures["sizer_ratio_max"] >= max(ratio_down_d9, ratio_up_d0) * (1 - 1e-5)
+    assert figures["budget_ratio_max"] >= r_down_d9 / 1400.08 * (1 - 1e-5)
+    print(f"D9 down {r_down_d9:.2f} ohm, ratio {ratio_down_d9:.5f}; D0 up {r_up_d0:.0f} ohm, "
+          f"ratio {ratio_up_d0:.5f}; budget D9 {r_down_d9 / 1400.08:.5f}")
 
-
-def test_drive_case_has_fingers_both_ways():
-    # find output fingers with BOT as drain and as source
-    ways = {}
-    cell = None
-    for fields in read_rows(CASES / "drive" / "cells.spice"):
-        if fields[0] == ".subckt":
-            cell = fields[1]
-        elif fields[0].startswith("X") and fields[2] == "a" and "BOT" in (fields[1], fields[3]):
-            kind = "n" if "nfet" in fields[5] else "p"
-            way = "drain" if fields[1] == "BOT" else "source"
-            ways.setdefault((cell, kind), []).append(way)
-    assert sorted(ways[("cdac_drv_d9", "n")]) == ["drain", "source"]
-    assert sorted(ways[("cdac_drv_d9", "p")]) == ["drain", "drain", "source", "source", "source"]
-    assert {way for (cell, _), found in ways.items() if cell == "cdac_drv_d0" for way in found} == {"drain", "source"}
-    print(f"output fingers: {ways}")
+    # compare the least and greatest ratio with a second reading of all twenty
+    header, row = read_rows(CASES / "drive" / "drive.txt")
+    currents = dict(zip(header, map(float, row)))
+    drivers = record_drivers(CASES / "drive")
+    ratios = [VDS / abs(currents[f"i(v{way}{bit})"]) / predicted(driver, sense)
+              for bit, driver in drivers.items() for sense, way in (("down", "dn"), ("up", "up"))]
+    assert figures["sizer_ratio_min"] == pytest.approx(min(ratios), rel=1e-6)
+    assert figures["sizer_ratio_max"] == pytest.approx(max(ratios), rel=1e-6)
+    print(f"sizer ratios {min(ratios):.5f} to {max(ratios):.5f} over {len(ratios)} devices")
 
 
-def test_drive_counts_fingers_either_way(tmp_path):
+@pytest.mark.parametrize("case", ["drive_d9_half", "drive_d9_half_nfet"])
+def test_half_width_d9_fails_the_sizer_row(case):
+    # D9 drawn at --wn 1.5 (and --wp 7.61 in the first case) against a record of 2.995 and 15.22 um
+    figures = run_post("drive", CASES / case)
+    ratio = figures["sizer_ratio_max"]
+    assert not inside(ratio, SPECS["sizer_high"])
+    assert 1.9 < ratio < 2.3
+    assert ratio == pytest.approx(figures["r_down_d9_ohm"] / (2094.95 / 2.995), rel=1e-5)
+    print(f"{case}: D9 down {figures['r_down_d9_ohm']:.0f} ohm, sizer ratio {ratio:.3f}, outside")
+
+
+@pytest.mark.parametrize("first, second", [(0.9, 1.1), (1.1, 0.9)])
+def test_drive_takes_least_and_greatest_ratio(first, second, tmp_path):
     folder = copy_case("drive", tmp_path)
+    drivers = record_drivers(folder)
+    set_resistances(folder, {("down", 9): first * predicted(drivers[9], "down"),
+                             ("up", 0): second * predicted(drivers[0], "up")})
+    figures = run_post("drive", folder)
+    assert figures["sizer_ratio_min"] == pytest.approx(0.9, rel=1e-6)
+    assert figures["sizer_ratio_max"] == pytest.approx(1.1, rel=1e-6)
+    print(f"D9 down {first}, D0 up {second}: ratios {figures['sizer_ratio_min']:.4f} "
+          f"to {figures['sizer_ratio_max']:.4f}")
 
-    # turn every output finger so that BOT is its drain
-    lines = []
-    for line in (folder / "cells.spice").read_text().splitlines():
-        fields = line.split()
-        if len(fields) > 5 and fields[0].startswith("X") and fields[2] == "a" and fields[3] == "BOT":
-            fields[1], fields[3] = fields[3], fields[1]
-        lines.append(" ".join(fields))
-    (folder / "cells.spice").write_text("\n".join(lines) + "\n")
 
-    # compare with the mixed case
-    assert posts.drive(folder) == pytest.approx(posts.drive(CASES / "drive"), rel=1e-12)
-    print("same figures with every finger turned to BOT as drain")
+@pytest.mark.parametrize("first, second", [(0.9, 0.95), (0.95, 0.9)])
+def test_drive_takes_greatest_budget_ratio(first, second, tmp_path):
+    folder = copy_case("drive", tmp_path)
+    drivers = record_drivers(folder)
+    set_resistances(folder, {("down", 9): first * drivers[9]["r_limit_ohm"],
+                             ("up", 5): second * drivers[5]["r_limit_ohm"]})
+    figures = run_post("drive", folder)
+    assert figures["budget_ratio_max"] == pytest.approx(0.95, rel=1e-6)
+    print(f"D9 down {first}, D5 up {second} of the limit: budget {figures['budget_ratio_max']:.4f}")
+
+
+# refuse a missing or garbled sizing record
+
+def test_drive_without_record_fails(tmp_path):
+    folder = copy_case("drive", tmp_path)
+    (folder / "record.toml").unlink()
+    with pytest.raises(PostError, match="no sizing record") as error:
+        run_post("drive", folder)
+    print(error.value)
+
+
+def drop_driver(text, bit):
+    blocks = text.split("\n[[driver]]\n")
+    kept = [block for block in blocks if not block.startswith(f"bit = {bit}\n")]
+    assert len(kept) == len(blocks) - 1
+    return "\n[[driver]]\n".join(kept)
+
+
+@pytest.mark.parametrize("edit, match", [
+    (lambda text: text[:len(text) // 2] + "= =\n", "not a readable record"),
+    (lambda text: "# written by hand\n" + text, "does not begin"),
+    (lambda text: drop_driver(text, 3), "not D0 to D9"),
+    (lambda text: text.replace("wn_um = 2.995", "wn_um = 0.0"), "above zero"),
+    (lambda text: text.replace("rw_p_ohm_um = 10644.9", "rw_p_ohm_um = \"wide\""), "not a float"),
+], ids=["cut", "first_line", "no_d3", "zero_width", "text_rw"])
+def test_drive_garbled_record_fails(edit, match, tmp_path):
+    folder = copy_case("drive", tmp_path)
+    path = folder / "record.toml"
+    path.write_text(edit(path.read_text()))
+    with pytest.raises(PostError, match=match) as error:
+        run_post("drive", folder)
+    print(error.value)
 
 
 def test_split_good_case():
@@ -163,28 +232,14 @@ def test_drvsettle_good_case():
     print(f"settle_ns = {figures['settle_ns']}")
 
 
-# check the bench lone fingers against the drawn fingers
-
-@pytest.mark.parametrize("bit", ["9", "0"])
-def test_bench_lone_fingers_match_drawn_fingers(bit):
-    tokens = make_variable(f"DRIVE_cdac_drv_d{bit}").split()
-    sizes = dict(zip(tokens[::2], tokens[1::2]))
-    nmos, pmos = driver_devices(sizes["--wn"], sizes["--wp"], sizes.get("--finger-max", "4"))[-1]
-    deck = (ROOT / "benches" / "drive.sp").read_text()
-    assert posts.lone_width(deck, f"xlone_n{bit}") == pytest.approx(nmos.w / 1000, rel=1e-12)
-    assert posts.lone_width(deck, f"xlone_p{bit}") == pytest.approx(pmos.w / 1000, rel=1e-12)
-    print(f"D{bit}: lone fingers {nmos.w / 1000} and {pmos.w / 1000} um as drawn")
-
-
 # refuse missing files
 
-@pytest.mark.parametrize("post, missing", [(post, file) for post, (file, _) in FILES.items()]
-                         + [("drive", "cells.spice"), ("drive", "run.sp")])
+@pytest.mark.parametrize("post, missing", [(post, file) for post, (file, _) in FILES.items()])
 def test_missing_file_fails(post, missing, tmp_path):
     folder = copy_case(post, tmp_path)
     (folder / missing).unlink()
     with pytest.raises(PostError, match="cannot read") as error:
-        posts.POSTS[post](folder)
+        run_post(post, folder)
     print(f"{post} without {missing}: {error.value}")
 
 
@@ -241,36 +296,8 @@ def test_garbled_line_fails(post, kind, tmp_path):
     else:
         garble_table(folder / file, column, kind)
     with pytest.raises(PostError) as error:
-        posts.POSTS[post](folder)
+        run_post(post, folder)
     print(f"{post}, {kind} in {file}: {error.value}")
-
-
-@pytest.mark.parametrize("cell", ["cdac_drv_d9", "cdac_drv_d0"])
-def test_drive_netlist_without_cell_fails(cell, tmp_path):
-    folder = copy_case("drive", tmp_path)
-    path = folder / "cells.spice"
-    path.write_text(path.read_text().replace(f" {cell} ", f" {cell}_other "))
-    with pytest.raises(PostError, match=f"no subcircuit {cell}") as error:
-        posts.drive(folder)
-    print(f"{cell} missing: {error.value}")
-
-
-# edit one line of the drive case: a lone finger of another width, a garbled width, a zero width
-
-@pytest.mark.parametrize("file, old, new, match", [
-    ("run.sp", "nfet_01v8_lvt w=3 ", "nfet_01v8_lvt w=4 ", "whole number"),
-    ("cells.spice", "w=3 l=0.15", "w=3.0.0 l=0.15", None),
-    ("run.sp", "nfet_01v8_lvt w=3 ", "nfet_01v8_lvt w=0 ", None),
-], ids=["other_width", "garbled_width", "zero_width"])
-def test_drive_edited_case_fails(file, old, new, match, tmp_path):
-    folder = copy_case("drive", tmp_path)
-    path = folder / file
-    text = path.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new))
-    with pytest.raises(PostError, match=match) as error:
-        posts.drive(folder)
-    print(f"{file}: {new.strip()}: {error.value}")
 
 
 # pick the worst of two values in either order
@@ -313,17 +340,7 @@ def test_drive_wrong_sense_current_fails(column, tmp_path):
     path = folder / "drive.txt"
     set_columns(path, {column: -column_values(path)[column]})
     with pytest.raises(PostError, match="wrong sense") as error:
-        posts.drive(folder)
-    print(f"{column} turned: {error.value}")
-
-
-@pytest.mark.parametrize("column", ["i(vln9)", "i(vlp9)", "i(vln0)", "i(vlp0)"])
-def test_drive_wrong_sense_lone_current_fails(column, tmp_path):
-    folder = copy_case("drive", tmp_path)
-    path = folder / "drive.txt"
-    set_columns(path, {column: -column_values(path)[column]})
-    with pytest.raises(PostError, match="no hand figure") as error:
-        posts.drive(folder)
+        run_post("drive", folder)
     print(f"{column} turned: {error.value}")
 
 
@@ -353,19 +370,14 @@ def build_unitcap(folder, key, value):
 
 
 def build_drive(folder, key, value):
-    _, sense, bit = re.match(r"^(r|hand)_(down|up)_d(\d)", key).groups()
-    path = folder / "drive.txt"
-    sign = -1 if sense == "down" else 1
-    source = f"i(v{'dn' if sense == 'down' else 'up'}{bit})"
-    lone = f"i(vl{'n' if sense == 'down' else 'p'}{bit})"
-    fingers = FINGERS[sense, bit]
-
-    # set the resistance with a hand ratio of 1, or the ratio at the case's current
-    if key.startswith("r_"):
-        current, ratio = VDS / value, 1.0
+    drivers = record_drivers(folder)
+    match = re.match(r"^r_(down|up)_d(\d)_ohm$", key)
+    if match:
+        set_resistances(folder, {(match.group(1), int(match.group(2))): value})
+    elif key.startswith("sizer_ratio_"):
+        set_resistances(folder, {("up", 5): value * predicted(drivers[5], "up")})
     else:
-        current, ratio = abs(column_values(path)[source]), value
-    set_columns(path, {source: sign * current, lone: sign * ratio * current / fingers})
+        set_resistances(folder, {("up", 5): value * drivers[5]["r_limit_ohm"]})
 
 
 def build_split(folder, key, value):
@@ -387,7 +399,7 @@ def land(row_name, value, tmp_path):
     post, key = SPECS[row_name]["figure"].split(".")
     folder = copy_case(post, tmp_path)
     BUILDERS[post](folder, key, value)
-    figure = posts.POSTS[post](folder)[key]
+    figure = run_post(post, folder)[key]
     assert figure == pytest.approx(value, rel=1e-6)
     return figure
 
@@ -416,14 +428,6 @@ def test_figure_lands_by_the_limit(row_name, bound, side, tmp_path):
     figure = land(row_name, value, tmp_path)
     assert inside(figure, row) == (side == "inside")
     print(f"{row_name}: {row['figure']} = {figure:.6g} against {bound} {limit}, {side}")
-
-
-@pytest.mark.parametrize("ratio", [2.0, 0.5])
-@pytest.mark.parametrize("row_name", [name for name in ROWS if name.startswith("hand_")])
-def test_hand_ratio_far_off_is_outside(row_name, ratio, tmp_path):
-    figure = land(row_name, ratio, tmp_path)
-    assert not inside(figure, SPECS[row_name])
-    print(f"{row_name}: ratio {figure:.3g} outside")
 
 
 # run the command line
@@ -457,10 +461,19 @@ def test_main_failing_input(monkeypatch, capsys, tmp_path):
     print(output.err.strip())
 
 
+def test_main_drive_without_record(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES / "drive"))
+    assert posts.main(["drive"]) == 2
+    error = capsys.readouterr().err
+    assert error.startswith("usage:")
+    print(error.strip())
+
+
 @pytest.mark.parametrize("post", list(FILES))
 def test_main_prints_figures(post, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(CASES / post))
-    assert posts.main([post]) == 0
+    record = [str(CASES / post / "record.toml")] if post in posts.RECORD_POSTS else []
+    assert posts.main([post, *record]) == 0
 
     # read back 'name = value' lines
     output = capsys.readouterr()
@@ -470,5 +483,5 @@ def test_main_prints_figures(post, monkeypatch, capsys):
         assert match, line
         printed[match.group(1)] = float(match.group(2))
     assert output.err == ""
-    assert printed == pytest.approx(posts.POSTS[post](CASES / post), rel=1e-5)
+    assert printed == pytest.approx(run_post(post, CASES / post), rel=1e-5)
     print(output.out.strip())

@@ -8,22 +8,24 @@ import pytest
 from plumb.cli import main
 from plumb.schematic import driver_schematic
 
+from plumb.records import read_sizing
+
 from makefile import make_variable
 
 ROOT = Path(__file__).parent.parent
-DRIVERS = ["cdac_drv_d9", "cdac_drv_d0"]
-FLAGS = {"--wn": "wn_um", "--wp": "wp_um", "--finger-max": "finger_max_um"}
+RECORD = ROOT / "records" / "cdac10.toml"
+BITS = list(range(9, -1, -1))
+DRIVERS = [f"cdac_drv_d{bit}" for bit in BITS]
 DEVICE = re.compile(r"^C \{sky130_fd_pr/(\w+)\.sym\} .* \{(.*)\}$")
 
 
-def drive_arguments(cell):
-    return make_variable(f"DRIVE_{cell}").split()
+def bit_of(cell):
+    return int(cell.removeprefix("cdac_drv_d"))
 
 
 def drive_sizes(cell):
-    tokens = drive_arguments(cell)
-    assert len(tokens) % 2 == 0 and all(flag in FLAGS for flag in tokens[::2]), tokens
-    return {FLAGS[flag]: value for flag, value in zip(tokens[::2], tokens[1::2])}
+    driver = read_sizing(RECORD)["drivers"][bit_of(cell)]
+    return {"wn_um": str(driver["wn_um"]), "wp_um": str(driver["wp_um"])}
 
 
 def devices(text):
@@ -37,8 +39,9 @@ def devices(text):
 
 
 def test_makefile_lists_the_drivers():
-    assert make_variable("DRIVERS").split() == DRIVERS
-    print(f"DRIVERS = {' '.join(DRIVERS)}")
+    assert make_variable("BITS").split() == [str(bit) for bit in BITS]
+    assert make_variable("DRIVERS") == "$(BITS:%=cdac_drv_d%)"
+    print(f"BITS = {make_variable('BITS')}")
 
 
 # compare the committed schematics with the generator
@@ -53,11 +56,12 @@ def test_committed_schematic_matches_generator(cell):
 
 @pytest.mark.parametrize("cell", DRIVERS)
 def test_cli_rebuilds_committed_schematic(cell, tmp_path):
-    # run the Makefile's own command line
+    # run the Makefile's command line on the committed record
     output = tmp_path / f"{cell}.sch"
-    assert main(["driver-sch", "--cell", cell, *drive_arguments(cell), "-o", str(output)]) == 0
+    arguments = ["--record", str(RECORD), "--bit", str(bit_of(cell))]
+    assert main(["driver-sch", "--cell", cell, *arguments, "-o", str(output)]) == 0
     assert output.read_text() == (ROOT / "xschem" / f"{cell}.sch").read_text()
-    print(f"{cell}: plumb driver-sch {' '.join(drive_arguments(cell))} agrees")
+    print(f"{cell}: plumb driver-sch --bit {bit_of(cell)} on the committed record agrees")
 
 
 # check the header
@@ -75,7 +79,7 @@ def test_header_names_xschem_and_plumb(cell):
 @pytest.mark.parametrize("cell", DRIVERS)
 def test_devices_meet_kit_minimums(cell):
     found = devices((ROOT / "xschem" / f"{cell}.sch").read_text())
-    assert len(found) == 8, [params["name"] for _, params in found]
+    assert len(found) == 10, [params["name"] for _, params in found]
 
     # hold W to 0.42 um and the pfet L to 0.35 um
     for model, params in found:
@@ -83,3 +87,15 @@ def test_devices_meet_kit_minimums(cell):
         if model.startswith("pfet"):
             assert float(params["L"]) >= 0.35, f"{params['name']} L={params['L']}"
         print(f"{cell} {params['name']}: {model} W={params['W']} L={params['L']} mult={params['mult']}")
+
+
+# check the output stage against the sizing record
+
+@pytest.mark.parametrize("cell", DRIVERS)
+def test_output_widths_follow_the_record(cell):
+    found = {params["name"]: params for _, params in devices((ROOT / "xschem" / f"{cell}.sch").read_text())}
+    sizes = drive_sizes(cell)
+    for name, key in (("MNO", "wn_um"), ("MPO", "wp_um")):
+        total = float(found[name]["W"]) * int(found[name]["mult"])
+        assert total == pytest.approx(float(sizes[key]), abs=1e-9)
+        print(f"{cell} {name}: {found[name]['mult']} x {found[name]['W']} um = {total:g} um, record {sizes[key]} um")

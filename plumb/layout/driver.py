@@ -1,14 +1,17 @@
 # Bottom-plate driver
 
 import math
+from typing import NamedTuple
 
-from .magic import Canvas, LayoutError, to_nm
+from .magic import GRID_NM, Canvas, LayoutError, to_nm
 
 # sky130 lvt devices, nm
 NFET_L_NM = 150
 PFET_L_MIN_NM = 350
 W_MIN_NM = 420
 FINGER_MAX_NM = 50000
+FINGER_LIMIT_UM = 4.0
+BUFFER_RATIO = 4
 
 END_SD = 270
 MID_SD = 280
@@ -28,7 +31,7 @@ NWELL_OVER_PDIFF = 180
 NWELL_SPACING = 1270
 MET2_SPACING = 140
 
-NETS = ("D", "DN", "A", "B", "BOT")
+NETS = ("D", "DN", "A", "B", "G", "BOT")
 
 
 class Mos:
@@ -120,16 +123,41 @@ class Mos:
         return pad, strap, drains[-1]
 
 
+def exact_split(width_nm, finger_max_nm):
+    """Equal fingers on the grid that make up the width exactly, the fewest that the limit allows."""
+    least = max(1, math.ceil(width_nm / finger_max_nm))
+    for count in range(least, 2 * least + 1):
+        finger = width_nm // count
+        if width_nm % count == 0 and finger % GRID_NM == 0 and finger >= W_MIN_NM:
+            return finger, count
+    return None
+
+
 def fingers(width_nm, finger_max_nm, what):
-    count = max(1, math.ceil(width_nm / finger_max_nm))
-    if width_nm % count or (width_nm // count) % 5:
-        raise LayoutError(f"{what} of {width_nm / 1000} um does not split into {count} fingers on the grid")
-    if width_nm // count < W_MIN_NM:
-        raise LayoutError(f"{what} of {width_nm / 1000} um gives fingers under the 0.42 um device minimum")
-    return width_nm // count, count
+    split = exact_split(width_nm, finger_max_nm)
+    if split is None:
+        drawable = drawable_width(width_nm / 1000, finger_max_nm / 1000)
+        raise LayoutError(f"{what} of {width_nm / 1000} um does not split into equal fingers on the grid; "
+                          f"{drawable.width_um:g} um does")
+    return split
 
 
-def driver_devices(wn_um, wp_um, finger_max_um=4.0, lp_um=0.35):
+class Shape(NamedTuple):
+    width_um: float
+    finger_um: float
+    count: int
+
+
+def drawable_width(asked_um, finger_max_um=FINGER_LIMIT_UM):
+    """The asked width rounded up so that the fewest fingers under the limit split it on the grid."""
+    finger_max = to_nm(finger_max_um, "finger limit")
+    asked = max(W_MIN_NM, math.ceil(float(asked_um) * 1000 / GRID_NM - 1e-9) * GRID_NM)
+    count = max(1, math.ceil(asked / finger_max))
+    finger = math.ceil(asked / count / GRID_NM) * GRID_NM
+    return Shape(finger * count / 1000, finger / 1000, count)
+
+
+def driver_devices(wn_um, wp_um, finger_max_um=FINGER_LIMIT_UM, lp_um=0.35):
     """The devices of a driver with the given output widths."""
     wn = to_nm(wn_um, "output nfet width")
     wp = to_nm(wp_um, "output pfet width")
@@ -146,6 +174,10 @@ def driver_devices(wn_um, wp_um, finger_max_um=4.0, lp_um=0.35):
         raise LayoutError(f"pfet length {lp_um} um is under 0.35 um")
     fn, nfn = fingers(wn, finger_max, "output nfet width")
     fp, nfp = fingers(wp, finger_max, "output pfet width")
+    buffer_n = to_nm(drawable_width(wn / BUFFER_RATIO / 1000, finger_max_um).width_um, "buffer nfet width")
+    buffer_p = to_nm(drawable_width(wp / BUFFER_RATIO / 1000, finger_max_um).width_um, "buffer pfet width")
+    bn, nbn = fingers(buffer_n, finger_max, "buffer nfet width")
+    bp, nbp = fingers(buffer_p, finger_max, "buffer pfet width")
     return [
         # input inverter, VDD domain
         (Mos("MNI", "n", 420, NFET_L_NM, 1, "D", "DN", "VSS"),
@@ -155,13 +187,16 @@ def driver_devices(wn_um, wp_um, finger_max_um=4.0, lp_um=0.35):
          Mos("MP1", "p", 840, lp, 1, "B", "A", "VREF", pad_shift=700)),
         (Mos("MN2", "n", 1000, NFET_L_NM, 1, "DN", "B", "VSS"),
          Mos("MP2", "p", 840, lp, 1, "A", "B", "VREF", pad_shift=700)),
+        # buffer from the shifter's other side, so that the latch carries no output gate
+        (Mos("MNB", "n", bn, NFET_L_NM, nbn, "B", "G", "VSS"),
+         Mos("MPB", "p", bp, lp, nbp, "B", "G", "VREF")),
         # output stage
-        (Mos("MNO", "n", fn, NFET_L_NM, nfn, "A", "BOT", "VSS"),
-         Mos("MPO", "p", fp, lp, nfp, "A", "BOT", "VREF")),
+        (Mos("MNO", "n", fn, NFET_L_NM, nfn, "G", "BOT", "VSS"),
+         Mos("MPO", "p", fp, lp, nfp, "G", "BOT", "VREF")),
     ]
 
 
-def driver_canvas(cell, wn_um, wp_um, finger_max_um=4.0, lp_um=0.35):
+def driver_canvas(cell, wn_um, wp_um, finger_max_um=FINGER_LIMIT_UM, lp_um=0.35):
     columns = driver_devices(wn_um, wp_um, finger_max_um, lp_um)
     canvas = Canvas(cell)
 
@@ -262,7 +297,7 @@ def check_stubs(stubs, tracks):
                 raise LayoutError(f"met2 stubs of {net} and {other} collide at x = {sx} nm and {ox} nm")
 
 
-def driver_tcl(cell, wn_um, wp_um, finger_max_um=4.0, lp_um=0.35):
+def driver_tcl(cell, wn_um, wp_um, finger_max_um=FINGER_LIMIT_UM, lp_um=0.35):
     canvas = driver_canvas(cell, wn_um, wp_um, finger_max_um, lp_um)
     title = f"{cell}, output nfet {float(wn_um):g} um, pfet {float(wp_um):g} um, written by plumb"
     return canvas.tcl(title)
