@@ -1,0 +1,245 @@
+Design review
+=============
+
+The plan of Plumb was read in three rounds before the first cells were drawn.
+The first round (R1 to R12) looked for failures of ordinary operation, of limits
+and of budgets. The second (S1 to S4) read four cases of the sampler and the
+split supplies, and the third (T1 to T4) read the revised sampler. This table
+gives each finding with the case that fails, its severity, what was done about
+it, and the test or run that covers it now. Where the part is not built yet, the
+covering entry is the row of ``signoff/pending`` that holds it. Every CI run
+prints that list, and no release is cut while it holds a row.
+
+Severity is high where the block would miss its specification or where sign-off
+could not notice a fault, medium where a figure would be measured wrongly, and
+low where only a stretch figure or a report is affected.
+
+The figures below name the run that made them. "The full run" is ``make
+signoff`` (``signoff run signoff/cdac10.toml``) on the commit that added this
+table, and "the sizing run" is ``plumb size`` with no arguments, which wrote
+``records/cdac10.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - A transmission gate on TOP cannot hold the top plate. At ff, 85 C and
+       VIN = VREF an off pfet_01v8_lvt of L 0.35 um leaks about 190 nA per um,
+       against 2.2 nA for the whole node.
+     - High
+     - The sampler is a bootstrapped nfet_01v8_lvt, and no pfet touches TOP.
+       Not built yet.
+     - Pending ``plumb:sampler``, ``cdac10:spec:droop`` and
+       ``plumb:sampler:gate_stress``.
+   * - R2
+     - Nothing checked that the block samples at all. A switch shrunk until
+       droop passes leaves 75% of a step on TOP after 200 ns at ss and -40 C.
+     - High
+     - The locked track row holds 0.5 LSB at the end of the sampling phase at
+       0, VREF/2 and VREF. The track bench is not built yet.
+     - Locked row ``track``, which fails in every run and stands as
+       ``cdac10:spec:track``.
+   * - R3
+     - The droop bench tested the wrong inputs over the wrong time (1.1 VREF,
+       0.1 VREF, a signed droop, a 1 us hold, the sample-to-hold step).
+     - Medium
+     - The droop bench will use 0, VREF/2 and VREF of the corner and the
+       magnitude of the change over 800 ns from the settled code. Not built yet.
+     - Pending ``cdac10:spec:droop``.
+   * - R4
+     - The fault drop_sqrt could not be caught once the array is rebuilt. The
+       patched bound grows Cu about 1000 times, and the drivers follow past the
+       model's width bins, so every run is void.
+     - High
+     - ``make`` runs ``plumb size`` before it builds anything, and the
+       committed ``records/cdac10.toml`` and ``.spice`` are held by
+       ``[[rebuilt]]`` to the copies that this run writes. The fault
+       ``drop_sqrt`` patches the lost square root into the bound, and the
+       rebuilt record then differs. Driver devices are drawn in fingers of at
+       most 4 um, and the generator refuses a finger limit over 50 um.
+       The weights-bench catch runs with the array.
+     - Fault ``drop_sqrt`` (passes in the full run);
+       ``tests/test_bound.py::test_two_more_bits_give_four_times_the_area``;
+       pending ``plumb:fault:drop_sqrt_mc``.
+   * - R5
+     - CI did not fit 60 minutes on 2 cores (286 runs of 15 s each take 36
+       minutes before DRC, extraction, rebuilds and tests).
+     - Medium
+     - ``.ci/run`` prints the time of each step, and the runs are counted, not
+       timed.
+     - ``doc/ci_times.md``.
+   * - R6
+     - The centroid check failed the plan's own placement. In a 32 x 32 core
+       D0 and the terminating unit sit 0.71 pitch from the centre.
+     - High
+     - Every group of two or more units is to have its centroid exactly at the
+       centre, with D0 and the terminating unit a point-symmetric pair. Not
+       built yet.
+     - Pending ``plumb:array`` and ``plumb:check_layout``.
+   * - R7
+     - The documents comparison would flag the worked example that it must
+       reproduce. At 12 bits s_u is 0.260%, 30% off the documents' 0.37%,
+       which is the pair sigma.
+     - Medium
+     - ``plumb documents`` compares the pair sigma, sqrt(2) s_u, and names the
+       column so. At 12 bits it prints 0.368%, 7.37 um² and 14.7 fF against
+       0.37%, 7.3 um² and 14.6 fF. The 8-bit and 10-bit rows differ by more
+       than 10% and are flagged, and they are printed for reference only. The
+       8-bit error budget adds to 0.51 LSB in root-sum-square, where the
+       document states 0.55 LSB.
+     - ``tests/test_documents.py``;
+       ``tests/test_bound.py::test_twelve_bit_worked_example``.
+   * - R8
+     - Budgets were taken at nominal passives, not at the judged corners. At ss
+       with cap high Cu is 8.09 fF, so settling needs under 1.39 kOhm, not 1.8.
+     - High
+     - ``plumb size`` measures the drawn unit in the kit's MIM model at each
+       budget corner and sets every budget there. The sizing run gives Cu of
+       6.516 fF at tt, 8.050 fF at ss with cap high and 5.205 fF at ff with
+       cap low (1.655 um side). The D9 limit is then 1400 Ohm on 2.061 pF, and
+       the driver is sized for 700 Ohm. The sampler budgets are a switch under
+       2546 Ohm, 2.15 nA into TOP and 1.41 fC at turn-off. In the full run the
+       D9 driver measures 700 Ohm down and 699 Ohm up at ss, and no driver
+       passes half of its own limit (``driver_budget`` 0.50).
+     - ``tests/test_sizing.py`` (each budget and each corner's unit against a
+       hand value); own rows ``msb_pull_down``, ``msb_pull_up``,
+       ``driver_budget``, ``sizer_low`` and ``sizer_high``.
+   * - R9
+     - The fit could not notice a lost seed, because ngspice draws anew in
+       each process without one.
+     - Medium
+     - The fit is to set ``.option seed=N``, and a seed run twice must repeat
+       exactly. Not built yet.
+     - Pending ``plumb:fit``.
+   * - R10
+     - The area figure was below what the capm rules allow (about 13,700 um²
+       for the 36 x 36 field against a 14,000 um² block).
+     - Low
+     - The stretch row is 15,000 um², and the field area is to be printed
+       beside it. Every run prints the area of each drawn cell.
+     - Pending ``plumb:stretch:area``.
+   * - R11
+     - Leakage during a weight measurement biases the mid step by about
+       -0.16 LSB in an 80 ns window.
+     - Medium
+     - Each bit is to be switched up and then down, so the leakage cancels.
+       Not built yet.
+     - Pending ``cdac10:spec:mid_sigma`` and the other weights rows.
+   * - R12
+     - A slow driver would be clipped, not measured (45 to 55 ns under the
+       fault eighth_switch).
+     - Medium
+     - The own bench ``drvsettle`` gives each edge of the D9 driver a 200 ns
+       window. The settle bench of the array is to have 400 ns.
+     - Own row ``msb_driver_settle`` (15.1 ns at ss in the full run); pending
+       ``cdac10:spec:msb_settle`` and ``plumb:fault:eighth_switch``.
+   * - S1
+     - The bootstrapped switch sees up to 2.64 V from gate to TOP at 1.32 V on
+       a full-scale step, because the gate jumps to VIN + VDD while TOP lags.
+     - High
+     - The gate is driven to VREF for 20 ns and the boost is then ramped in
+       over 20 ns from a VREF-domain bootstrap. Not built yet.
+     - Pending ``plumb:sampler:gate_stress``.
+   * - S2
+     - With VREF above VDD the output pfets do not turn off (VREF 1.32 V, VDD
+       1.08 V leaves 0.24 V of gate drive on the MSB pfet).
+     - High
+     - Every driver has a level shifter into the VREF domain and a buffer
+       from it to the output stage. Gating the output stage from VDD (fault
+       ``vdd_gate_drive``) moves the code-low plate of D9 by 15.8 LSB at ff,
+       85 C, VDD 1.08 V and VREF 1.32 V in the full run.
+     - Own rows ``split_vref_high`` and ``split_vref_low`` (under 3e-8 LSB in
+       the full run), ``msb_driver_settle_vref_high`` and ``_low``; fault
+       ``vdd_gate_drive``; pending ``plumb:split_supply:array``.
+   * - S3
+     - No bench measures the turn-off error. A 20 um stand-in held 1.65 to
+       2.33 LSB low at tt, while the track row read TOP before the switch
+       opened.
+     - High
+     - The track bench is to read TOP after the gate is low, against VIN at
+       the falling edge. The turn-off budget is 1.41 fC in the sizing run.
+     - Pending ``plumb:sampler:turn_off``.
+   * - S4
+     - The device-voltage check left out drain-to-source voltage. The upper
+       nfet of a two-device gate pull-down reached 2.14 to 2.41 V for 120 to
+       190 ps in a probe.
+     - Medium
+     - The stress bench is to judge the magnitudes of Vgs, Vgd, Vds and the junctions of
+       every sampler device at all times. Not built yet.
+     - Pending ``plumb:sampler:device_voltages``.
+   * - T1
+     - A boost of 0.86 VDD leaves 5 mV for a preset of TOP to VCM, which a
+       weak preset nfet cannot reach in 20 ns.
+     - High
+     - No preset. The gate ramp of S1 lets TOP follow the gate. Step cases
+       start from the other end of the range, and ss at -40 C and 1.32 V is
+       added to the stress runs.
+     - Pending ``plumb:sampler`` and ``plumb:sampler:gate_stress``.
+   * - T2
+     - A rule on the gate-to-body voltage while the device has no channel
+       fails a sound switch (1.92 V to 1.80 V for 12 to 24 ps at turn-off).
+     - Medium
+     - Vgs, Vgd and Vds are judged at all times, and Vgb only in
+       accumulation. Not built yet.
+     - Pending ``plumb:sampler:gate_stress``.
+   * - T3
+     - A preset to VCM loads the comparator's reference with the previous
+       sample (about 37 mV on a 10 kOhm source with 100 pF).
+     - Medium
+     - None needed. The plan has no preset and no VCM port on the CDAC, so
+       the case cannot arise.
+     - No longer applies.
+   * - T4
+     - The sampler budgets assumed VREF = VDD. VDD 1.08 V with VREF 1.32 V
+       leaves 0.54 LSB of tracking error, and VREF 1.08 V shrinks the turn-off
+       budget.
+     - High
+     - The bootstrap runs from VREF. ``plumb size`` sets the turn-off budget at
+       VREF 1.08 V (1.41 fC in the sizing run). The track bench is to run at
+       both split pairs as own rows.
+     - ``tests/test_sizing.py::test_sampler_budgets``; pending
+       ``plumb:sampler:track_split``.
+
+Probe runs of the second round
+------------------------------
+
+The second round simulated nothing, so each case was checked by the shortest run
+that shows it. Cases 1, 3 and 4 concern the sampler, which is not built, so they
+were run by ``benches/probes/run.sh`` on a stand-in: a
+sky130_fd_pr__nfet_01v8_lvt switch with an ideal bootstrap battery and an ideal
+array capacitor. Case 2 was run on the extracted drivers by ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 14 80
+
+   * - Case
+     - Verdict
+     - What the run showed
+   * - S1
+     - Holds
+     - Peak gate-to-TOP of 2.34 V for a 20 um switch and 2.62 V for a 1 um
+       switch at ff, -40 C and 1.32 V, and 2.23 V and 2.39 V at tt and 1.2 V.
+       The stand-in also shows 2.64 V from the boosted gate to the body for the
+       whole tracking phase.
+   * - S2
+     - Held, fixed
+     - With the output stage gated from VDD, the code-low bottom plate of D9
+       moved by 10.1 LSB at ff, 85 C, VDD 1.08 V and VREF 1.32 V, in the run
+       that added the level shifters.
+   * - S3
+     - Holds
+     - With a 20 um switch at tt and 1.2 V, TOP holds 1.65, 1.99 and 2.33 LSB
+       below VIN at VIN = 0, 0.6 and 1.2 V, read 5 ns after a 0.2 ns gate
+       fall. About 0.6 to 1.4 LSB of it comes after the channel cuts off.
+   * - S4
+     - Holds in part
+     - The upper nfet peaks at 2.26 to 2.41 V at ff, -40 C and 1.32 V, and at
+       2.14 to 2.25 V at tt, above 1.8 V for 120 to 190 ps on every release.
+       It also sits at 1.4 to 1.6 V during the whole tracking phase.

@@ -16,12 +16,45 @@ is not met or not built yet stands in `signoff/pending` with its reason.
 You need a Linux machine with the tools below on `PATH` and `PDK_ROOT` set to the
 folder that holds the sky130A kit. Two commands do all set-up:
 
-    make           # builds the cells and runs signoff on the default configuration
-    make test      # builds the cells and runs the tests
+    make           # sizes the default configuration, builds the cells and runs signoff
+    make test      # sizes, builds the cells and runs the tests
 
-Both create a Python virtual environment in `.venv` on first use. CI runs
+Both create a Python virtual environment in `.venv` on first use. The default
+configuration is sky130A, 10 bit and a margin of 2. `make` first runs `plumb size`,
+which writes `build/records/cdac10.toml`, and every cell takes its sizes from that
+record. The committed `records/cdac10.toml` must equal it, so a change of the
+bound or the sizer shows up in `signoff run` as a rebuilt file that differs. CI runs
 `bash .ci/run`, which does the same from a fresh clone with an empty `HOME`,
 prints the time of each step and then prints `signoff/pending`.
+
+## Sizing
+
+`plumb size` gives the smallest unit capacitor that keeps a binary CDAC
+monotonic. It holds k = 3 sigma of the step at the half-array flip, where
+2^N - 1 units change side, within the DNL target divided by the margin. The
+pair coefficient comes from the kit's own statistical model until the fit of
+`plumb fit` exists. The drawn side is rounded up to the 0.005 um grid and never
+falls under the capm minimum of 1.0 um.
+
+    .venv/bin/python -m plumb size                      # the default configuration
+    .venv/bin/python -m plumb size --bits 12 --margin 1 -o build/records/n12.toml
+
+Every input of the bound is an option (`--bits`, `--margin`, `--dnl`, `--k`,
+`--coefficient`, `--density`, `--dw`). The command prints the unit, the
+predicted step sigma at every major carry, the unit at each budget corner, the
+sampler budgets and a table of the ten bottom-plate drivers, and writes the
+record and a `.param` view of it for testbenches. Each driver is sized for half
+of its bit's 20 ns settling limit at ss, 1.08 V and 85 C with cap high, from an
+R.W of each output device that ngspice measures there. The table gives each
+width as asked and as drawn, because a width is rounded up until equal fingers
+of at most 4 um fall on the grid.
+
+`plumb documents` holds the bound against the reference documents. It prints
+the table of "SAR ADC capacitor DAC: how monotonicity bounds the minimum unit
+capacitor" (section 3.2) at 8 to 14 bits with the documents' inputs, flags a
+difference of more than 10%, and recomputes the error budget of "An 8-bit SAR
+ADC from specification to layout" (section 3.1). The documents are kept as
+copied, in Chinese, in `plumb/references/`.
 
 ## Tools
 
@@ -41,19 +74,20 @@ All Python packages come from PyPI. No package was refused or replaced.
 
 | Cell | Contents | Built by |
 |---|---|---|
-| `cdac_unit` | one cap_mim_m3_1 unit, TOP on capm and met4, BOT on met3, side 1.66 um | `plumb unit` |
-| `cdac_drv_d9` | MSB bottom-plate driver: level shifter and an output stage of 6 um nfet and 20 um pfet | `plumb driver` |
-| `cdac_drv_d0` | D0 bottom-plate driver, output stage of minimum devices | `plumb driver` |
+| `cdac_unit` | one cap_mim_m3_1 unit, TOP on capm and met4, BOT on met3, at the record's side (1.655 um) | `plumb unit` |
+| `cdac_drv_d9` to `cdac_drv_d0` | bottom-plate drivers: level shifter into the VREF domain, buffer and output stage at the record's widths | `plumb driver` |
 
 See `doc/cells.md` for the ports, the sizes and the measured figures of each
-cell, and `doc/design_review.md` for the findings of the design review and where
-each is covered.
+cell, and `doc/design_review.rst` for the findings of the design review, their
+severity and the test or run that covers each.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `plumb/` | the Python package: generators, bench post scripts and the command line |
+| `plumb/` | the Python package: the bound, the sizer, generators, bench post scripts and the command line |
+| `plumb/references/` | the reference documents, copied unchanged, with their index |
+| `records/` | the sizing record of the default configuration, written by `plumb size` |
 | `plumb/layout/` | Magic Tcl writers of the cells |
 | `xschem/` | schematics; the driver schematics are written by `plumb driver-sch` |
 | `benches/` | ngspice decks of the own cell rows; `benches/probes/` holds review probes |
