@@ -10,6 +10,7 @@ PYTHON := $(VENV)/bin/python
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
 RECORD := build/records/cdac10.toml
+FIT_RECORD := records/mim_fit.toml
 SIZER := $(addprefix plumb/,bound.py kit.py records.py sizing.py switches.py layout/driver.py layout/magic.py)
 BITS := 9 8 7 6 5 4 3 2 1 0
 DRIVERS := $(BITS:%=cdac_drv_d%)
@@ -17,9 +18,9 @@ CELLS := cdac_unit $(DRIVERS)
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-SCHEMATICS := $(DRIVERS:%=build/xschem/%.sch)
+SCHEMATICS := $(CELLS:%=build/xschem/%.sch)
 
-.PHONY: all venv size cells schematics test signoff clean
+.PHONY: all venv fit fit-short check-fit size cells schematics test signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -37,10 +38,24 @@ cells: $(GDS) $(NETLISTS)
 
 schematics: $(SCHEMATICS)
 
+# fit the MIM mismatch coefficient, only when its record is missing
+fit: $(FIT_RECORD)
+
+$(FIT_RECORD): | venv
+	$(PYTHON) -m plumb fit -o $@
+
+# short fit of fixed size, held to the model's stated term as the full one is
+fit-short: | venv
+	$(PYTHON) -m plumb fit --samples 3 --pairs 50 -o build/fit/short.toml
+
+# refit the committed pairs of a short fit, with no ngspice run
+check-fit: | venv
+	$(PYTHON) -m plumb fit --from-table tests/cases/fit/pairs.csv -o build/fit/check.toml
+
 # size the default configuration; the committed records/cdac10.toml is held to this copy
 size: $(RECORD)
 
-$(RECORD) $(RECORD:.toml=.spice) &: $(SIZER) | venv
+$(RECORD) $(RECORD:.toml=.spice) &: $(SIZER) $(FIT_RECORD) | venv
 	@mkdir -p $(@D)
 	$(PYTHON) -m plumb size -o $@
 
@@ -58,14 +73,14 @@ build/gds/%.gds: build/tcl/%.tcl plumb/layout/write_gds.tcl plumb/layout/build_c
 	@mkdir -p $(@D) build/mag
 	plumb/layout/build_cell.sh $* $< $@ build/mag/$*.log
 
-# driver schematics from the generator; the committed copies in xschem/ are held to these
+# schematics from the generator; the committed copies in xschem/ are held to these
 build/xschem/cdac_drv_d%.sch: $(RECORD) $(wildcard plumb/*.py plumb/layout/*.py) | venv
 	@mkdir -p $(@D)
 	$(PYTHON) -m plumb driver-sch --cell cdac_drv_d$* --record $(RECORD) --bit $* -o $@
 
-build/xschem/cdac_unit.sch: xschem/cdac_unit.sch
+build/xschem/cdac_unit.sch: $(RECORD) plumb/schematic.py | venv
 	@mkdir -p $(@D)
-	cp $< $@
+	$(PYTHON) -m plumb unit-sch --record $(RECORD) -o $@
 
 # SPICE netlists from xschem
 build/netlist/%.spice: build/xschem/%.sch

@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+import tomllib
 from pathlib import Path
 
 from .bound import BoundError
@@ -10,10 +11,17 @@ from .layout.driver import driver_tcl
 from .layout.magic import LayoutError
 from .layout.unit import unit_tcl
 from .records import RecordError, read_sizing, write_record
-from .schematic import driver_schematic
+from .schematic import driver_schematic, unit_schematic
 from .switches import SizeError
 
 RECORD = "records/cdac10.toml"
+FIT_RECORD = "records/mim_fit.toml"
+
+
+def fit_errors():
+    # load the fit only when asked, because pandas, scipy and spicelib take a second to import
+    from .fit import FitError
+    return FitError
 
 
 def write(path, text):
@@ -39,27 +47,65 @@ def sized_driver(args):
     return str(drivers[args.bit]["wn_um"]), str(drivers[args.bit]["wp_um"])
 
 
-def size_command(args, argv):
-    from .sizing import size
-
-    # keep the sizing arguments, not the output path, in the record's first line
+def given_arguments(argv, outputs):
+    """The command's arguments without its output paths, for a record's first line."""
     given = []
     skip = False
     for word in argv[1:]:
         if skip:
             skip = False
-        elif word in ("-o", "--output"):
+        elif word in outputs:
             skip = True
-        elif not word.startswith(("-o", "--output=")):
+        elif not word.startswith(tuple(f"{flag}=" for flag in outputs) + ("-o",)):
             given.append(word)
+    return given
+
+
+def size_command(args, argv):
+    from .sizing import size
+
+    # take the fit record if there is one; a path given with --fit must exist
+    fit = args.fit
+    if fit is None and Path(FIT_RECORD).is_file():
+        fit = FIT_RECORD
     record, parameters, report = size(kit=args.kit, bits=args.bits, margin=args.margin, dnl=args.dnl, k=args.k,
-                          coefficient=args.coefficient, density=args.density, dw=args.dw,
-                          side_min=args.side_min, grid=args.grid, arguments=given)
+                                      coefficient=args.coefficient, density=args.density, dw=args.dw,
+                                      side_min=args.side_min, grid=args.grid, fit=fit,
+                                      arguments=given_arguments(argv, ("-o", "--output")))
     sys.stdout.write(report)
     spice = Path(args.output).with_suffix(".spice")
     write_record(args.output, record)
     write_record(spice, parameters)
     print(f"plumb: wrote {args.output} and {spice}")
+
+
+def fit_command(args, argv):
+    from .fit import fit, plot, refit, table_text
+
+    given = given_arguments(argv, ("-o", "--output", "--plot", "--table"))
+    if args.from_table:
+        record, result, report, table = refit(args.from_table, kit=args.kit, arguments=given)
+    else:
+        record, result, report, table = fit(kit=args.kit, section=args.section, sides=parse_sides(args.sides),
+                                            pairs=args.pairs, samples=args.samples, first_seed=args.first_seed,
+                                            workers=args.workers, arguments=given)
+    sys.stdout.write(report)
+    write_record(args.output, record)
+    picture = args.plot or str(Path(args.output).with_suffix(".png"))
+    plot(result, picture, tomllib.loads(record)["fit"]["stated_pct_um"])
+    written = [args.output, picture]
+    if args.table:
+        write_record(args.table, table_text(record, table))
+        written.append(args.table)
+    print(f"plumb: wrote {', '.join(written)}")
+
+
+def parse_sides(text):
+    try:
+        sides = [float(word) for word in text.split(",")]
+    except ValueError:
+        raise RecordError(f"--sides takes sides in um separated by commas, not {text!r}") from None
+    return sides
 
 
 def main(argv=None):
@@ -78,7 +124,21 @@ def main(argv=None):
     size.add_argument("--dw", type=float, help="edge bias added to the drawn side in um (default: the model's)")
     size.add_argument("--side-min", type=float, default=1.0, help="capm minimum width in um")
     size.add_argument("--grid", type=float, default=0.005, help="drawing grid in um")
+    size.add_argument("--fit", help=f"fit record of the coefficient (default: {FIT_RECORD} if it exists)")
     size.add_argument("-o", "--output", default=RECORD)
+
+    fitting = commands.add_parser("fit", help="fit the MIM pair mismatch coefficient from seeded Monte Carlo")
+    fitting.add_argument("--kit", default=DEFAULT_KIT)
+    fitting.add_argument("--section", default="tt_mm", help="section of the combined library")
+    fitting.add_argument("--sides", default="1,2,4,8", help="drawn sides in um")
+    fitting.add_argument("--pairs", type=int, default=100, help="pairs at each side in every sample")
+    fitting.add_argument("--samples", type=int, default=8, help="samples, one ngspice run and seed each")
+    fitting.add_argument("--first-seed", type=int, default=1)
+    fitting.add_argument("--workers", type=int, help="ngspice runs side by side (default: the usable cores)")
+    fitting.add_argument("--from-table", help="fit the pairs table of an earlier fit instead of running ngspice")
+    fitting.add_argument("--plot", help="PNG of the fit (default: beside the record)")
+    fitting.add_argument("--table", help="also write the pairs as CSV")
+    fitting.add_argument("-o", "--output", default=FIT_RECORD)
 
     commands.add_parser("documents", help="the bound against the reference documents' table")
 
@@ -87,6 +147,11 @@ def main(argv=None):
     unit.add_argument("--record", help="take the side from this sizing record")
     unit.add_argument("--cell", default="cdac_unit")
     unit.add_argument("-o", "--output", default="-")
+
+    unit_sch = commands.add_parser("unit-sch", help="xschem schematic of the unit capacitor")
+    unit_sch.add_argument("--record", required=True, help="take the side from this sizing record")
+    unit_sch.add_argument("--cell", default="cdac_unit")
+    unit_sch.add_argument("-o", "--output", default="-")
 
     for name, text in (("driver", "Magic Tcl of a bottom-plate driver"),
                        ("driver-sch", "xschem schematic of a bottom-plate driver")):
@@ -103,6 +168,8 @@ def main(argv=None):
     try:
         if args.command == "size":
             size_command(args, argv)
+        elif args.command == "fit":
+            fit_command(args, argv)
         elif args.command == "documents":
             from .documents import DocumentsError, report
             try:
@@ -114,13 +181,16 @@ def main(argv=None):
                 raise RecordError("give either --side or --record")
             side = args.side if args.record is None else str(read_sizing(args.record)["unit"]["side_um"])
             write(args.output, unit_tcl(side, args.cell))
+        elif args.command == "unit-sch":
+            side = read_sizing(args.record)["unit"]["side_um"]
+            write(args.output, unit_schematic(args.cell, side))
         elif args.command == "driver":
             wn, wp = sized_driver(args)
             write(args.output, driver_tcl(args.cell, wn, wp, args.finger_max))
         else:
             wn, wp = sized_driver(args)
             write(args.output, driver_schematic(args.cell, wn, wp, args.finger_max))
-    except (LayoutError, RecordError, BoundError, KitError, SizeError) as error:
+    except (LayoutError, RecordError, BoundError, KitError, SizeError, fit_errors()) as error:
         print(f"plumb: {error}", file=sys.stderr)
         return 2
     return 0

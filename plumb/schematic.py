@@ -36,3 +36,13 @@ def driver_schematic(cell, wn_um, wp_um, finger_max_um=FINGER_LIMIT_UM, lp_um=0.
                                              ("VREF", "iopin"), ("VSS", "iopin"))):
         lines.append(f"C {{{symbol}.sym}} -200 {-200 + 60 * index} 0 0 {{name=p{index + 1} lab={port}}}")
     return "\n".join(lines) + "\n"
+
+
+def unit_schematic(cell, side_um):
+    """An xschem schematic of the unit capacitor at the drawn side."""
+    lines = [HEADER.format(note=f"{cell}: written by plumb.schematic, edit the generator and not this file").rstrip("\n"),
+             f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} 0 0 0 0 {{name=C1 model=cap_mim_m3_1 W={side_um:g} L={side_um:g} "
+             "MF=1 spiceprefix=X}",
+             "C {iopin.sym} 0 -30 0 0 {name=p1 lab=TOP}",
+             "C {iopin.sym} 0 30 0 0 {name=p2 lab=BOT}"]
+    return "\n".join(lines) + "\n"

@@ -6,7 +6,7 @@ import shlex
 from . import kit as kits
 from . import switches
 from .bound import monotonic_bound
-from .records import toml_text
+from .records import read_fit, toml_text
 
 CAPM_MIN_UM = 1.0
 GRID_UM = 0.005
@@ -19,14 +19,28 @@ def stated_pair(kit):
     return device * math.sqrt(2), source
 
 
+def fitted_pair(path, kit):
+    fit = read_fit(path, kit)
+    values = fit["fit"]
+    source = (f"fitted: {path}, {values['coefficient_pct_um']:.4f} %um for a pair "
+              f"({values['low_pct_um']:.4f} to {values['high_pct_um']:.4f} %um), "
+              f"{fit['inputs']['samples']} samples of section {fit['inputs']['section']}")
+    return values["coefficient_pct_um"], source
+
+
 def size(kit=kits.DEFAULT_KIT, bits=10, margin=2.0, dnl=0.5, k=3.0, coefficient=None,
-         density=None, dw=None, side_min=CAPM_MIN_UM, grid=GRID_UM, arguments=()):
-    """The bound, the unit at every budget corner and the drivers, as a record, its .param view and a table."""
+         density=None, dw=None, side_min=CAPM_MIN_UM, grid=GRID_UM, fit=None, arguments=()):
+    """The bound, the unit at every budget corner and the drivers, as a record, its .param view and a table.
+
+    The coefficient is the one given, else the fitted one of the record at fit, else the model's stated term.
+    """
     nominal_density, nominal_dw = kits.mim_nominal(kit)
-    if coefficient is None:
-        coefficient, source = stated_pair(kit)
-    else:
+    if coefficient is not None:
         source = "given: --coefficient"
+    elif fit is not None:
+        coefficient, source = fitted_pair(fit, kit)
+    else:
+        coefficient, source = stated_pair(kit)
     density = nominal_density if density is None else density
     dw = nominal_dw if dw is None else dw
     bound = monotonic_bound(bits, margin, coefficient, density=density, dw=dw, dnl=dnl, k=k,

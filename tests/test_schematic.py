@@ -1,4 +1,4 @@
-# Driver schematics against the generator
+# Cell schematics against the generator
 
 import re
 from pathlib import Path
@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from plumb.cli import main
-from plumb.schematic import driver_schematic
+from plumb.schematic import driver_schematic, unit_schematic
 
 from plumb.records import read_sizing
 
@@ -99,3 +99,26 @@ def test_output_widths_follow_the_record(cell):
         total = float(found[name]["W"]) * int(found[name]["mult"])
         assert total == pytest.approx(float(sizes[key]), abs=1e-9)
         print(f"{cell} {name}: {found[name]['mult']} x {found[name]['W']} um = {total:g} um, record {sizes[key]} um")
+
+
+# check the unit against the record
+
+def test_unit_schematic_follows_the_record(tmp_path):
+    side = read_sizing(RECORD)["unit"]["side_um"]
+    committed = (ROOT / "xschem" / "cdac_unit.sch").read_text()
+    assert unit_schematic("cdac_unit", side) == committed
+    (name, params), = devices(committed)
+    assert name == "cap_mim_m3_1"
+    assert float(params["W"]) == float(params["L"]) == side
+
+    # run the Makefile's command line on the committed record
+    output = tmp_path / "cdac_unit.sch"
+    assert main(["unit-sch", "--record", str(RECORD), "-o", str(output)]) == 0
+    assert output.read_text() == committed
+    print(f"cdac_unit: W = L = {side} um as the record draws it")
+
+
+def test_unit_schematic_of_another_side():
+    text = unit_schematic("cdac_unit", 2.5)
+    (name, params), = devices(text)
+    assert (params["W"], params["L"]) == ("2.5", "2.5")
