@@ -100,13 +100,14 @@ table, and "the sizing run" is ``plumb size`` with no arguments, which wrote
        with cap high Cu is 8.09 fF, so settling needs under 1.39 kOhm, not 1.8.
      - High
      - ``plumb size`` measures the drawn unit in the kit's MIM model at each
-       budget corner and sets every budget there. The sizing run gives Cu of
-       6.516 fF at tt, 8.050 fF at ss with cap high and 5.205 fF at ff with
-       cap low (1.655 um side). The D9 limit is then 1400 Ohm on 2.061 pF, and
-       the driver is sized for 700 Ohm. The sampler budgets are a switch under
-       2546 Ohm, 2.15 nA into TOP and 1.41 fC at turn-off. In the full run the
-       D9 driver measures 700 Ohm down and 699 Ohm up at ss, and no driver
-       passes half of its own limit (``driver_budget`` 0.50).
+       budget corner and sets every budget there. The sizing run on the fitted
+       coefficient gives Cu of 6.372 fF at tt, 7.882 fF at ss with cap high
+       and 5.084 fF at ff with cap low (1.635 um side). The D9 limit is then
+       1430 Ohm on 2.018 pF, and the driver is sized for 715 Ohm. The sampler
+       budgets are a switch under 2600 Ohm, 2.10 nA into TOP and 1.37 fC at
+       turn-off. In the full run the D9 driver measures 715 Ohm down and
+       714 Ohm up at ss, and no driver passes half of its own limit
+       (``driver_budget`` 0.50).
      - ``tests/test_sizing.py`` (each budget and each corner's unit against a
        hand value); own rows ``msb_pull_down``, ``msb_pull_up``,
        ``driver_budget``, ``sizer_low`` and ``sizer_high``.
@@ -114,9 +115,15 @@ table, and "the sizing run" is ``plumb size`` with no arguments, which wrote
      - The fit could not notice a lost seed, because ngspice draws anew in
        each process without one.
      - Medium
-     - The fit is to set ``.option seed=N``, and a seed run twice must repeat
-       exactly. Not built yet.
-     - Pending ``plumb:fit``.
+     - Every deck of ``plumb fit`` sets ``.option seed=N``. The fit runs the
+       first seed twice and stops unless its pairs repeat exactly, and it stops
+       when any two seeds give equal pairs. The default fit (8 samples, 100
+       pairs at sides of 1, 2, 4 and 8 um) gives 0.6576 %um for a pair, with
+       a 95% interval of 0.6302 to 0.6832 %um, 0.989 times the stated term.
+     - ``tests/test_fit.py::test_seed_that_does_not_repeat_fails`` and
+       ``test_two_seeds_with_equal_draws_fail``;
+       ``test_plain_tt_section_has_no_mismatch``; the default fit,
+       ``records/mim_fit.toml``; the short fit of ``.ci/run``.
    * - R10
      - The area figure was below what the capm rules allow (about 13,700 um²
        for the 36 x 36 field against a 14,000 um² block).
@@ -163,7 +170,7 @@ table, and "the sizing run" is ``plumb size`` with no arguments, which wrote
        opened.
      - High
      - The track bench is to read TOP after the gate is low, against VIN at
-       the falling edge. The turn-off budget is 1.41 fC in the sizing run.
+       the falling edge. The turn-off budget is 1.37 fC in the sizing run.
      - Pending ``plumb:sampler:turn_off``.
    * - S4
      - The device-voltage check left out drain-to-source voltage. The upper
@@ -201,7 +208,7 @@ table, and "the sizing run" is ``plumb size`` with no arguments, which wrote
        budget.
      - High
      - The bootstrap runs from VREF. ``plumb size`` sets the turn-off budget at
-       VREF 1.08 V (1.41 fC in the sizing run). The track bench is to run at
+       VREF 1.08 V (1.37 fC in the sizing run). The track bench is to run at
        both split pairs as own rows.
      - ``tests/test_sizing.py::test_sampler_budgets``; pending
        ``plumb:sampler:track_split``.

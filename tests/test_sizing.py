@@ -15,10 +15,10 @@ from plumb.switches import Driver, driver_limits, measure_rw, measure_unit, samp
 ROOT = Path(__file__).parent.parent
 RECORD = ROOT / "records" / "cdac10.toml"
 KIT = "sky130A"
-SIDE_UM = 1.655
+SIDE_UM = 1.635
 
 # unit at each budget corner in the committed record, fF
-CU = {"settle": 8.0503, "droop": 5.2049, "turn_off": 5.2049, "tt": 6.516}
+CU = {"settle": 7.88171, "droop": 5.08386, "turn_off": 5.08386, "tt": 6.37245}
 
 
 def run(argv, capsys):
@@ -35,11 +35,11 @@ def copy_record(tmp_path, edit):
 
 
 def cut_mid_line(text):
-    return text[:text.index("side_um = 1.655") + len("side_um =")]
+    return text[:text.index("side_um = 1.635") + len("side_um =")]
 
 
 def doubled_equals(text):
-    return text.replace("side_um = 1.655\n", "side_um = = 1\n")
+    return text.replace("side_um = 1.635\n", "side_um = = 1\n")
 
 
 def drop_driver(bit):
@@ -121,7 +121,7 @@ def test_msb_driver_limit():
     load = 512 * cu * (1024 - 512) * cu / (1024 * cu) / 1000
     steps = math.log(512 / 0.5)
     limit = 20e-9 / (steps * load * 1e-12)
-    assert (load, steps, limit) == pytest.approx((2.0609, 6.931, 1400), rel=1e-3)
+    assert (load, steps, limit) == pytest.approx((2.0177, 6.931, 1430), rel=1e-3)
     assert driver_limits(10, 9, cu) == pytest.approx((load, steps, limit, limit / 2), rel=1e-6)
     print(f"D9: load {load:.4f} pF, {steps:.3f} time constants, limit {limit:.1f} ohm, target {limit / 2:.1f} ohm")
 

@@ -20,27 +20,51 @@ folder that holds the sky130A kit. Two commands do all set-up:
     make test      # sizes, builds the cells and runs the tests
 
 Both create a Python virtual environment in `.venv` on first use. The default
-configuration is sky130A, 10 bit and a margin of 2. `make` first runs `plumb size`,
-which writes `build/records/cdac10.toml`, and every cell takes its sizes from that
-record. The committed `records/cdac10.toml` must equal it, so a change of the
+configuration is sky130A, 10 bit and a margin of 2. `make` first runs `plumb fit`
+if `records/mim_fit.toml` is missing, then `plumb size`, which writes
+`build/records/cdac10.toml`, and every cell takes its sizes from that record. The committed `records/cdac10.toml` must equal it, so a change of the
 bound or the sizer shows up in `signoff run` as a rebuilt file that differs. CI runs
 `bash .ci/run`, which does the same from a fresh clone with an empty `HOME`,
 prints the time of each step and then prints `signoff/pending`.
+
+## Mismatch fit
+
+`plumb fit` measures the mismatch of cap_mim_m3_1 pairs on the kit's own
+statistical models and fits the Pelgrom coefficient that `plumb size` uses.
+
+    .venv/bin/python -m plumb fit                       # the default fit, about 30 s on 8 cores
+    .venv/bin/python -m plumb fit --samples 3 --pairs 50 -o build/fit/short.toml
+
+Each sample is one ngspice run of the `tt_mm` section of the combined sky130
+library, with its own seed set by `.option seed=N`. A deck holds 100 pairs at
+sides of 1, 2, 4 and 8 um by default, and every capacitor is read by its 1 MHz
+current through its own sense source. The runs share the usable cores, one
+ngspice thread each, and the first seed runs twice. The fit is a line of the
+pair sigma against 1/sqrt(A_eff) through the origin, with a bootstrap interval
+from a fixed seed. The command prints the residual at each area and writes the
+record, a PNG of the points and the line and, with `--table`, the pairs as CSV.
+`--from-table` fits such a CSV again without running ngspice.
+
+The fit stops without a record when the pairs show no mismatch at all (the
+plain `tt` section), when a seed does not repeat or two seeds draw alike, when
+a residual passes 20%, when the coefficient is more than 10% from the model's
+stated term of 0.665 %um for a pair, and when a run fails, passes the time that
+its count of capacitors allows, or leaves a raw file that cannot be read.
 
 ## Sizing
 
 `plumb size` gives the smallest unit capacitor that keeps a binary CDAC
 monotonic. It holds k = 3 sigma of the step at the half-array flip, where
 2^N - 1 units change side, within the DNL target divided by the margin. The
-pair coefficient comes from the kit's own statistical model until the fit of
-`plumb fit` exists. The drawn side is rounded up to the 0.005 um grid and never
+pair coefficient is the fitted one of `records/mim_fit.toml`, or the model's
+stated term when there is no fit record. The drawn side is rounded up to the 0.005 um grid and never
 falls under the capm minimum of 1.0 um.
 
     .venv/bin/python -m plumb size                      # the default configuration
     .venv/bin/python -m plumb size --bits 12 --margin 1 -o build/records/n12.toml
 
 Every input of the bound is an option (`--bits`, `--margin`, `--dnl`, `--k`,
-`--coefficient`, `--density`, `--dw`). The command prints the unit, the
+`--coefficient`, `--density`, `--dw`), and `--fit` names another fit record. The command prints the unit, the
 predicted step sigma at every major carry, the unit at each budget corner, the
 sampler budgets and a table of the ten bottom-plate drivers, and writes the
 record and a `.param` view of it for testbenches. Each driver is sized for half
@@ -65,7 +89,7 @@ copied, in Chinese, in `plumb/references/`.
 | Magic 8.3 | drawing the layouts from the Tcl that Plumb writes, and its DRC |
 | xschem 3.4 | the schematics in `xschem/` and the SPICE netlists made from them |
 | netgen, KLayout | called by `signoff` for LVS and DRC |
-| Python 3.11 | the `plumb` package, with numpy, scipy, pandas, spicelib and pytest |
+| Python 3.11 | the `plumb` package, with numpy, scipy, pandas, spicelib, matplotlib and pytest |
 | sky130A | the combined ngspice models, the Magic technology and the xschem symbols |
 
 All Python packages come from PyPI. No package was refused or replaced.
@@ -74,7 +98,7 @@ All Python packages come from PyPI. No package was refused or replaced.
 
 | Cell | Contents | Built by |
 |---|---|---|
-| `cdac_unit` | one cap_mim_m3_1 unit, TOP on capm and met4, BOT on met3, at the record's side (1.655 um) | `plumb unit` |
+| `cdac_unit` | one cap_mim_m3_1 unit, TOP on capm and met4, BOT on met3, at the record's side (1.635 um) | `plumb unit`, `plumb unit-sch` |
 | `cdac_drv_d9` to `cdac_drv_d0` | bottom-plate drivers: level shifter into the VREF domain, buffer and output stage at the record's widths | `plumb driver` |
 
 See `doc/cells.md` for the ports, the sizes and the measured figures of each
@@ -87,10 +111,10 @@ severity and the test or run that covers each.
 |---|---|
 | `plumb/` | the Python package: the bound, the sizer, generators, bench post scripts and the command line |
 | `plumb/references/` | the reference documents, copied unchanged, with their index |
-| `records/` | the sizing record of the default configuration, written by `plumb size` |
+| `records/` | the fit record and its plot, written by `plumb fit`, and the sizing record of the default configuration, written by `plumb size` |
 | `plumb/layout/` | Magic Tcl writers of the cells |
-| `xschem/` | schematics; the driver schematics are written by `plumb driver-sch` |
+| `xschem/` | schematics, written by `plumb unit-sch` and `plumb driver-sch` |
 | `benches/` | ngspice decks of the own cell rows; `benches/probes/` holds review probes |
 | `signoff/` | `cdac10.toml`, the locked `cdac10.limits.toml` and `pending` |
-| `doc/` | cell guide, design review table and CI step times |
+| `doc/` | release notes, cell guide, design review table and CI step times |
 | `tests/` | pytest tests, `cases/` (own inputs) and `faults/` (deliberate test bugs) |
