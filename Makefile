@@ -14,13 +14,13 @@ FIT_RECORD := records/mim_fit.toml
 SIZER := $(addprefix plumb/,bound.py kit.py records.py sizing.py switches.py layout/driver.py layout/magic.py)
 BITS := 9 8 7 6 5 4 3 2 1 0
 DRIVERS := $(BITS:%=cdac_drv_d%)
-CELLS := cdac_unit $(DRIVERS)
+CELLS := cdac_unit $(DRIVERS) cdac10_array
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SCHEMATICS := $(CELLS:%=build/xschem/%.sch)
 
-.PHONY: all venv fit fit-short check-fit size cells schematics test signoff clean
+.PHONY: all venv fit fit-short check-fit size cells schematics check-layout picture test signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -64,6 +64,10 @@ build/tcl/cdac_unit.tcl: $(RECORD) $(wildcard plumb/layout/*.py) | venv
 	@mkdir -p $(@D)
 	$(PYTHON) -m plumb unit --record $(RECORD) -o $@
 
+build/tcl/cdac10_array.tcl: $(RECORD) $(wildcard plumb/layout/*.py) | venv
+	@mkdir -p $(@D)
+	$(PYTHON) -m plumb array --record $(RECORD) -o $@
+
 build/tcl/cdac_drv_d%.tcl: $(RECORD) $(wildcard plumb/layout/*.py) | venv
 	@mkdir -p $(@D)
 	$(PYTHON) -m plumb driver --cell cdac_drv_d$* --record $(RECORD) --bit $* -o $@
@@ -78,6 +82,10 @@ build/xschem/cdac_drv_d%.sch: $(RECORD) $(wildcard plumb/*.py plumb/layout/*.py)
 	@mkdir -p $(@D)
 	$(PYTHON) -m plumb driver-sch --cell cdac_drv_d$* --record $(RECORD) --bit $* -o $@
 
+build/xschem/cdac10_array.sch: $(RECORD) plumb/schematic.py plumb/layout/array.py | venv
+	@mkdir -p $(@D)
+	$(PYTHON) -m plumb array-sch --record $(RECORD) -o $@
+
 build/xschem/cdac_unit.sch: $(RECORD) plumb/schematic.py | venv
 	@mkdir -p $(@D)
 	$(PYTHON) -m plumb unit-sch --record $(RECORD) -o $@
@@ -88,6 +96,14 @@ build/netlist/%.spice: build/xschem/%.sch
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 		--tcl 'set top_subckt 1; set lvs_netlist 1; set undo_type memory' -o $(CURDIR)/build/netlist $<
 	grep -q '^.subckt $* ' $@
+
+# own layout checks of the array: dummy rings, centroids and TOP over foreign met3
+check-layout: build/gds/cdac10_array.gds | venv
+	$(PYTHON) -m plumb.layout.checks $< --cell cdac10_array --bits 10
+
+# placement picture of the array for doc/cells.md, coloured by bit
+picture: build/gds/cdac10_array.gds | venv
+	$(PYTHON) -m plumb.layout.picture $< --cell cdac10_array -o doc/cdac10_array.png
 
 test: cells | venv
 	$(PYTHON) -m pytest -v tests

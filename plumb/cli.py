@@ -7,11 +7,12 @@ from pathlib import Path
 
 from .bound import BoundError
 from .kit import DEFAULT_KIT, KitError
+from .layout.array import Geometry, array_tcl
 from .layout.driver import driver_tcl
 from .layout.magic import LayoutError
 from .layout.unit import unit_tcl
 from .records import RecordError, read_sizing, write_record
-from .schematic import driver_schematic, unit_schematic
+from .schematic import array_schematic, driver_schematic, unit_schematic
 from .switches import SizeError
 
 RECORD = "records/cdac10.toml"
@@ -148,6 +149,16 @@ def main(argv=None):
     unit.add_argument("--cell", default="cdac_unit")
     unit.add_argument("-o", "--output", default="-")
 
+    array = commands.add_parser("array", help="Magic Tcl of the common-centroid capacitor array")
+    array.add_argument("--record", required=True, help="take the side and the resolution from this sizing record")
+    array.add_argument("--cell", default="cdac10_array")
+    array.add_argument("-o", "--output", default="-")
+
+    array_sch = commands.add_parser("array-sch", help="xschem schematic of the capacitor array")
+    array_sch.add_argument("--record", required=True, help="take the side and the resolution from this sizing record")
+    array_sch.add_argument("--cell", default="cdac10_array")
+    array_sch.add_argument("-o", "--output", default="-")
+
     unit_sch = commands.add_parser("unit-sch", help="xschem schematic of the unit capacitor")
     unit_sch.add_argument("--record", required=True, help="take the side from this sizing record")
     unit_sch.add_argument("--cell", default="cdac_unit")
@@ -181,6 +192,20 @@ def main(argv=None):
                 raise RecordError("give either --side or --record")
             side = args.side if args.record is None else str(read_sizing(args.record)["unit"]["side_um"])
             write(args.output, unit_tcl(side, args.cell))
+        elif args.command in ("array", "array-sch"):
+            record = read_sizing(args.record)
+            side, bits = record["unit"]["side_um"], record["inputs"]["bits"]
+            if args.command == "array":
+                write(args.output, array_tcl(side, bits, args.cell))
+                shape = Geometry(side, bits)
+                field, least = shape.field_um2()
+                sys.stdout.flush()
+                print(f"plumb: {args.cell} field of {shape.lattice} x {shape.lattice} units at "
+                      f"{shape.pitch_x / 1000:.3f} x {shape.pitch_y / 1000:.3f} um is {field:,.0f} um2, "
+                      f"against {least:,.0f} um2 at the least pitch of {(shape.side + 1480) / 1000:.3f} um "
+                      "that separate plates allow", file=sys.stderr)
+            else:
+                write(args.output, array_schematic(args.cell, side, bits))
         elif args.command == "unit-sch":
             side = read_sizing(args.record)["unit"]["side_um"]
             write(args.output, unit_schematic(args.cell, side))

@@ -46,3 +46,28 @@ def unit_schematic(cell, side_um):
              "C {iopin.sym} 0 -30 0 0 {name=p1 lab=TOP}",
              "C {iopin.sym} 0 30 0 0 {name=p2 lab=BOT}"]
     return "\n".join(lines) + "\n"
+
+
+def array_schematic(cell, side_um, bits):
+    """An xschem schematic of the capacitor array, one instance for every unit and dummy as placed."""
+    from .layout.array import RING, placement
+
+    grid = placement(bits)
+    width = 2 ** (bits // 2)
+    lattice = width + 2 * RING
+    lines = [HEADER.format(note=f"{cell}: written by plumb.schematic, edit the generator and not this file").rstrip("\n")]
+    for index, port in enumerate(["TOP"] + [f"B{bit}" for bit in range(bits - 1, -1, -1)] + ["VSS"]):
+        lines.append(f"C {{iopin.sym}} -400 {-400 + 40 * index} 0 0 {{name=p{index + 1} lab={port}}}")
+    number = 0
+    for j in range(lattice - 1, -1, -1):
+        for i in range(lattice):
+            core = (i - RING, j - RING)
+            net = grid.get(core)
+            top, bottom = ("TOP", "VSS" if net == "T" else net) if net else ("VSS", "VSS")
+            number += 1
+            x, y = i * 100, (lattice - 1 - j) * 100
+            lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name=C{number} model=cap_mim_m3_1 "
+                         f"W={side_um:g} L={side_um:g} MF=1 spiceprefix=X}}")
+            lines.append(label_line(top, x, y - 30, False))
+            lines.append(label_line(bottom, x, y + 30, False))
+    return "\n".join(lines) + "\n"
