@@ -78,10 +78,14 @@ table, and "the sizing run" is ``plumb size`` with no arguments, which wrote
      - The centroid check failed the plan's own placement. In a 32 x 32 core
        D0 and the terminating unit sit 0.71 pitch from the centre.
      - High
-     - Every group of two or more units is to have its centroid exactly at the
-       centre, with D0 and the terminating unit a point-symmetric pair. Not
-       built yet.
-     - Pending ``plumb:array`` and ``plumb:check_layout``.
+     - ``plumb array`` builds every group of two or more units from
+       point-symmetric pairs, so each centroid is exactly at the core centre.
+       D0 and the terminating unit are one diagonal of the four centre units
+       and D1 the other. ``make check-layout`` reads the built GDS and holds
+       every centroid to one database unit.
+     - ``tests/test_array.py::test_every_group_centres_on_the_core``;
+       ``tests/test_check_layout.py`` (a centroid one database unit off);
+       ``make check-layout`` in ``.ci/run``.
    * - R7
      - The documents comparison would flag the worked example that it must
        reproduce. At 12 bits s_u is 0.260%, 30% off the documents' 0.37%,
@@ -128,9 +132,13 @@ table, and "the sizing run" is ``plumb size`` with no arguments, which wrote
      - The area figure was below what the capm rules allow (about 13,700 um²
        for the 36 x 36 field against a 14,000 um² block).
      - Low
-     - The stretch row is 15,000 um², and the field area is to be printed
-       beside it. Every run prints the area of each drawn cell.
-     - Pending ``plumb:stretch:area``.
+     - The stretch row is 15,000 um². ``plumb array`` prints the field area
+       beside the least that separate plates allow. At the 1.635 um unit the
+       36 x 36 field is 13,746 um² at a pitch of 3.115 um by 3.405 um, against
+       12,575 um² at 3.115 um both ways, and the drawn ``cdac10_array`` with its
+       buses is 14,702 um² in the signoff run.
+     - ``tests/test_array.py::test_pitch_follows_the_capm_rules``; pending
+       ``plumb:stretch:area`` until cdac10 is laid out.
    * - R11
      - Leakage during a weight measurement biases the mid step by about
        -0.16 LSB in an 80 ns window.

@@ -8,6 +8,9 @@ from .records import RecordError, read_sizing
 
 VDS = 0.05
 
+# codes of the sizing record's [[carry]] table
+CARRY_CODES = range(64, 1024, 64)
+
 
 class PostError(RuntimeError):
     pass
@@ -79,6 +82,32 @@ def unitcap(folder):
     return {"c_ff": current / (2 * math.pi * 1e6) * 1e15}
 
 
+def arraycap(folder):
+    nets = [f"b{bit}" for bit in range(9, -1, -1)] + ["vss", "unit"]
+    values = read_table(os.path.join(folder, "arraycap.txt"), [f"i_{net}" for net in nets])
+    figures = {}
+    for net in nets:
+        capacitance = single(values, f"i_{net}") / (2 * math.pi * 1e6) * 1e15
+        if capacitance <= 0:
+            where = "the lone unit" if net == "unit" else f"{net.upper()} to TOP"
+            raise PostError(f"{where} is {capacitance:g} fF, not above zero")
+        figures[f"c_{net}_ff"] = capacitance
+
+    # compare each major-carry step with the endpoint LSB
+    weights = [figures[f"c_b{bit}_ff"] for bit in range(10)]
+    lsb = sum(weights) / 1023
+
+    def level(code):
+        return sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
+
+    dnl = {code: (level(code) - level(code - 1)) / lsb - 1 for code in CARRY_CODES}
+    figures["dnl_min"] = min(dnl.values())
+    figures["dnl_max"] = max(dnl.values())
+    figures["dnl_worst_code"] = max(dnl, key=lambda code: abs(dnl[code]))
+    figures["d9_unit_ratio"] = figures["c_b9_ff"] / (512 * figures["c_unit_ff"])
+    return figures
+
+
 def drive(folder, record_path):
     """Each driver's resistance against the sizer's R.W over the record's width and its settling limit."""
     try:
@@ -136,7 +165,7 @@ def drvsettle(folder):
     return {"settle_ns": max(times)}
 
 
-POSTS = {"unitcap": unitcap, "drive": drive, "split": split, "drvsettle": drvsettle}
+POSTS = {"unitcap": unitcap, "arraycap": arraycap, "drive": drive, "split": split, "drvsettle": drvsettle}
 
 # posts that read the sizing record as well as the run's output
 RECORD_POSTS = {"drive"}

@@ -1,8 +1,10 @@
 # Bench post scripts
 
 import math
+import os
 import re
 import shutil
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -21,7 +23,8 @@ MHZ = 1e6
 FILES = {"unitcap": ("unitcap.txt", "i_bot_imag"),
          "drive": ("drive.txt", "i(vup0)"),
          "split": ("split.txt", "v(vref)"),
-         "drvsettle": ("drvsettle.txt", "up_ns")}
+         "drvsettle": ("drvsettle.txt", "up_ns"),
+         "arraycap": ("arraycap.txt", "i_b9")}
 
 # list the project's rows these posts feed
 ROWS = ["unit_cap", "msb_pull_down", "msb_pull_up", "sizer_low", "sizer_high", "driver_budget",
@@ -29,6 +32,15 @@ ROWS = ["unit_cap", "msb_pull_down", "msb_pull_up", "sizer_low", "sizer_high", "
         "split_vref_high", "split_vref_low"]
 with open(ROOT / "signoff" / "cdac10.toml", "rb") as handle:
     SPECS = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+
+# rows of the array bench, as signoff/cdac10.toml holds them
+ARRAY_ROWS = {name: {key: SPECS[name][key] for key in ("figure", "min", "max") if key in SPECS[name]}
+              for name in ("array_dnl_low", "array_dnl_high", "array_d9_ratio")}
+
+# ideal array of the arraycap case and its stand-in cells
+UNIT_FF = 6.4
+WIRE_FF = 120.0
+ARRAY_COLUMNS = [f"i_b{bit}" for bit in range(9, -1, -1)] + ["i_vss", "i_unit"]
 
 
 def run_post(post, folder):
@@ -283,7 +295,7 @@ def garble_values(path, name, kind):
 
 TABLE_KINDS = ["text", "nan", "short", "column", "header", "empty"]
 VALUE_KINDS = ["text", "nan", "short", "column", "empty", "twice"]
-GARBLES = [(post, kind) for post in ("unitcap", "drive", "split") for kind in TABLE_KINDS]
+GARBLES = [(post, kind) for post in ("unitcap", "drive", "split", "arraycap") for kind in TABLE_KINDS]
 GARBLES += [("drvsettle", kind) for kind in VALUE_KINDS]
 
 
@@ -485,3 +497,192 @@ def test_main_prints_figures(post, monkeypatch, capsys):
     assert output.err == ""
     assert printed == pytest.approx(run_post(post, CASES / post), rel=1e-5)
     print(output.out.strip())
+
+
+# check the array weights against hand figures
+
+def ideal_weights():
+    return [UNIT_FF * 2 ** bit for bit in range(10)]
+
+
+def current(capacitance_ff):
+    return capacitance_ff * 1e-15 * 2 * math.pi * MHZ
+
+
+def write_array(folder, weights, unit=UNIT_FF):
+    """Write the array case from capacitances in fF, weights[k] on Bk."""
+    changes = {f"i_b{bit}": current(weight) for bit, weight in enumerate(weights)}
+    changes["i_vss"] = current(UNIT_FF + WIRE_FF)
+    changes["i_unit"] = current(unit)
+    set_columns(folder / "arraycap.txt", changes)
+
+
+def hand_dnl(steps, weights):
+    """DNL of major-carry steps given in fF, against the endpoint LSB of the weights."""
+    lsb = sum(weights) / 1023
+    return {code: step / lsb - 1 for code, step in steps.items()}
+
+
+def test_arraycap_good_case():
+    figures = posts.arraycap(CASES / "arraycap")
+    for bit, weight in enumerate(ideal_weights()):
+        assert figures[f"c_b{bit}_ff"] == pytest.approx(weight, rel=1e-7)
+    assert figures["c_vss_ff"] == pytest.approx(UNIT_FF + WIRE_FF, rel=1e-7)
+    assert figures["c_unit_ff"] == pytest.approx(UNIT_FF, rel=1e-7)
+
+    # ideal binary weights leave only the rounding of the printed currents
+    assert abs(figures["dnl_min"]) < 1e-6 and abs(figures["dnl_max"]) < 1e-6
+    assert figures["d9_unit_ratio"] == pytest.approx(1, rel=1e-7)
+    print(f"B9 {figures['c_b9_ff']:.4f} fF, B0 {figures['c_b0_ff']:.4f} fF, DNL {figures['dnl_min']:.2g} "
+          f"to {figures['dnl_max']:.2g} LSB, D9 ratio {figures['d9_unit_ratio']:.7f}")
+
+
+def test_arraycap_carries_are_the_records():
+    with open(ROOT / "records" / "cdac10.toml", "rb") as handle:
+        codes = [carry["code"] for carry in tomllib.load(handle)["carry"]]
+    assert list(posts.CARRY_CODES) == codes
+    print(f"{len(codes)} carries, {codes[0]} to {codes[-1]}")
+
+
+@pytest.mark.parametrize("extra", [0.5, -0.5])
+def test_arraycap_extra_on_b9(extra, tmp_path):
+    folder = copy_case("arraycap", tmp_path)
+    weights = ideal_weights()
+    weights[9] += extra
+    write_array(folder, weights)
+    figures = posts.arraycap(folder)
+
+    # at 512 B9 rises by 512 units plus the extra, B8 to B0 fall by 511
+    lsb = (1023 * UNIT_FF + extra) / 1023
+    mid = (512 * UNIT_FF + extra - 511 * UNIT_FF) / lsb - 1
+    other = UNIT_FF / lsb - 1
+    assert mid == pytest.approx(extra / UNIT_FF, abs=2e-4)
+    assert figures["dnl_worst_code"] == 512
+    assert figures["dnl_max"] == pytest.approx(max(mid, other), abs=1e-7)
+    assert figures["dnl_min"] == pytest.approx(min(mid, other), abs=1e-7)
+    assert figures["d9_unit_ratio"] == pytest.approx((3276.8 + extra) / (512 * UNIT_FF), rel=1e-8)
+    print(f"{extra:+} fF on B9: DNL at 512 {mid:+.6f} LSB by hand, post {figures['dnl_min']:+.6f} "
+          f"to {figures['dnl_max']:+.6f} LSB")
+
+
+# six pairs of carry errors in fF: both rising, both falling and mixed, each in both orders
+CARRY_PAIRS = [(0.4, 0.2), (0.2, 0.4), (-0.4, -0.2), (-0.2, -0.4), (0.4, -0.2), (-0.2, 0.4)]
+
+
+@pytest.mark.parametrize("error_512, error_256", CARRY_PAIRS)
+def test_arraycap_takes_worst_carry(error_512, error_256, tmp_path):
+    folder = copy_case("arraycap", tmp_path)
+
+    # put the 256 error on B8, and add it to B9 as well, since B8 falls at 512
+    weights = ideal_weights()
+    weights[8] += error_256
+    weights[9] += error_512 + error_256
+    write_array(folder, weights)
+    figures = posts.arraycap(folder)
+
+    dnl = hand_dnl({512: UNIT_FF + error_512, 256: UNIT_FF + error_256, 64: UNIT_FF}, weights)
+    assert figures["dnl_max"] == pytest.approx(max(dnl.values()), abs=1e-7)
+    assert figures["dnl_min"] == pytest.approx(min(dnl.values()), abs=1e-7)
+
+    # 256 and 768 take the same step, so rounding decides between them
+    worst = {512} if abs(error_512) > abs(error_256) else {256, 768}
+    assert figures["dnl_worst_code"] in worst
+    print(f"512 {dnl[512]:+.5f}, 256 {dnl[256]:+.5f} LSB: post {figures['dnl_min']:+.5f} "
+          f"to {figures['dnl_max']:+.5f}, worst at {figures['dnl_worst_code']:.0f}")
+
+
+@pytest.mark.parametrize("column", ARRAY_COLUMNS)
+def test_arraycap_missing_column_fails(column, tmp_path):
+    folder = copy_case("arraycap", tmp_path)
+    path = folder / "arraycap.txt"
+    header, row = read_rows(path)
+    index = header.index(column)
+    write_rows(path, [header[:index] + header[index + 1:], row[:index] + row[index + 1:]])
+    with pytest.raises(PostError, match=f"no single column {re.escape(column)}") as error:
+        posts.arraycap(folder)
+    print(error.value)
+
+
+@pytest.mark.parametrize("column, value", [("i_b9", -2.0588741615e-05), ("i_b0", 0.0),
+                                           ("i_vss", -7.9419462283e-07), ("i_unit", 0.0)])
+def test_arraycap_capacitance_not_above_zero_fails(column, value, tmp_path):
+    folder = copy_case("arraycap", tmp_path)
+    set_columns(folder / "arraycap.txt", {column: value})
+    with pytest.raises(PostError, match="not above zero") as error:
+        posts.arraycap(folder)
+    print(f"{column} = {value}: {error.value}")
+
+
+# land the array figures just inside and outside their rows
+
+def build_arraycap(folder, key, value):
+    weights = ideal_weights()
+    if key == "d9_unit_ratio":
+        write_array(folder, weights, unit=weights[9] / (512 * value))
+        return
+
+    # solve (Cu + x) / ((1023 Cu + x) / 1023) - 1 = value for the extra x on B9
+    weights[9] += 1023 * UNIT_FF * value / (1022 - value)
+    write_array(folder, weights)
+
+
+ARRAY_LIMITS = [(name, bound, side) for name, row in ARRAY_ROWS.items() for bound in ("min", "max")
+                if bound in row for side in ("inside", "outside")]
+
+
+@pytest.mark.parametrize("row_name, bound, side", ARRAY_LIMITS)
+def test_array_figure_lands_by_the_limit(row_name, bound, side, tmp_path):
+    row = ARRAY_ROWS[row_name]
+    limit = row[bound]
+    step = 1e-3 * abs(limit)
+    outward = -1 if bound == "min" else 1
+    value = limit + (outward if side == "outside" else -outward) * step
+
+    # build the case and read the figure back
+    post, key = row["figure"].split(".")
+    folder = copy_case(post, tmp_path)
+    build_arraycap(folder, key, value)
+    figure = posts.arraycap(folder)[key]
+    assert figure == pytest.approx(value, rel=1e-6)
+    assert inside(figure, row) == (side == "inside")
+    print(f"{row_name}: {row['figure']} = {figure:.6g} against {bound} {limit}, {side}")
+
+
+def test_array_rows_hold_the_plan_limits():
+    assert ARRAY_ROWS == {"array_dnl_low": {"figure": "arraycap.dnl_min", "min": -0.1},
+                          "array_dnl_high": {"figure": "arraycap.dnl_max", "max": 0.1},
+                          "array_d9_ratio": {"figure": "arraycap.d9_unit_ratio", "min": 0.95, "max": 1.05}}
+    print(f"array rows: {ARRAY_ROWS}")
+
+
+# run the bench deck on ideal stand-in cells
+
+def test_arraycap_deck_on_standins(tmp_path):
+    deck = (ROOT / "benches" / "arraycap.sp").read_text().rstrip()
+    assert deck.endswith("\n.end")
+    standins = (CASES / "arraycap" / "standin.sp").read_text()
+    (tmp_path / "arraycap.sp").write_text(deck[:-len(".end")] + standins + ".end\n")
+
+    # run ngspice on one thread
+    result = subprocess.run(["ngspice", "-b", "arraycap.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            env={**os.environ, "OMP_NUM_THREADS": "1"}, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "error" not in result.stdout.lower() + result.stderr.lower()
+    print(f"ngspice ran {result.stdout.count('No. of Data Rows')} AC runs")
+
+    # check each B net sees its own weight alone, and VSS the terminating unit and the wiring
+    figures = posts.arraycap(tmp_path)
+    for bit, weight in enumerate(ideal_weights()):
+        assert figures[f"c_b{bit}_ff"] == pytest.approx(weight, rel=1e-7)
+    assert figures["c_vss_ff"] == pytest.approx(UNIT_FF + WIRE_FF, rel=1e-7)
+    assert figures["c_unit_ff"] == pytest.approx(UNIT_FF, rel=1e-7)
+    assert abs(figures["dnl_min"]) < 1e-6 and abs(figures["dnl_max"]) < 1e-6
+    assert figures["d9_unit_ratio"] == pytest.approx(1, rel=1e-7)
+    print(f"B9 {figures['c_b9_ff']:.4f} fF, VSS {figures['c_vss_ff']:.4f} fF, unit {figures['c_unit_ff']:.4f} fF")
+
+    # check the committed case is what the deck writes
+    header, row = read_rows(tmp_path / "arraycap.txt")
+    assert header == read_rows(CASES / "arraycap" / "arraycap.txt")[0]
+    assert column_values(tmp_path / "arraycap.txt") == pytest.approx(column_values(CASES / "arraycap" / "arraycap.txt"),
+                                                                     rel=1e-8)
+    print(f"the run matches tests/cases/posts/arraycap/arraycap.txt in all {len(header)} columns")

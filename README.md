@@ -89,7 +89,7 @@ copied, in Chinese, in `plumb/references/`.
 | Magic 8.3 | drawing the layouts from the Tcl that Plumb writes, and its DRC |
 | xschem 3.4 | the schematics in `xschem/` and the SPICE netlists made from them |
 | netgen, KLayout | called by `signoff` for LVS and DRC |
-| Python 3.11 | the `plumb` package, with numpy, scipy, pandas, spicelib, matplotlib and pytest |
+| Python 3.11 | the `plumb` package, with numpy, scipy, pandas, spicelib, matplotlib, klayout (for the own layout checks) and pytest |
 | sky130A | the combined ngspice models, the Magic technology and the xschem symbols |
 
 All Python packages come from PyPI. No package was refused or replaced.
@@ -99,9 +99,12 @@ All Python packages come from PyPI. No package was refused or replaced.
 | Cell | Contents | Built by |
 |---|---|---|
 | `cdac_unit` | one cap_mim_m3_1 unit, TOP on capm and met4, BOT on met3, at the record's side (1.635 um) | `plumb unit`, `plumb unit-sch` |
+| `cdac10_array` | 32 x 32 common-centroid core of units with two dummy rings, bottom-plate buses and TOP mesh | `plumb array`, `plumb array-sch` |
 | `cdac_drv_d9` to `cdac_drv_d0` | bottom-plate drivers: level shifter into the VREF domain, buffer and output stage at the record's widths | `plumb driver` |
 
-See `doc/cells.md` for the ports, the sizes and the measured figures of each
+`make check-layout` reads the built array with KLayout and checks its two dummy
+rings, the centroid of every bit and that no TOP metal lies over a foreign bottom
+plate. See `doc/cells.md` for the ports, the sizes and the measured figures of each
 cell, and `doc/design_review.rst` for the findings of the design review, their
 severity and the test or run that covers each.
 
@@ -112,8 +115,8 @@ severity and the test or run that covers each.
 | `plumb/` | the Python package: the bound, the sizer, generators, bench post scripts and the command line |
 | `plumb/references/` | the reference documents, copied unchanged, with their index |
 | `records/` | the fit record and its plot, written by `plumb fit`, and the sizing record of the default configuration, written by `plumb size` |
-| `plumb/layout/` | Magic Tcl writers of the cells |
-| `xschem/` | schematics, written by `plumb unit-sch` and `plumb driver-sch` |
+| `plumb/layout/` | Magic Tcl writers of the cells, the KLayout checks and the placement picture |
+| `xschem/` | schematics, written by `plumb unit-sch`, `plumb array-sch` and `plumb driver-sch` |
 | `benches/` | ngspice decks of the own cell rows; `benches/probes/` holds review probes |
 | `signoff/` | `cdac10.toml`, the locked `cdac10.limits.toml` and `pending` |
 | `doc/` | release notes, cell guide, design review table and CI step times |

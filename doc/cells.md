@@ -1,9 +1,9 @@
 # Cells of cdac10
 
-The 10-bit CDAC is built from three kinds of cell: the unit capacitor, one
-bottom-plate driver for each bit, and the sampler. The unit capacitor and all ten
-drivers are drawn. The array, the sampler and the cdac10 layout are not built yet
-and stand in `signoff/pending`.
+The 10-bit CDAC is built from the unit capacitor, the capacitor array, one
+bottom-plate driver for each bit, and the sampler. The unit capacitor, the array
+and all ten drivers are drawn. The sampler and the cdac10 layout are not built
+yet and stand in `signoff/pending`.
 
 Every cell is written by Plumb at the sizes of the sizing record that `plumb size`
 writes, built from source by `make cells`, and judged after extraction by
@@ -33,6 +33,86 @@ extracted cell gives 6.66 fF at tt (row `unit_cap`), of which about 0.3 fF is
 fringe from the met3 margin to met4.
 The array will see this fringe on every unit alike, so it scales the weights and
 does not enter the DNL.
+
+## Capacitor array
+
+`cdac10_array` holds the 1024 units of the 10-bit DAC in a 32 x 32 core: 512 for
+D9 down to 1 for D0, and one terminating unit whose bottom plate is tied to VSS.
+Two complete rings of dummy units surround the core, so the lattice is 36 x 36 and
+holds 272 dummies with both plates on VSS. `plumb array` writes it from the
+sizing record, which gives the unit side and the resolution, and `plumb
+array-sch` writes its schematic with one instance for every unit and dummy.
+
+| Port | Layer | Description |
+|---|---|---|
+| TOP | met4 | top plates of all 1024 core units, at the top edge |
+| B9 to B0 | met2 | bottom plates of each bit, on buses along the bottom edge |
+| VSS | met2 | terminating unit, dummies, the routing shield and the substrate tap |
+
+![Placement of cdac10_array](cdac10_array.png)
+
+The picture is drawn from the built GDS by `make picture`. D9 is dark blue,
+then B8 to B0 in lighter blues, greens, yellows, oranges and purple, the
+terminating unit red and the dummies grey. Every bit of two or more units is made
+of pairs that are point-symmetric about the core centre, so its centroid is
+exactly at the centre. D9 fills every other column pair, D8 down to D6 fill whole
+column pairs, D5 to D3 share one column pair with four D8 pairs, and the central
+column pair holds D0, D1, D2 and the rest of D8. D0 and the terminating unit are
+one diagonal of the four centre units and D1 the other. The same code places a
+16 x 16 core for 8 bits. It refuses an odd resolution, and any above 10 bits,
+where a column would need more than four tracks.
+
+The unit pitch is 3.115 um by 3.405 um at the 1.635 um side. In x it is the
+capm side plus the 0.14 um plate margin and the 1.34 um that capm must keep from
+another plate (capm.11). In y the plate also carries a tab below the capm for a
+via2 (a via3 on a dummy). The 36 x 36 field is 13,746 um², against 12,575 um² at
+the least pitch that separate plates allow, and the drawn cell with its buses
+is 14,702 um².
+
+Each bottom plate drops from its tab through via2 and via1 to a met1 track. A
+column holds one track for each of its nets, at most four, and the tracks run
+under the plates to one met2 bus per net below the rings, where the driver bank
+will sit. In every gap between rows a met2 band on VSS covers the tracks, with an
+opening around each via landing. A first layout without the bands extracted
+enough coupling from TOP to the long tracks of the small bits to put the
+mid-code step 0.32 LSB low, by arithmetic on its extracted capacitances.
+TOP joins the core top plates with a met4 strap along each row and a met4 spine
+in every gap between columns, and it leaves through the upper rings in the middle
+gap. TOP metal lies over no met3 other than the plate margins of its own units.
+The dummy top plates are tied to their bottom plates through a via3 on the tab and
+joined into a met4 mesh on VSS, which never crosses TOP.
+
+The own bench `arraycap` measures, at tt on the extracted array, the
+capacitance from each bottom-plate net to TOP with 1 V at 1 MHz on one net at a
+time. The post turns them into the nominal DNL at the 15 major carries (the
+multiples of 64).
+
+| Net | Capacitance to TOP | Per unit |
+|---|---|---|
+| B9 | 3478.3 fF | 6.794 fF |
+| B8 | 1739.4 fF | 6.795 fF |
+| B7 | 869.6 fF | 6.794 fF |
+| B6 | 434.8 fF | 6.794 fF |
+| B5 | 217.3 fF | 6.792 fF |
+| B4 | 108.6 fF | 6.789 fF |
+| B3 | 54.45 fF | 6.806 fF |
+| B2 | 27.20 fF | 6.799 fF |
+| B1 | 13.58 fF | 6.790 fF |
+| B0 | 6.837 fF | 6.837 fF |
+| VSS | 227.9 fF | terminating unit, TOP wiring and dummies |
+
+| Row | Figure | Limit |
+|---|---|---|
+| `array_dnl_low` | -0.050 LSB at code 512 | -0.1 LSB |
+| `array_dnl_high` | 0.017 LSB at codes 256 and 768 | 0.1 LSB |
+| `array_d9_ratio` | 1.019 | 0.95 to 1.05 |
+
+The row `array_d9_ratio` holds D9 against 512 extracted unit cells (6.665 fF
+each). The unit in the array gains about 0.13 fF over the lone cell from the TOP
+straps and spines, so the ratio is above 1. `make check-layout` reads the built
+GDS with KLayout and checks the two dummy rings, the centroids of every bit to
+one database unit, and that no TOP metal lies over foreign met3. The fault
+`no_dummy_ring` leaves out the outer ring, and the check then fails.
 
 ## Bottom-plate driver
 
@@ -123,9 +203,10 @@ stands in `signoff/pending`.
 
 ## Area
 
-The stretch row asks for 15,000 um² for the whole block, which leaves about
-1,300 um² beside the 36 x 36 field for the drivers and the sampler. The ten
-drivers take 1,288 um² as drawn, so the sampler does not fit beside them yet.
-Most of a small driver is the routing channel and the spacing of the two wells,
-not its devices, so a driver bank that shares its wells is the first place to
-gain area.
+The stretch row asks for 15,000 um² for the whole block. The array alone is
+14,702 um² with its buses, and the ten drivers take 1,288 um² as drawn, so the
+block misses the stretch figure by about 1,000 um² before the sampler is placed. The y pitch
+carries the 0.43 um tab under every plate. A tab beside the plate would need the
+same room in x, so the tab is the price of separate bottom plates. Most of a small
+driver is the routing channel and the spacing of the two wells, not its devices,
+so a driver bank that shares its wells is the first place to gain area.
