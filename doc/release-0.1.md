@@ -83,9 +83,9 @@ budget of "An 8-bit SAR ADC from specification to layout" (section 3.1) is
 
 ## What stays open
 
-`signoff run signoff/cdac10.toml` ends in `SIGNOFF OPEN`. The unit and the ten
-drivers pass drc, lvs, pex and their own rows, but the array, the sampler, the
-benches of the specification rows and the cdac10 layout are not built, and each
-stands in `signoff/pending` with its reason. Note in particular that the D9
+`signoff run signoff/cdac10.toml` ends in `SIGNOFF OPEN`. The unit, the ten
+drivers and the capacitor array of release 0.2 pass drc, lvs, pex and their own
+rows, but the sampler, the benches of the specification rows and the cdac10
+layout are not built, and each stands in `signoff/pending` with its reason. Note in particular that the D9
 driver settles in 15.1 ns at ss where the sizer aims at 10 ns
 (`plumb:drivers:settle_half`). No release is cut while the list holds a row.
