@@ -149,20 +149,14 @@ def main(argv=None):
     unit.add_argument("--cell", default="cdac_unit")
     unit.add_argument("-o", "--output", default="-")
 
-    array = commands.add_parser("array", help="Magic Tcl of the common-centroid capacitor array")
-    array.add_argument("--record", required=True, help="take the side and the resolution from this sizing record")
-    array.add_argument("--cell", default="cdac10_array")
-    array.add_argument("-o", "--output", default="-")
-
-    array_sch = commands.add_parser("array-sch", help="xschem schematic of the capacitor array")
-    array_sch.add_argument("--record", required=True, help="take the side and the resolution from this sizing record")
-    array_sch.add_argument("--cell", default="cdac10_array")
-    array_sch.add_argument("-o", "--output", default="-")
-
-    unit_sch = commands.add_parser("unit-sch", help="xschem schematic of the unit capacitor")
-    unit_sch.add_argument("--record", required=True, help="take the side from this sizing record")
-    unit_sch.add_argument("--cell", default="cdac_unit")
-    unit_sch.add_argument("-o", "--output", default="-")
+    for name, text, cell, taken in (
+            ("array", "Magic Tcl of the common-centroid capacitor array", "cdac10_array", "the side and the resolution"),
+            ("array-sch", "xschem schematic of the capacitor array", "cdac10_array", "the side and the resolution"),
+            ("unit-sch", "xschem schematic of the unit capacitor", "cdac_unit", "the side")):
+        command = commands.add_parser(name, help=text)
+        command.add_argument("--record", required=True, help=f"take {taken} from this sizing record")
+        command.add_argument("--cell", default=cell)
+        command.add_argument("-o", "--output", default="-")
 
     for name, text in (("driver", "Magic Tcl of a bottom-plate driver"),
                        ("driver-sch", "xschem schematic of a bottom-plate driver")):

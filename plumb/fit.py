@@ -377,7 +377,6 @@ def read_table(path):
 
 def summarize(table, kit, section, seeds, arguments, table_path=None):
     """Fit, comparison with the stated term, record and report of a table of pairs."""
-    check_mismatch(table)
     _, dw = kits.mim_nominal(kit)
     result = fit_table(table, dw)
     stated = kits.stated_mismatch(kit) * math.sqrt(2)
@@ -400,6 +399,7 @@ def fit(kit=kits.DEFAULT_KIT, section=SECTION, sides=SIDES_UM, pairs=PAIRS, samp
 def refit(path, kit=kits.DEFAULT_KIT, arguments=()):
     """The fit of a pairs table that an earlier plumb fit wrote, with no ngspice run."""
     table = read_table(path)
+    check_mismatch(table)
     seeds = sorted(int(seed) for seed in table["seed"].unique())
     section = str(table["section"].iloc[0])
     record, result, text = summarize(table, kit, section, seeds, arguments, path)

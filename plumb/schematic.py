@@ -1,5 +1,6 @@
 # xschem schematics of generated cells
 
+from .layout.array import RING, placement
 from .layout.driver import FINGER_LIMIT_UM, driver_devices
 
 HEADER = "v {{xschem version=3.4.5 file_version=1.2\n* {note}\n}}\nG {{}}\nK {{}}\nV {{}}\nS {{}}\nE {{}}\n"
@@ -50,8 +51,6 @@ def unit_schematic(cell, side_um):
 
 def array_schematic(cell, side_um, bits):
     """An xschem schematic of the capacitor array, one instance for every unit and dummy as placed."""
-    from .layout.array import RING, placement
-
     grid = placement(bits)
     width = 2 ** (bits // 2)
     lattice = width + 2 * RING

@@ -523,8 +523,8 @@ def hand_dnl(steps, weights):
     return {code: step / lsb - 1 for code, step in steps.items()}
 
 
-def test_arraycap_good_case():
-    figures = posts.arraycap(CASES / "arraycap")
+def assert_ideal_array(figures):
+    """Figures of the ideal stand-in array: its own weight on each net, no DNL beyond rounding."""
     for bit, weight in enumerate(ideal_weights()):
         assert figures[f"c_b{bit}_ff"] == pytest.approx(weight, rel=1e-7)
     assert figures["c_vss_ff"] == pytest.approx(UNIT_FF + WIRE_FF, rel=1e-7)
@@ -533,6 +533,11 @@ def test_arraycap_good_case():
     # ideal binary weights leave only the rounding of the printed currents
     assert abs(figures["dnl_min"]) < 1e-6 and abs(figures["dnl_max"]) < 1e-6
     assert figures["d9_unit_ratio"] == pytest.approx(1, rel=1e-7)
+
+
+def test_arraycap_good_case():
+    figures = posts.arraycap(CASES / "arraycap")
+    assert_ideal_array(figures)
     print(f"B9 {figures['c_b9_ff']:.4f} fF, B0 {figures['c_b0_ff']:.4f} fF, DNL {figures['dnl_min']:.2g} "
           f"to {figures['dnl_max']:.2g} LSB, D9 ratio {figures['d9_unit_ratio']:.7f}")
 
@@ -672,12 +677,7 @@ def test_arraycap_deck_on_standins(tmp_path):
 
     # check each B net sees its own weight alone, and VSS the terminating unit and the wiring
     figures = posts.arraycap(tmp_path)
-    for bit, weight in enumerate(ideal_weights()):
-        assert figures[f"c_b{bit}_ff"] == pytest.approx(weight, rel=1e-7)
-    assert figures["c_vss_ff"] == pytest.approx(UNIT_FF + WIRE_FF, rel=1e-7)
-    assert figures["c_unit_ff"] == pytest.approx(UNIT_FF, rel=1e-7)
-    assert abs(figures["dnl_min"]) < 1e-6 and abs(figures["dnl_max"]) < 1e-6
-    assert figures["d9_unit_ratio"] == pytest.approx(1, rel=1e-7)
+    assert_ideal_array(figures)
     print(f"B9 {figures['c_b9_ff']:.4f} fF, VSS {figures['c_vss_ff']:.4f} fF, unit {figures['c_unit_ff']:.4f} fF")
 
     # check the committed case is what the deck writes

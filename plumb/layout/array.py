@@ -16,8 +16,8 @@ VIA2_M3 = 25
 VIA2_M2 = 45
 VIA3 = 320
 VIA3_M3 = 30
-TAB_DEPTH = 430
-TAB_WIDTH = 330
+TAB_DEPTH = CAPM_OVER_VIA + VIA3 + VIA3_M3
+TAB_WIDTH = VIA2 + 2 * VIA2_M3
 
 # routing under the array, in nm
 SLOT_PITCH = 420
@@ -37,13 +37,6 @@ SPINE = 300
 METAL4_SPACE = 300
 RING = 2
 MAX_NETS = 4
-
-
-class Unit:
-    __slots__ = ("column", "row", "net")
-
-    def __init__(self, column, row, net):
-        self.column, self.row, self.net = column, row, net
 
 
 def spread(names):
@@ -127,10 +120,9 @@ def column_nets(grid, width):
     nets = {}
     for (column, _), net in grid.items():
         nets.setdefault(column, set()).add("VSS" if net == "T" else net)
-    order = [f"B{bit}" for bit in range(width * width, -1, -1)] + ["VSS"]
     columns = {}
     for column in range(width):
-        listed = sorted(nets[column], key=order.index)
+        listed = sorted(nets[column], key=lambda net: (net == "VSS", -int(net[1:]) if net != "VSS" else 0))
         if len(listed) > MAX_NETS:
             raise LayoutError(f"column {column} needs {len(listed)} tracks, more than {MAX_NETS}")
         columns[column] = listed
