@@ -16,6 +16,8 @@ from plumb.cli import main
 from plumb.fit import FitError
 from plumb.kit import KitError
 
+import raw_cases
+
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "fit"
 FAULTS = Path(__file__).parent / "faults"
@@ -24,9 +26,8 @@ KIT = "sky130A"
 DW_UM = 0.15
 STATED = 0.47 * math.sqrt(2)
 
-# sides and pairs of the raw cases that make_raw.py writes
-RAW_SIDES = [1.0, 2.0, 4.0]
-RAW_PAIRS = 2
+RAW_SIDES = raw_cases.SIDES
+RAW_PAIRS = raw_cases.PAIRS
 
 
 def run(argv, capsys):
@@ -237,8 +238,14 @@ def test_run_limit_follows_the_count():
     assert fit.run_limit([1.0, 2.0, 4.0], 2) == pytest.approx(60 + 0.05 * 12)
 
 
-def test_good_raw_reads_at_the_drawn_area():
-    table = fit.read_pairs(CASES / "good.raw", 1, RAW_SIDES, RAW_PAIRS, KIT)
+@pytest.fixture(scope="module")
+def raws(tmp_path_factory):
+    # run the tiny deck once for every raw case, because raw files are not committed
+    return raw_cases.write_raw_cases(tmp_path_factory.mktemp("raw"))
+
+
+def test_good_raw_reads_at_the_drawn_area(raws):
+    table = fit.read_pairs(raws / "good.raw", 1, RAW_SIDES, RAW_PAIRS, KIT)
     assert len(table) == len(RAW_SIDES) * RAW_PAIRS
 
     # 2 fF/um2 on (side + 0.15 um) squared, the model's area term
@@ -252,14 +259,14 @@ def test_good_raw_reads_at_the_drawn_area():
 @pytest.mark.parametrize("name, message", [("truncated", "Not enough data"),
                                            ("garbled", "not within a factor of 2"),
                                            ("missing", "cannot read")])
-def test_bad_raw_fails(name, message):
+def test_bad_raw_fails(raws, name, message):
     with pytest.raises(FitError, match=message):
-        fit.read_pairs(CASES / f"{name}.raw", 1, RAW_SIDES, RAW_PAIRS, KIT)
+        fit.read_pairs(raws / f"{name}.raw", 1, RAW_SIDES, RAW_PAIRS, KIT)
 
 
-def test_raw_without_a_pair_fails():
+def test_raw_without_a_pair_fails(raws):
     with pytest.raises(FitError, match=r"has no trace i\(vs8p0a\)"):
-        fit.read_pairs(CASES / "good.raw", 1, [1.0, 2.0, 8.0], RAW_PAIRS, KIT)
+        fit.read_pairs(raws / "good.raw", 1, [1.0, 2.0, 8.0], RAW_PAIRS, KIT)
 
 
 # refuse pairs tables that cannot be used
