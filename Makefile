@@ -14,7 +14,8 @@ FIT_RECORD := records/mim_fit.toml
 SIZER := $(addprefix plumb/,bound.py kit.py records.py sizing.py switches.py layout/driver.py layout/magic.py)
 BITS := 9 8 7 6 5 4 3 2 1 0
 DRIVERS := $(BITS:%=cdac_drv_d%)
-CELLS := cdac_unit $(DRIVERS) cdac10_array
+CELLS := cdac_unit $(DRIVERS) cdac10_array cdac10
+LEAVES := $(filter-out cdac10,$(CELLS))
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
@@ -68,6 +69,10 @@ build/tcl/cdac10_array.tcl: $(RECORD) $(wildcard plumb/layout/*.py) | venv
 	@mkdir -p $(@D)
 	$(PYTHON) -m plumb array --record $(RECORD) -o $@
 
+build/tcl/cdac10.tcl: $(RECORD) $(wildcard plumb/layout/*.py) | venv
+	@mkdir -p $(@D)
+	$(PYTHON) -m plumb cdac10 --record $(RECORD) -o $@
+
 build/tcl/cdac_drv_d%.tcl: $(RECORD) $(wildcard plumb/layout/*.py) | venv
 	@mkdir -p $(@D)
 	$(PYTHON) -m plumb driver --cell cdac_drv_d$* --record $(RECORD) --bit $* -o $@
@@ -76,6 +81,9 @@ build/tcl/cdac_drv_d%.tcl: $(RECORD) $(wildcard plumb/layout/*.py) | venv
 build/gds/%.gds: build/tcl/%.tcl plumb/layout/write_gds.tcl plumb/layout/build_cell.sh
 	@mkdir -p $(@D) build/mag
 	plumb/layout/build_cell.sh $* $< $@ build/mag/$*.log
+
+# the block places the leaf cells that Magic left in build/mag
+build/gds/cdac10.gds: $(LEAVES:%=build/gds/%.gds)
 
 # schematics from the generator; the committed copies in xschem/ are held to these
 build/xschem/cdac_drv_d%.sch: $(RECORD) $(wildcard plumb/*.py plumb/layout/*.py) | venv
@@ -86,20 +94,26 @@ build/xschem/cdac10_array.sch: $(RECORD) plumb/schematic.py plumb/layout/array.p
 	@mkdir -p $(@D)
 	$(PYTHON) -m plumb array-sch --record $(RECORD) -o $@
 
+# the block's schematic brings the symbols of its subcells
+build/xschem/cdac10.sch: $(RECORD) plumb/schematic.py $(LEAVES:%=build/xschem/%.sch) | venv
+	@mkdir -p $(@D)
+	$(PYTHON) -m plumb cdac10-sch --record $(RECORD) -o $@
+
 build/xschem/cdac_unit.sch: $(RECORD) plumb/schematic.py | venv
 	@mkdir -p $(@D)
 	$(PYTHON) -m plumb unit-sch --record $(RECORD) -o $@
 
-# SPICE netlists from xschem
+# SPICE netlists from xschem, run in the schematic's folder, where it looks for the block's symbols
 build/netlist/%.spice: build/xschem/%.sch
 	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
-	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-		--tcl 'set top_subckt 1; set lvs_netlist 1; set undo_type memory' -o $(CURDIR)/build/netlist $<
+	cd $(<D) && HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+		--tcl 'set top_subckt 1; set lvs_netlist 1; set undo_type memory' -o $(CURDIR)/build/netlist $(<F)
 	grep -q '^.subckt $* ' $@
 
 # own layout checks of the array: dummy rings, centroids and TOP over foreign met3
-check-layout: build/gds/cdac10_array.gds | venv
-	$(PYTHON) -m plumb.layout.checks $< --cell cdac10_array --bits 10
+check-layout: build/gds/cdac10_array.gds build/gds/cdac10.gds | venv
+	$(PYTHON) -m plumb.layout.checks build/gds/cdac10_array.gds --cell cdac10_array --bits 10
+	$(PYTHON) -m plumb.layout.checks build/gds/cdac10.gds --cell cdac10 --bits 10
 
 # placement picture of the array for doc/cells.md, coloured by bit
 picture: build/gds/cdac10_array.gds | venv
@@ -108,7 +122,9 @@ picture: build/gds/cdac10_array.gds | venv
 test: cells | venv
 	$(PYTHON) -m pytest -v tests
 
+# clear the weights of earlier runs, which plumb agree reads after this one
 signoff: cells | venv
+	rm -rf build/weights
 	. $(VENV)/bin/activate && signoff run signoff/cdac10.toml
 
 clean:

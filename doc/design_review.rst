@@ -63,7 +63,7 @@ table, and "the sizing run" is ``plumb size`` with no arguments, which wrote
        ``drop_sqrt`` patches the lost square root into the bound, and the
        rebuilt record then differs. Driver devices are drawn in fingers of at
        most 4 um, and the generator refuses a finger limit over 50 um.
-       The weights-bench catch runs with the array.
+       The weights-bench catch (``drop_sqrt_mc``) is not added yet.
      - Fault ``drop_sqrt`` (passes in the full run);
        ``tests/test_bound.py::test_two_more_bits_give_four_times_the_area``;
        pending ``plumb:fault:drop_sqrt_mc``.
@@ -136,16 +136,24 @@ table, and "the sizing run" is ``plumb size`` with no arguments, which wrote
        beside the least that separate plates allow. At the 1.635 um unit the
        36 x 36 field is 13,746 um² at a pitch of 3.115 um by 3.405 um, against
        12,575 um² at 3.115 um both ways, and the drawn ``cdac10_array`` with its
-       buses is 14,702 um² in the signoff run.
-     - ``tests/test_array.py::test_pitch_follows_the_capm_rules``; pending
-       ``plumb:stretch:area`` until cdac10 is laid out.
+       buses is 14,752 um² in the full run. The block ``cdac10`` with the
+       drivers in one row under the array measures 20,077 um² in the full run.
+     - ``tests/test_array.py::test_pitch_follows_the_capm_rules``; stretch row
+       ``area``, printed as missed in every run; pending ``plumb:stretch:area``.
    * - R11
      - Leakage during a weight measurement biases the mid step by about
        -0.16 LSB in an 80 ns window.
      - Medium
-     - Each bit is to be switched up and then down, so the leakage cancels.
-       Not built yet.
-     - Pending ``cdac10:spec:mid_sigma`` and the other weights rows.
+     - The ``weights`` bench switches each bit up and then back down alone
+       and takes the mean of the two steps, so a drift of TOP cancels. Every
+       read is taken 105 ns after its edge. Without mismatch at tt TOP comes
+       back to within 1.6 uV (0.0014 LSB) of its start after D9 is switched
+       up and down, and the mid step equals that of the AC bench within
+       0.002 LSB.
+     - ``tests/test_posts.py::test_weights_drift_cancels_in_the_bits``;
+       ``tests/test_weights_bench.py``; locked rows ``dnl_low``, ``dnl_high``,
+       ``inl_low``, ``inl_high``, ``carry_sign`` and ``mid_sigma`` (mid-step
+       sigma 0.079 LSB at tt in the full run).
    * - R12
      - A slow driver would be clipped, not measured (45 to 55 ns under the
        fault eighth_switch).

@@ -8,11 +8,12 @@ from pathlib import Path
 from .bound import BoundError
 from .kit import DEFAULT_KIT, KitError
 from .layout.array import Geometry, array_tcl
+from .layout.block import block_tcl
 from .layout.driver import driver_tcl
 from .layout.magic import LayoutError
 from .layout.unit import unit_tcl
 from .records import RecordError, read_sizing, write_record
-from .schematic import array_schematic, driver_schematic, unit_schematic
+from .schematic import array_schematic, block_schematic, block_symbols, driver_schematic, unit_schematic
 from .switches import SizeError
 
 RECORD = "records/cdac10.toml"
@@ -109,6 +110,22 @@ def parse_sides(text):
     return sides
 
 
+def sar_command(args):
+    from .sar import SarError, plot, read_weights, report, sar_linearity
+
+    picture = args.plot or str(Path(args.weights).with_suffix(".png"))
+    try:
+        if Path(picture) == Path(args.weights):
+            raise SarError(f"give --plot, because the default plot would overwrite {args.weights}")
+        weights, _ = read_weights(args.weights)
+        result = sar_linearity(weights)
+        sys.stdout.write(report(result))
+        plot(result, picture, title=Path(args.weights).name)
+    except SarError as error:
+        raise RecordError(str(error)) from None
+    print(f"plumb: wrote {picture}")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     parser = argparse.ArgumentParser(prog="plumb", description="CDAC sizing and cell generators")
@@ -143,6 +160,10 @@ def main(argv=None):
 
     commands.add_parser("documents", help="the bound against the reference documents' table")
 
+    converter = commands.add_parser("sar", help="DNL and INL of bit weights through a behavioural SAR loop")
+    converter.add_argument("weights", help="CSV of name,volts rows with the bit weights d0 to dN-1")
+    converter.add_argument("--plot", help="PNG of DNL and INL against code (default: beside the weights)")
+
     unit = commands.add_parser("unit", help="Magic Tcl of the unit capacitor")
     unit.add_argument("--side", help="drawn capm side in um")
     unit.add_argument("--record", help="take the side from this sizing record")
@@ -152,7 +173,10 @@ def main(argv=None):
     for name, text, cell, taken in (
             ("array", "Magic Tcl of the common-centroid capacitor array", "cdac10_array", "the side and the resolution"),
             ("array-sch", "xschem schematic of the capacitor array", "cdac10_array", "the side and the resolution"),
-            ("unit-sch", "xschem schematic of the unit capacitor", "cdac_unit", "the side")):
+            ("unit-sch", "xschem schematic of the unit capacitor", "cdac_unit", "the side"),
+            ("cdac10", "Magic Tcl of the block, the array and its drivers", "cdac10", "every size"),
+            ("cdac10-sch", "xschem schematic of the block, and its subcells' symbols beside it", "cdac10",
+             "the resolution")):
         command = commands.add_parser(name, help=text)
         command.add_argument("--record", required=True, help=f"take {taken} from this sizing record")
         command.add_argument("--cell", default=cell)
@@ -181,6 +205,8 @@ def main(argv=None):
                 sys.stdout.write(report())
             except DocumentsError as error:
                 raise RecordError(str(error)) from None
+        elif args.command == "sar":
+            sar_command(args)
         elif args.command == "unit":
             if (args.side is None) == (args.record is None):
                 raise RecordError("give either --side or --record")
@@ -200,6 +226,17 @@ def main(argv=None):
                       "that separate plates allow", file=sys.stderr)
             else:
                 write(args.output, array_schematic(args.cell, side, bits))
+        elif args.command == "cdac10":
+            record = read_sizing(args.record)
+            write(args.output, block_tcl(record["unit"]["side_um"], record["inputs"]["bits"], record["drivers"],
+                                         args.cell))
+        elif args.command == "cdac10-sch":
+            if args.output == "-":
+                raise RecordError("cdac10-sch writes symbols beside the schematic, so give -o with a path")
+            bits = read_sizing(args.record)["inputs"]["bits"]
+            write(args.output, block_schematic(args.cell, bits))
+            for name, text in block_symbols(bits).items():
+                write(str(Path(args.output).with_name(name)), text)
         elif args.command == "unit-sch":
             side = read_sizing(args.record)["unit"]["side_um"]
             write(args.output, unit_schematic(args.cell, side))

@@ -104,6 +104,8 @@ def arraycap(folder):
     figures["dnl_min"] = min(dnl.values())
     figures["dnl_max"] = max(dnl.values())
     figures["dnl_worst_code"] = max(dnl, key=lambda code: abs(dnl[code]))
+    figures["mid_step"] = dnl[512]
+    figures["c_total_ff"] = sum(figures[f"c_{net}_ff"] for net in nets[:-1])
     figures["d9_unit_ratio"] = figures["c_b9_ff"] / (512 * figures["c_unit_ff"])
     return figures
 
@@ -149,6 +151,73 @@ def split(folder):
     return {"shift_lsb": max(shifts), "low_lsb_d9": single(values, "v(bs9)") / lsb, "vref_pair_ua": pair_ua}
 
 
+# step numbers of the weights bench: each bit up and back down alone, D9 first, then codes c - 1 and c
+BITS = 10
+BIT_UP = {bit: 2 * (BITS - 1 - bit) + 1 for bit in range(BITS)}
+CARRY_FIRST = 2 * BITS + 1
+READS = CARRY_FIRST + 2 * len(CARRY_CODES)
+WEIGHTS_FOLDER = "build/weights"
+
+
+def weights_path(corner, seed):
+    return os.path.join(WEIGHTS_FOLDER, f"{corner}-seed{seed}.csv")
+
+
+def weights(folder):
+    """Bit weights and major-carry steps from the top-plate reads, and their DNL and INL."""
+    from .sar import SarError, sar_linearity
+
+    values = read_table(os.path.join(folder, "weights.txt"), ["step", "top_v", "vref_v"])
+    steps, reads = values["step"], values["top_v"]
+    if len(reads) != READS or steps != [float(index) for index in range(READS)]:
+        raise PostError(f"weights.txt holds {len(reads)} reads, {READS} numbered 0 to {READS - 1} expected")
+    vref = values["vref_v"][0]
+    if vref <= 0:
+        raise PostError(f"VREF of {vref:g} V gives no LSB")
+
+    # average each bit's step up and back down, so that a slow drift cancels
+    bit_v = []
+    for bit in range(BITS):
+        up = BIT_UP[bit]
+        bit_v.append((2 * reads[up] - reads[up - 1] - reads[up + 1]) / 2)
+    if min(bit_v) <= 0:
+        low = min(range(BITS), key=lambda bit: bit_v[bit])
+        raise PostError(f"D{low} moves the top plate by {bit_v[low] * 1e3:.4g} mV, not up")
+    carry_v = {code: reads[CARRY_FIRST + 2 * index + 1] - reads[CARRY_FIRST + 2 * index]
+               for index, code in enumerate(CARRY_CODES)}
+
+    # judge the carries against the endpoint LSB of the weights
+    lsb = sum(bit_v) / (2 ** BITS - 1)
+    steps_lsb = {code: step / lsb for code, step in carry_v.items()}
+    try:
+        result = sar_linearity(bit_v)
+    except SarError as error:
+        raise PostError(str(error)) from None
+    figures = {"dnl_min": result.dnl_min, "dnl_max": result.dnl_max,
+               "inl_min": result.inl_min, "inl_max": result.inl_max,
+               "mid_step": steps_lsb[2 ** (BITS - 1)] - 1,
+               "carry_wrong": sum(1 for step in steps_lsb.values() if step <= 0),
+               "carry_min": min(steps_lsb.values()),
+               "span_lsb": sum(bit_v) / (vref / 2 ** BITS)}
+    for code, step in steps_lsb.items():
+        figures[f"step_{code}"] = step - 1
+
+    # keep the sample's weights for plumb sar and plumb agree
+    # a run without mismatch has no seed and is filed as nominal
+    corner, seed = os.environ.get("SIGNOFF_CORNER"), os.environ.get("SIGNOFF_SEED") or "nominal"
+    if not corner:
+        raise PostError("SIGNOFF_CORNER must be set to file the weights")
+    rows = [("vref", vref)] + [(f"d{bit}", bit_v[bit]) for bit in range(BITS)]
+    rows += [(f"carry_{code}", step) for code, step in carry_v.items()]
+    path = weights_path(corner, seed)
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write(f"# cdac10 weights at corner {corner}, seed {seed}, written by python3 -m plumb.posts weights\n")
+        handle.write("name,volts\n")
+        handle.writelines(f"{name},{value:.10e}\n" for name, value in rows)
+    return figures
+
+
 def read_text(path):
     try:
         with open(path) as handle:
@@ -165,7 +234,8 @@ def drvsettle(folder):
     return {"settle_ns": max(times)}
 
 
-POSTS = {"unitcap": unitcap, "arraycap": arraycap, "drive": drive, "split": split, "drvsettle": drvsettle}
+POSTS = {"unitcap": unitcap, "arraycap": arraycap, "drive": drive, "split": split, "drvsettle": drvsettle,
+         "weights": weights}
 
 # posts that read the sizing record as well as the run's output
 RECORD_POSTS = {"drive"}

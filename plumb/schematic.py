@@ -70,3 +70,53 @@ def array_schematic(cell, side_um, bits):
             lines.append(label_line(top, x, y - 30, False))
             lines.append(label_line(bottom, x, y + 30, False))
     return "\n".join(lines) + "\n"
+
+
+DRIVER_PINS = (("D", "in"), ("BOT", "out"), ("VDD", "inout"), ("VREF", "inout"), ("VSS", "inout"))
+
+
+def symbol(cell, pins):
+    """An xschem symbol of a subcircuit, its pins in the port order of the cell's schematic."""
+    height = 20 * len(pins)
+    lines = ["v {xschem version=3.4.5 file_version=1.2",
+             f"* {cell}: written by plumb.schematic, edit the generator and not this file",
+             "}", "G {}", "K {type=subcircuit", 'format="@name @pinlist @symname"', 'template="name=x1"', "}",
+             "V {}", "S {}", "E {}",
+             f"B 4 -60 -20 60 {height} {{}}",
+             f"T {{@symname}} -55 {height + 5} 0 0 0.2 0.2 {{}}"]
+    for index, (pin, direction) in enumerate(pins):
+        y = 20 * index
+        lines.append(f"B 5 -82.5 {y - 2.5} -77.5 {y + 2.5} {{name={pin} dir={direction}}}")
+        lines.append(f"L 4 -80 {y} -60 {y} {{}}")
+        lines.append(f"T {{{pin}}} -55 {y - 5} 0 0 0.15 0.15 {{}}")
+    return "\n".join(lines) + "\n"
+
+
+def block_schematic(cell, bits, array_cell="cdac10_array"):
+    """An xschem schematic of the block: the array and one driver for every bit."""
+    array_pins = ("TOP",) + tuple(f"B{bit}" for bit in range(bits - 1, -1, -1)) + ("VSS",)
+    lines = [HEADER.format(note=f"{cell}: written by plumb.schematic, edit the generator and not this file").rstrip("\n")]
+    ports = ["TOP"] + [f"D{bit}" for bit in range(bits - 1, -1, -1)] + ["VREF", "VDD", "VSS"]
+    for index, port in enumerate(ports):
+        kind = "ipin" if port.startswith("D") else "iopin"
+        lines.append(f"C {{{kind}.sym}} -400 {-400 + 40 * index} 0 0 {{name=p{index + 1} lab={port}}}")
+
+    # place the array and the drivers with a label on every pin
+    lines.append(f"C {{{array_cell}.sym}} 0 0 0 0 {{name=xarray}}")
+    for index, pin in enumerate(array_pins):
+        lines.append(label_line(pin, -80, 20 * index, False))
+    for column, bit in enumerate(range(bits - 1, -1, -1)):
+        x = 300 + 200 * column
+        lines.append(f"C {{cdac_drv_d{bit}.sym}} {x} 0 0 0 {{name=xd{bit}}}")
+        for index, net in enumerate((f"D{bit}", f"B{bit}", "VDD", "VREF", "VSS")):
+            lines.append(label_line(net, x - 80, 20 * index, False))
+    return "\n".join(lines) + "\n"
+
+
+def block_symbols(bits, array_cell="cdac10_array"):
+    """Symbols of the block's subcells, keyed by file name."""
+    array_pins = ("TOP",) + tuple(f"B{bit}" for bit in range(bits - 1, -1, -1)) + ("VSS",)
+    symbols = {f"{array_cell}.sym": symbol(array_cell, [(pin, "inout") for pin in array_pins])}
+    for bit in range(bits):
+        symbols[f"cdac_drv_d{bit}.sym"] = symbol(f"cdac_drv_d{bit}", DRIVER_PINS)
+    return symbols

@@ -12,6 +12,7 @@ import pytest
 
 from plumb import posts
 from plumb.posts import PostError
+from plumb.sar import read_weights
 
 HERE = Path(__file__).parent
 ROOT = HERE.parent
@@ -454,7 +455,7 @@ def test_main_without_signoff_dir(monkeypatch, capsys):
 
 def test_main_unknown_post(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(CASES / "unitcap"))
-    assert posts.main(["weights"]) == 2
+    assert posts.main(["nothing"]) == 2
     error = capsys.readouterr().err
     assert error.startswith("usage:")
     print(error.strip())
@@ -686,3 +687,303 @@ def test_arraycap_deck_on_standins(tmp_path):
     assert column_values(tmp_path / "arraycap.txt") == pytest.approx(column_values(CASES / "arraycap" / "arraycap.txt"),
                                                                      rel=1e-8)
     print(f"the run matches tests/cases/posts/arraycap/arraycap.txt in all {len(header)} columns")
+
+
+# check the weights post on reads built from chosen bit weights
+
+VREF = 1.8
+TOP = VREF / 2
+CORNER, SEED = "ss", "7"
+FILED = Path("build") / "weights" / f"{CORNER}-seed{SEED}.csv"
+CODES = range(64, 1024, 64)
+STEPS = 51
+LINEARITY = ("dnl_min", "dnl_max", "inl_min", "inl_max")
+
+# take a tenth of the swing off for the parasitic on TOP
+UNIT_V = 0.9 * VREF / 1024
+
+# the SAR model places each transition within a thousandth of an LSB
+SAR_TOLERANCE = 0.002
+
+
+def ideal_bits():
+    return [UNIT_V * 2 ** bit for bit in range(10)]
+
+
+def dac_level(weights, code):
+    return sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
+
+
+def weights_reads(weights, carries=None, top=TOP, drift=0.0):
+    """Top-plate reads of the weights bench in V, step 0 first, from bit weights in V with D0 first."""
+    carries = carries or {}
+    reads = [top] * STEPS
+
+    # raise each bit alone, D9 at step 1 and D0 at step 19
+    for bit, weight in enumerate(weights):
+        reads[2 * (9 - bit) + 1] += weight
+
+    # hold codes c - 1 and c from step 21 on, with the carry step planted or as the weights give it
+    for index, code in enumerate(CODES):
+        below = top + dac_level(weights, code - 1)
+        reads[21 + 2 * index] = below
+        reads[22 + 2 * index] = below + carries.get(code, dac_level(weights, code) - dac_level(weights, code - 1))
+    return [read + drift * step for step, read in enumerate(reads)]
+
+
+def write_weights(folder, weights, carries=None, vref=VREF, top=TOP, drift=0.0):
+    # Write 17 digits where ngspice writes nine, so that steps of a micro-LSB survive the text.
+    rows = [["step", "top_v", "vref_v"]]
+    rows += [[f"{value: .16e}" for value in (step, read, vref)]
+             for step, read in enumerate(weights_reads(weights, carries, top, drift))]
+    write_rows(folder / "weights.txt", rows)
+
+
+def hand_linearity(weights):
+    """DNL and INL extremes from the levels, which are the SAR transitions while each bit outweighs those below."""
+    transitions = [dac_level(weights, code) for code in range(1, 1024)]
+    lsb = (transitions[-1] - transitions[0]) / 1022
+    dnl = [(high - low) / lsb - 1 for low, high in zip(transitions, transitions[1:])]
+    inl = [(level - transitions[0]) / lsb - index for index, level in enumerate(transitions)]
+    return {"dnl_min": min(dnl), "dnl_max": max(dnl), "inl_min": min(inl), "inl_max": max(inl)}
+
+
+@pytest.fixture
+def bench_folder(tmp_path, monkeypatch):
+    """Run folder of the weights bench, with the weights filed under tmp_path."""
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_CORNER", CORNER)
+    monkeypatch.setenv("SIGNOFF_SEED", SEED)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    return folder
+
+
+def test_weights_steps_match_the_deck():
+    deck = (ROOT / "benches" / "weights.sp").read_text()
+    ups = re.findall(r"^vd(\d) d\d e\d pulse\(0 \{vdd\} \{(\d+) \* step\}", deck, re.MULTILINE)
+    assert {int(bit): int(step) for bit, step in ups} == posts.BIT_UP == {bit: 2 * (9 - bit) + 1 for bit in range(10)}
+    assert re.search(r"^\.param carries = \{(\d+) \* step\}", deck, re.MULTILINE).group(1) == str(posts.CARRY_FIRST)
+    assert deck.count(f"vector({STEPS})") == 2 and posts.READS == STEPS
+    print(f"D9 up at step {posts.BIT_UP[9]}, D0 at {posts.BIT_UP[0]}, carries from step {posts.CARRY_FIRST}, "
+          f"{posts.READS} reads")
+
+
+def test_weights_ideal_binary(bench_folder):
+    weights = ideal_bits()
+    write_weights(bench_folder, weights)
+    figures = posts.weights(bench_folder)
+    for name in LINEARITY:
+        assert abs(figures[name]) < SAR_TOLERANCE, name
+    assert figures["carry_wrong"] == 0
+    assert figures["carry_min"] == pytest.approx(1, abs=1e-9)
+    assert figures["mid_step"] == pytest.approx(0, abs=1e-9)
+
+    # each bit moves TOP by nine tenths of its share of VREF
+    assert figures["span_lsb"] == pytest.approx(sum(weights) / (VREF / 1024), abs=1e-6)
+    assert figures["span_lsb"] == pytest.approx(0.9 * 1023, abs=1e-6)
+    print(f"DNL {figures['dnl_min']:+.5f} to {figures['dnl_max']:+.5f}, INL {figures['inl_min']:+.5f} to "
+          f"{figures['inl_max']:+.5f} LSB, span {figures['span_lsb']:.4f} LSB")
+
+    # read the filed weights back as plumb sar does
+    lines = FILED.read_text().splitlines()
+    assert f"corner {CORNER}, seed {SEED}" in lines[0] and lines[1] == "name,volts"
+    names = ["vref"] + [f"d{bit}" for bit in range(10)] + [f"carry_{code}" for code in CODES]
+    assert [line.split(",")[0] for line in lines[2:]] == names
+    filed, extras = read_weights(FILED)
+    assert list(filed) == pytest.approx(weights, rel=1e-9)
+    assert extras == pytest.approx({"vref": VREF, **{f"carry_{code}": UNIT_V for code in CODES}}, rel=1e-9)
+    print(f"{FILED}: {len(lines) - 2} rows, d9 {filed[9]:.6e} V")
+
+
+# Each step from code c to c + 1 is set by the count of trailing ones in c alone, so binary weights
+# cannot single out one step. The step into 1023 raises D0 alone, as at every even code, and the step
+# from 1 to 2 recurs at every code 4k + 1.
+@pytest.mark.parametrize("bit, error_lsb", [(1, -0.25), (1, 0.25), (0, 0.25), (0, -0.25)])
+def test_weights_worst_step_at_first_or_last_code(bit, error_lsb, bench_folder):
+    weights = ideal_bits()
+    weights[bit] += error_lsb * UNIT_V
+    write_weights(bench_folder, weights)
+    figures = posts.weights(bench_folder)
+
+    # take D1 on the step from 1 to 2, D0 on the step into 1023, against the endpoint LSB
+    low = 1 if bit == 1 else 1022
+    lsb = (dac_level(weights, 1023) - dac_level(weights, 1)) / 1022
+    hand = (dac_level(weights, low + 1) - dac_level(weights, low)) / lsb - 1
+    extreme = "dnl_max" if error_lsb > 0 else "dnl_min"
+    assert abs(hand) == pytest.approx(0.25, abs=1e-3)
+    assert figures[extreme] == pytest.approx(hand, abs=SAR_TOLERANCE)
+    print(f"D{bit} {error_lsb:+} LSB: step from {low} by hand {hand:+.5f}, {extreme} {figures[extreme]:+.5f} LSB")
+
+
+# the carry into 256 takes both errors, the carry into 64 the D6 error alone
+@pytest.mark.parametrize("error_d8, error_d6, dnl_max, dnl_min", [(0.3, -0.2, 0.5, -0.2), (-0.2, 0.3, 0.3, -0.5)])
+def test_weights_two_errors_in_either_order(error_d8, error_d6, dnl_max, dnl_min, bench_folder):
+    weights = ideal_bits()
+    weights[8] += error_d8 * UNIT_V
+    weights[6] += error_d6 * UNIT_V
+    write_weights(bench_folder, weights)
+    figures = posts.weights(bench_folder)
+
+    hand = hand_linearity(weights)
+    for name in LINEARITY:
+        assert figures[name] == pytest.approx(hand[name], abs=SAR_TOLERANCE), name
+    assert figures["dnl_max"] == pytest.approx(dnl_max, abs=0.005)
+    assert figures["dnl_min"] == pytest.approx(dnl_min, abs=0.005)
+    print(f"D8 {error_d8:+}, D6 {error_d6:+} LSB: " +
+          ", ".join(f"{name} {figures[name]:+.4f} (hand {hand[name]:+.4f})" for name in LINEARITY))
+
+
+@pytest.mark.parametrize("step_lsb, wrong", [(1e-6, 0), (-1e-6, 1), (0.0, 1)])
+def test_weights_counts_carries_not_above_zero(step_lsb, wrong, bench_folder):
+    weights = ideal_bits()
+    write_weights(bench_folder, weights, carries={320: step_lsb * sum(weights) / 1023})
+    figures = posts.weights(bench_folder)
+    assert figures["carry_wrong"] == wrong
+    assert figures["carry_min"] == pytest.approx(step_lsb, abs=1e-9)
+    assert figures["step_320"] == pytest.approx(step_lsb - 1, abs=1e-9)
+    print(f"carry into 320 of {step_lsb:g} LSB: {figures['carry_wrong']} wrong, least {figures['carry_min']:.3g} LSB")
+
+
+@pytest.mark.parametrize("step_lsb", [0.9, 1.2])
+def test_weights_mid_step_follows_the_carry_into_512(step_lsb, bench_folder):
+    weights = ideal_bits()
+    write_weights(bench_folder, weights, carries={512: step_lsb * sum(weights) / 1023})
+    figures = posts.weights(bench_folder)
+    assert figures["mid_step"] == pytest.approx(step_lsb - 1, abs=1e-9)
+    assert figures["step_512"] == figures["mid_step"]
+    assert figures["carry_min"] == pytest.approx(min(step_lsb, 1), abs=1e-9)
+    print(f"carry into 512 of {step_lsb} LSB: mid_step {figures['mid_step']:+.6f}")
+
+
+def test_weights_drift_cancels_in_the_bits(bench_folder):
+    # start TOP low and let it creep 20 uV a step, about an LSB over the bit steps
+    weights = ideal_bits()
+    write_weights(bench_folder, weights, top=0.3, drift=20e-6)
+    figures = posts.weights(bench_folder)
+    filed, _ = read_weights(FILED)
+    assert list(filed) == pytest.approx(weights, abs=1e-12)
+    assert abs(figures["dnl_min"]) < SAR_TOLERANCE and abs(figures["dnl_max"]) < SAR_TOLERANCE
+    print(f"drift of 20 uV a step: d0 {filed[0]:.9e} V against {weights[0]:.9e} V")
+
+
+# refuse missing, garbled and implausible reads
+
+def garble_weights(path, kind):
+    header, *rows = read_rows(path)
+    if kind == "text":
+        rows[5][1] = "abc"
+    elif kind == "short":
+        rows[5] = rows[5][:-1]
+    elif kind == "column":
+        header, rows = header[:-1], [row[:-1] for row in rows]
+    elif kind == "rows":
+        rows = rows[:-1]
+    elif kind == "numbering":
+        rows = [[f"{number + 1:.8e}"] + row[1:] for number, row in enumerate(rows)]
+    elif kind == "order":
+        rows[3], rows[4] = rows[4], rows[3]
+    write_rows(path, [header] + rows)
+    if kind == "empty":
+        path.write_text("")
+    elif kind == "missing":
+        path.unlink()
+
+
+@pytest.mark.parametrize("kind, match", [
+    ("missing", "cannot read .*weights.txt"),
+    ("empty", "weights.txt has no data row"),
+    ("text", "line 7: 'abc' is not a number"),
+    ("short", "line 7 has 2 fields, the header 3"),
+    ("column", "no single column vref_v"),
+    ("rows", "holds 50 reads, 51 numbered 0 to 50 expected"),
+    ("numbering", "holds 51 reads, 51 numbered 0 to 50 expected"),
+    ("order", "holds 51 reads, 51 numbered 0 to 50 expected"),
+])
+def test_weights_garbled_file_fails(kind, match, bench_folder):
+    write_weights(bench_folder, ideal_bits())
+    garble_weights(bench_folder / "weights.txt", kind)
+    with pytest.raises(PostError, match=match) as error:
+        posts.weights(bench_folder)
+    assert not FILED.exists()
+    print(f"{kind}: {error.value}")
+
+
+@pytest.mark.parametrize("bit, factor", [(9, -1.0), (0, 0.0)])
+def test_weights_bit_not_moving_up_fails(bit, factor, bench_folder):
+    weights = ideal_bits()
+    weights[bit] *= factor
+    write_weights(bench_folder, weights)
+    with pytest.raises(PostError, match=f"D{bit} moves the top plate by .* mV, not up") as error:
+        posts.weights(bench_folder)
+    print(f"D{bit} times {factor}: {error.value}")
+
+
+@pytest.mark.parametrize("vref", [0.0, -VREF])
+def test_weights_vref_not_above_zero_fails(vref, bench_folder):
+    write_weights(bench_folder, ideal_bits(), vref=vref)
+    with pytest.raises(PostError, match=f"VREF of {vref:g} V gives no LSB") as error:
+        posts.weights(bench_folder)
+    print(error.value)
+
+
+@pytest.mark.parametrize("corner", [None, ""], ids=["unset", "empty"])
+def test_weights_without_corner_fails(corner, bench_folder, monkeypatch):
+    if corner is None:
+        monkeypatch.delenv("SIGNOFF_CORNER")
+    else:
+        monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    write_weights(bench_folder, ideal_bits())
+    with pytest.raises(PostError, match="SIGNOFF_CORNER must be set") as error:
+        posts.weights(bench_folder)
+    assert not Path("build").exists()
+    print(error.value)
+
+
+@pytest.mark.parametrize("seed", [None, ""], ids=["unset", "empty"])
+def test_weights_without_seed_filed_as_nominal(seed, bench_folder, monkeypatch):
+    if seed is None:
+        monkeypatch.delenv("SIGNOFF_SEED")
+    else:
+        monkeypatch.setenv("SIGNOFF_SEED", seed)
+    write_weights(bench_folder, ideal_bits())
+    posts.weights(bench_folder)
+    filed = sorted(path.name for path in (Path("build") / "weights").iterdir())
+    assert filed == [f"{CORNER}-seednominal.csv"]
+    assert "seed nominal" in (Path("build") / "weights" / filed[0]).read_text().splitlines()[0]
+    print(f"filed as {filed[0]}")
+
+
+# run the weights post from the command line
+
+def test_main_prints_weights(bench_folder, monkeypatch, capsys):
+    write_weights(bench_folder, ideal_bits())
+    monkeypatch.setenv("SIGNOFF_DIR", str(bench_folder))
+    assert posts.main(["weights"]) == 0
+
+    # read back 'name = value' lines
+    output = capsys.readouterr()
+    printed = {}
+    for line in output.out.splitlines():
+        match = re.match(r"^(\w+) = (\S+)$", line)
+        assert match, line
+        printed[match.group(1)] = float(match.group(2))
+    assert output.err == ""
+    names = ["dnl_min", "dnl_max", "inl_min", "inl_max", "mid_step", "carry_wrong", "carry_min", "span_lsb"]
+    assert list(printed) == names + [f"step_{code}" for code in CODES]
+    assert printed == pytest.approx(posts.weights(bench_folder), rel=1e-5, abs=1e-12)
+    assert FILED.exists()
+    print(output.out.strip())
+
+
+def test_main_garbled_weights(bench_folder, monkeypatch, capsys):
+    write_weights(bench_folder, ideal_bits())
+    garble_weights(bench_folder / "weights.txt", "text")
+    monkeypatch.setenv("SIGNOFF_DIR", str(bench_folder))
+    assert posts.main(["weights"]) == 1
+
+    # check the reason is on stderr and nothing on stdout
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert output.err.startswith("plumb.posts weights: ") and "is not a number" in output.err
+    print(output.err.strip())

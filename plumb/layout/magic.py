@@ -44,6 +44,7 @@ class Canvas:
         self.cell = cell
         self.shapes = []
         self.labels = []
+        self.instances = []
 
     def paint(self, layer, x0, y0, x1, y1):
         rect = Rect(x0, y0, x1, y1)
@@ -53,19 +54,48 @@ class Canvas:
         self.shapes.append((layer, rect))
         return rect
 
-    def label(self, name, layer, rect):
-        self.labels.append((name, layer, rect))
+    def label(self, name, layer, rect, port=True):
+        self.labels.append((name, layer, rect, port))
+
+    def place(self, cell, instance, x, y):
+        """Place a subcell with its origin at x, y."""
+        for value in (x, y):
+            if value % GRID_NM:
+                raise LayoutError(f"{instance} origin {value} nm is off the grid")
+        self.instances.append((cell, instance, x, y))
+
+    def bounds(self):
+        """Lower-left and upper-right corners of every painted shape, in nm."""
+        if not self.shapes:
+            raise LayoutError(f"{self.cell} has no shapes")
+        rects = [rect for _, rect in self.shapes]
+        return (min(r.x0 for r in rects), min(r.y0 for r in rects),
+                max(r.x1 for r in rects), max(r.y1 for r in rects))
+
+    def port(self, name):
+        """Rectangle of the label called name."""
+        found = [rect for label, _, rect, _ in self.labels if label == name]
+        if len(found) != 1:
+            raise LayoutError(f"{self.cell} has {len(found)} labels {name}, one expected")
+        return found[0]
 
     def tcl(self, title):
         lines = [f"# {title}", "drc off", "snap internal",
                  f"load {self.cell} -silent", ""]
+        for cell, instance, x, y in self.instances:
+            lines.append(f"box 0 0 0 0; getcell {cell} child 0 0 parent {um(x)} {um(y)}; identify {instance}")
+        if self.instances:
+            lines.append("")
         for layer, r in self.shapes:
             lines.append(f"box {um(r.x0)} {um(r.y0)} {um(r.x1)} {um(r.y1)}; paint {layer}")
         lines.append("")
-        for order, (name, layer, r) in enumerate(self.labels, start=1):
+        order = 0
+        for name, layer, r, port in self.labels:
             lines.append(f"box {um(r.x0)} {um(r.y0)} {um(r.x1)} {um(r.y1)}")
             lines.append(f"label {name} FreeSans 0.1um 0 0 0 c {layer}")
-            lines.append(f"port make {order}")
+            if port:
+                order += 1
+                lines.append(f"port make {order}")
         lines.append("")
         lines.append(f"save {self.cell}")
         return "\n".join(lines) + "\n"

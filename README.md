@@ -80,6 +80,26 @@ difference of more than 10%, and recomputes the error budget of "An 8-bit SAR
 ADC from specification to layout" (section 3.1). The documents are kept as
 copied, in Chinese, in `plumb/references/`.
 
+## Weights and the SAR loop
+
+The `weights` bench measures the block as the specification asks. It runs one
+transient on the extracted `cdac10` for every Monte Carlo sample. TOP starts at
+VREF/2 by an initial condition, each bit is switched up and back down alone,
+and the 15 major carries (code c - 1 to c for every multiple of 64) are then
+applied through the drivers. Every read is taken 105 ns after its edge. A bit
+weight is the mean of its step up and its step down, so a slow drift of TOP
+cancels. The post script turns the weights into DNL and INL through the
+behavioural SAR loop, judges each carry step at transistor level, and writes the
+sample's weights to `build/weights/CORNER-seedSEED.csv`. `make signoff` clears
+that folder before the run.
+
+    .venv/bin/python -m plumb sar build/weights/tt-seed1.csv      # DNL and INL extremes, and a PNG beside the file
+
+`plumb sar` converts a ramp of 64 points per LSB over full scale with a SAR loop
+over the weights, refines every code transition by bisection to 0.001 LSB, and
+gives DNL and INL with the endpoint fit. A code that the loop never gives is
+a missing code, with a DNL of -1 LSB.
+
 ## Tools
 
 | Tool | Used for |
@@ -101,10 +121,12 @@ All Python packages come from PyPI. No package was refused or replaced.
 | `cdac_unit` | one cap_mim_m3_1 unit, TOP on capm and met4, BOT on met3, at the record's side (1.635 um) | `plumb unit`, `plumb unit-sch` |
 | `cdac10_array` | 32 x 32 common-centroid core of units with two dummy rings, bottom-plate buses and TOP mesh | `plumb array`, `plumb array-sch` |
 | `cdac_drv_d9` to `cdac_drv_d0` | bottom-plate drivers: level shifter into the VREF domain, buffer and output stage at the record's widths | `plumb driver` |
+| `cdac10` | the block: the array with the ten drivers in a row under its bottom-plate buses | `plumb cdac10`, `plumb cdac10-sch` |
 
-`make check-layout` reads the built array with KLayout and checks its two dummy
-rings, the centroid of every bit and that no TOP metal lies over a foreign bottom
-plate. See `doc/cells.md` for the ports, the sizes and the measured figures of each
+`plumb cdac10-sch` also writes the xschem symbols of the array and the drivers
+beside the block's schematic. `make check-layout` reads the built array with
+KLayout, alone and inside `cdac10`, and checks its two dummy rings, the centroid
+of every bit and that no TOP metal lies over a foreign bottom plate. See `doc/cells.md` for the ports, the sizes and the measured figures of each
 cell, and `doc/design_review.rst` for the findings of the design review, their
 severity and the test or run that covers each.
 
@@ -116,8 +138,8 @@ severity and the test or run that covers each.
 | `plumb/references/` | the reference documents, copied unchanged, with their index |
 | `records/` | the fit record and its plot, written by `plumb fit`, and the sizing record of the default configuration, written by `plumb size` |
 | `plumb/layout/` | Magic Tcl writers of the cells, the KLayout checks and the placement picture |
-| `xschem/` | schematics, written by `plumb unit-sch`, `plumb array-sch` and `plumb driver-sch` |
-| `benches/` | ngspice decks of the own cell rows; `benches/probes/` holds review probes |
+| `xschem/` | schematics and symbols, written by `plumb unit-sch`, `plumb array-sch`, `plumb driver-sch` and `plumb cdac10-sch` |
+| `benches/` | ngspice decks of the specification's and the own rows; `benches/probes/` holds review probes |
 | `signoff/` | `cdac10.toml`, the locked `cdac10.limits.toml` and `pending` |
 | `doc/` | release notes, cell guide, design review table and CI step times |
 | `tests/` | pytest tests, `cases/` (own inputs) and `faults/` (deliberate test bugs) |

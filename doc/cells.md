@@ -1,9 +1,9 @@
 # Cells of cdac10
 
 The 10-bit CDAC is built from the unit capacitor, the capacitor array, one
-bottom-plate driver for each bit, and the sampler. The unit capacitor, the array
-and all ten drivers are drawn. The sampler and the cdac10 layout are not built
-yet and stand in `signoff/pending`.
+bottom-plate driver for each bit, and the sampler. The unit capacitor, the array,
+all ten drivers and the block `cdac10` that joins them are drawn. The sampler is
+not built yet and stands in `signoff/pending`.
 
 Every cell is written by Plumb at the sizes of the sizing record that `plumb size`
 writes, built from source by `make cells`, and judged after extraction by
@@ -67,12 +67,12 @@ capm side plus the 0.14 um plate margin and the 1.34 um that capm must keep from
 another plate (capm.11). In y the plate also carries a tab below the capm for a
 via2 (a via3 on a dummy). The 36 x 36 field is 13,746 um², against 12,575 um² at
 the least pitch that separate plates allow, and the drawn cell with its buses
-is 14,702 um².
+is 14,752 um². Each bus is 0.36 um wide, enough for the via2 of its driver's lead.
 
 Each bottom plate drops from its tab through via2 and via1 to a met1 track. A
 column holds one track for each of its nets, at most four, and the tracks run
 under the plates to one met2 bus per net below the rings, where the driver bank
-will sit. In every gap between rows a met2 band on VSS covers the tracks, with an
+sits in `cdac10`. In every gap between rows a met2 band on VSS covers the tracks, with an
 opening around each via landing. A first layout without the bands extracted
 enough coupling from TOP to the long tracks of the small bits to put the
 mid-code step 0.32 LSB low, by arithmetic on its extracted capacitances.
@@ -201,11 +201,60 @@ if D1 to D8 sit as D0 does. The weights bench at ff runs at -40 C, where the
 leakage is small, so this effect will appear only in the crossings study, which
 stands in `signoff/pending`.
 
+## Block
+
+`cdac10` places the array and the ten drivers. The drivers stand in a row under
+the array's bottom-plate buses, D9 on the left, with their VSS rails in line.
+Each driver's output runs up over its pfets on met3 and lands on its own bus
+through via2, and each input runs down over its nfets on met3 to the bottom edge.
+The D9 lead is 1.2 um wide and the others 0.4 um.
+
+| Port | Layer | Description |
+|---|---|---|
+| TOP | met4 | top plate, at the array's exit in the middle of the top edge |
+| D9 to D0 | met3 | code bits in the VDD domain, at the bottom edge |
+| VREF | met2 | reference, a 2 um strap under the array |
+| VDD | met2 | supply of the input inverters, a 1 um strap under the VREF strap |
+| VSS | met2 | ground, a 2 um strap under the drivers, joined to the array's VSS strap by a 1.2 um strap at the left edge |
+
+The VREF and VSS straps carry the MSB driver's peak current, about
+VREF / 500 Ohm (2.6 mA) at ff. Each driver's VDD and VREF rails reach their straps
+through met1 stubs 1 um wide. Neighbouring drivers stand 1 um apart, which keeps
+the VREF well of one 1.4 um from the VDD well of the next. Two drivers at the
+right end lie past the end of the array, so their buses are carried on to their
+leads. The sampler will be placed above the array beside the TOP exit, where VIN,
+SAMPLE and SAMPLE_B will enter.
+
+The block passes the kit's DRC, LVS and pex "c" in the full run, and `make
+check-layout` passes on the array inside it. The extracted block has 221.6 fF
+from TOP to VSS. In the `weights` runs TOP moves over 991.5 LSB of VREF/1024 from
+code 0 to code 1023 at tt, 997.0 at ss and 984.4 at ff (the means of 40 samples),
+so the converter reaches VREF/2 for an input within VREF/2 plus or minus 0.481 VREF
+at every corner.
+
+The rows of the `weights` bench hold 40 samples at each corner. The figures
+below are the extremes over the samples of the full run, and the mid step is
+the DNL of the carry into 512.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| DNL, least and greatest | -0.179 / 0.137 LSB | -0.161 / 0.132 LSB | -0.198 / 0.145 LSB | -0.5 to 0.5 LSB |
+| INL, least and greatest | -0.137 / 0.133 LSB | -0.122 / 0.120 LSB | -0.153 / 0.149 LSB | -1 to 1 LSB |
+| carry steps of wrong sign | 0 | 0 | 0 | 0 |
+| least carry step | 0.821 LSB | 0.838 LSB | 0.803 LSB | |
+| mid step, mean and sigma | -0.027, 0.079 LSB | -0.016, 0.076 LSB | -0.039, 0.082 LSB | sigma 0.0556 to 0.125 LSB at tt |
+| span | 991.5 | 997.0 | 984.4 | |
+
+Without mismatch at tt the mid step is -0.048 LSB by charge sharing and -0.050
+LSB from the AC capacitances of the array (`tests/test_weights_bench.py`). One
+sample takes 3.3 s of one ngspice thread and 0.15 s of post script.
+
 ## Area
 
-The stretch row asks for 15,000 um² for the whole block. The array alone is
-14,702 um² with its buses, and the ten drivers take 1,288 um² as drawn, so the
-block misses the stretch figure by about 1,000 um² before the sampler is placed. The y pitch
+The stretch row asks for 15,000 um² for the whole block. The block measures
+20,077 um² in the full run, and the array alone 14,752 um² with its buses. The
+ten drivers take 1,288 um² as drawn, but in one row they are 132 um long, 18 um
+longer than the array, and they add 20 um of height with the straps. The y pitch
 carries the 0.43 um tab under every plate. A tab beside the plate would need the
 same room in x, so the tab is the price of separate bottom plates. Most of a small
 driver is the routing channel and the spacing of the two wells, not its devices,
