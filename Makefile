@@ -21,7 +21,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SCHEMATICS := $(CELLS:%=build/xschem/%.sch)
 
-.PHONY: all venv fit fit-short check-fit size cells schematics check-layout picture test signoff clean
+.PHONY: all venv fit fit-short check-fit size cells schematics check-layout picture test signoff agree clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -126,6 +126,10 @@ test: cells | venv
 signoff: cells | venv
 	rm -rf build/weights
 	. $(VENV)/bin/activate && signoff run signoff/cdac10.toml
+
+# compare the bound's predicted sigmas with the Monte Carlo of the last signoff run
+agree: | venv
+	$(PYTHON) -m plumb agree
 
 clean:
 	rm -rf build

@@ -43,10 +43,15 @@ def sized_driver(args):
         return args.wn, args.wp
     if args.bit is None or args.wn is not None or args.wp is not None:
         raise RecordError("--record takes --bit and no --wn or --wp")
-    drivers = read_sizing(args.record)["drivers"]
-    if args.bit not in drivers:
-        raise RecordError(f"{args.record} has no driver for D{args.bit}")
-    return str(drivers[args.bit]["wn_um"]), str(drivers[args.bit]["wp_um"])
+    return driver_widths(read_sizing(args.record), args.bit, args.record)
+
+
+def driver_widths(record, bit, path):
+    """Output widths of one bit's driver as the record gives them, for its cell and for the block."""
+    drivers = record["drivers"]
+    if bit not in drivers:
+        raise RecordError(f"{path} has no driver for D{bit}")
+    return str(drivers[bit]["wn_um"]), str(drivers[bit]["wp_um"])
 
 
 def given_arguments(argv, outputs):
@@ -164,6 +169,15 @@ def main(argv=None):
     converter.add_argument("weights", help="CSV of name,volts rows with the bit weights d0 to dN-1")
     converter.add_argument("--plot", help="PNG of DNL and INL against code (default: beside the weights)")
 
+    agreement = commands.add_parser("agree", help="the bound's predicted sigmas against the signoff Monte Carlo")
+    agreement.add_argument("--weights", default="build/weights", help="folder of the run's weight files")
+    agreement.add_argument("--record", default="build/records/cdac10.toml")
+    agreement.add_argument("--arraycap", default="build/signoff/cdac10/spec/arraycap/tt/post.log",
+                           help="post log of the arraycap bench at tt, for the extracted unit")
+    agreement.add_argument("--corner", default="tt")
+    agreement.add_argument("--samples", type=int, default=40, help="weight files expected, one for each seed")
+    agreement.add_argument("--plot", default="build/agree/agree.png", help="PNG of measured against predicted")
+
     unit = commands.add_parser("unit", help="Magic Tcl of the unit capacitor")
     unit.add_argument("--side", help="drawn capm side in um")
     unit.add_argument("--record", help="take the side from this sizing record")
@@ -207,6 +221,13 @@ def main(argv=None):
                 raise RecordError(str(error)) from None
         elif args.command == "sar":
             sar_command(args)
+        elif args.command == "agree":
+            from .agree import AgreeError, agree
+            try:
+                if not agree(args.weights, args.record, args.arraycap, args.corner, args.samples, args.plot):
+                    return 1
+            except AgreeError as error:
+                raise RecordError(str(error)) from None
         elif args.command == "unit":
             if (args.side is None) == (args.record is None):
                 raise RecordError("give either --side or --record")
@@ -228,8 +249,8 @@ def main(argv=None):
                 write(args.output, array_schematic(args.cell, side, bits))
         elif args.command == "cdac10":
             record = read_sizing(args.record)
-            write(args.output, block_tcl(record["unit"]["side_um"], record["inputs"]["bits"], record["drivers"],
-                                         args.cell))
+            widths = {bit: driver_widths(record, bit, args.record) for bit in range(record["inputs"]["bits"])}
+            write(args.output, block_tcl(record["unit"]["side_um"], record["inputs"]["bits"], widths, args.cell))
         elif args.command == "cdac10-sch":
             if args.output == "-":
                 raise RecordError("cdac10-sch writes symbols beside the schematic, so give -o with a path")

@@ -93,6 +93,7 @@ def run_ngspice(deck, outputs, keep=None):
     folder = Path(tempfile.mkdtemp(prefix="plumb-ngspice-"))
     try:
         (folder / "run.sp").write_text(deck)
+        (folder / ".spiceinit").write_text("set num_threads=1\n")
         environment = dict(os.environ, OMP_NUM_THREADS="1")
         try:
             result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,

@@ -218,6 +218,68 @@ def weights(folder):
     return figures
 
 
+def settling(times, values, start, end, band):
+    """Time after start at which the values enter band of their value at end and stay."""
+    final = None
+    last_out = None
+    for index, time in enumerate(times):
+        if time > end:
+            break
+        final = values[index]
+    if final is None or times[0] > start:
+        raise PostError(f"the waveform does not cover {start * 1e9:g} to {end * 1e9:g} ns")
+    for index, time in enumerate(times):
+        if time < start:
+            continue
+        if time > end:
+            break
+        if abs(values[index] - final) > band:
+            last_out = index
+    if last_out is None:
+        return 0.0
+
+    # The final value is the last sample, which is always within its own band, so an edge still
+    # moving in the last tenth of its window has not settled.
+    if times[last_out] > end - (end - start) / 10:
+        raise PostError(f"the top plate has not settled by {end * 1e9:g} ns")
+
+    # interpolate where the waveform crosses into the band
+    t0, t1 = times[last_out], times[last_out + 1]
+    v0, v1 = values[last_out] - final, values[last_out + 1] - final
+    edge = band if v0 > 0 else -band
+    return t0 + (t1 - t0) * (v0 - edge) / (v0 - v1) - start
+
+
+def crossing(times, values, level, rising, after):
+    """First time after a given time at which the values cross a level in one sense."""
+    for index in range(1, len(times)):
+        if times[index] <= after:
+            continue
+        v0, v1 = values[index - 1], values[index]
+        if (v0 < level <= v1) if rising else (v0 > level >= v1):
+            return times[index - 1] + (times[index] - times[index - 1]) * (level - v0) / (v1 - v0)
+    raise PostError(f"the D9 input never {'rises' if rising else 'falls'} through {level:g} V")
+
+
+def settle(folder):
+    values = read_table(os.path.join(folder, "settle.txt"), ["time", "v(top)", "v(d9)", "v(vref)"])
+    times, top, d9 = values["time"], values["v(top)"], values["v(d9)"]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise PostError("settle.txt has times that do not rise")
+    lsb = values["v(vref)"][0] / 1024
+    if lsb <= 0:
+        raise PostError(f"VREF of {lsb * 1024:g} V gives no LSB")
+
+    # time each edge from the 50% point of the input to the last exit from 0.5 LSB of the final value
+    half = max(d9) / 2
+    up = crossing(times, d9, half, True, times[0])
+    down = crossing(times, d9, half, False, up)
+    up_ns = settling(times, top, up, down, lsb / 2) * 1e9
+    down_ns = settling(times, top, down, times[-1], lsb / 2) * 1e9
+    return {"msb_ns": max(up_ns, down_ns), "up_ns": up_ns, "down_ns": down_ns,
+            "step_lsb": (top[times.index(max(t for t in times if t <= down))] - top[0]) / lsb}
+
+
 def read_text(path):
     try:
         with open(path) as handle:
@@ -235,7 +297,7 @@ def drvsettle(folder):
 
 
 POSTS = {"unitcap": unitcap, "arraycap": arraycap, "drive": drive, "split": split, "drvsettle": drvsettle,
-         "weights": weights}
+         "weights": weights, "settle": settle}
 
 # posts that read the sizing record as well as the run's output
 RECORD_POSTS = {"drive"}

@@ -4,8 +4,8 @@ import math
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
-from .kit import corner_header, run_ngspice
-from .layout.driver import FINGER_LIMIT_UM, NFET_L_NM, PFET_L_MIN_NM, drawable_width
+from .kit import KitError, corner_header, run_ngspice
+from .layout.driver import FINGER_LIMIT_UM, NFET_L_NM, PFET_L_MIN_NM, driver_devices, drawable_width
 
 VDS = 0.05
 MHZ = 1e6
@@ -25,6 +25,22 @@ SETTLE_LSB = 0.5
 DROOP_LSB = 0.25
 TRACK_LSB = 0.25
 TURN_OFF_LSB = 0.25
+
+# Bottom-plate wiring of each unit to VSS and to the other bottom plates. The extracted cdac10
+# puts 0.67 pF on the 512 units of D9, most of it from the met2 shield bands over the tracks.
+WIRING_FF = 1.3
+
+W_MIN_UM = 0.42
+
+# widening rounds of a driver that settles late in its own transient
+SETTLE_ROUNDS = 6
+SETTLE_MARGIN = 1.03
+WINDOW_NS = 100.0
+
+# The extracted block settled 1.4 ns later than this transient in the run that added it (11.15 ns
+# against 9.72 ns for D9), from the layout of the driver's front end and the wiring on TOP, so the
+# transient aims that much earlier.
+LAYOUT_NS = 1.5
 
 # TOP trails the ramping gate by about a threshold, so half of full scale is left after the ramp
 TRACK_STEP_LSB = 512
@@ -57,6 +73,8 @@ class Driver:
     wp_um: float
     wp_fingers: int
     rw_p_ohm_um: float
+    settle_ns: float
+    gate_ns: float
 
     @property
     def r_down_ohm(self):
@@ -146,10 +164,70 @@ def measure_rw(kit, widths_n, widths_p):
 
 
 def settle_load(bits, bit, cu_ff):
-    """The bit's plates in series with the rest of the array, pF."""
+    """The bit's plates in series with the rest of the array, and its wiring, pF."""
     total = 2 ** bits * cu_ff
     plates = 2 ** bit * cu_ff
-    return plates * (total - plates) / total / 1000
+    return (plates * (total - plates) / total + 2 ** bit * WIRING_FF) / 1000
+
+
+def driver_netlist(wn_um, wp_um):
+    """The driver's devices as drawn, as a subcircuit for the sizer's own runs."""
+    lines = [".subckt driver D BOT VDD VREF VSS"]
+    for pair in driver_devices(f"{wn_um:.3f}", f"{wp_um:.3f}"):
+        for mos in pair:
+            model = "nfet_01v8_lvt" if mos.kind == "n" else "pfet_01v8_lvt"
+            body = "VSS" if mos.kind == "n" else mos.source
+            lines.append(f"x{mos.name.lower()} {mos.drain} {mos.gate} {mos.source} {body} sky130_fd_pr__{model} "
+                         f"w={mos.w / 1000:g} l={mos.l / 1000:g} m={mos.nf}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def settle_deck(kit, bits, bit, side_um, wn_um, wp_um):
+    """The driver of one bit switching its plates up and down at the settling corner."""
+    process, passives, temp, vref = CORNERS["settle"]
+    plates = 2 ** bit
+    band = SETTLE_LSB / plates
+    return "\n".join([
+        f"* D{bit} driver into its plates at ss, {vref} V and {temp} C",
+        corner_header(kit, process, passives, temp).rstrip(),
+        driver_netlist(wn_um, wp_um).rstrip(),
+        f"vdd vdd 0 {vref}", f"vref vref 0 {vref}",
+        f"vd d 0 pulse(0 {vref} 10n 0.1n 0.1n 100n 1)",
+        "xdriver d bot vdd vref 0 driver",
+        f"xbit top bot sky130_fd_pr__cap_mim_m3_1 w={side_um:g} l={side_um:g} m={plates}",
+        f"xrest top 0 sky130_fd_pr__cap_mim_m3_1 w={side_um:g} l={side_um:g} m={2 ** bits - plates}",
+        f"cwiring bot 0 {plates * WIRING_FF:g}f",
+        "rtop top 0 1e12",
+        ".control", "tran 0.01n 210n 0 0.05n",
+        f"meas tran in_up when v(d) = {vref / 2} rise = 1",
+        f"meas tran in_down when v(d) = {vref / 2} fall = 1",
+        f"meas tran gate_low when v(xdriver.g) = {vref / 2} fall = 1",
+        f"meas tran plate_up when v(bot) = {vref * (1 - band):.6f} rise = 1",
+        f"meas tran plate_down when v(bot) = {vref * band:.6f} fall = 1",
+        "set run = $curplot", "setplot new", "let index = 0",
+        "let up_ns = ({$run}.plate_up - {$run}.in_up) * 1e9",
+        "let down_ns = ({$run}.plate_down - {$run}.in_down) * 1e9",
+        "let gate_ns = ({$run}.gate_low - {$run}.in_up) * 1e9",
+        "set wr_singlescale", "set wr_vecnames", "wrdata settle.txt up_ns down_ns gate_ns",
+        ".endc", ".end"]) + "\n"
+
+
+def measure_settle(kit, bits, bit, side_um, wn_um, wp_um):
+    """Settling time of the slower edge and the delay to the output gate, ns.
+
+    A driver that does not settle within its 100 ns window gets the window for both.
+    """
+    try:
+        text = run_ngspice(settle_deck(kit, bits, bit, side_um, wn_um, wp_um), ["settle.txt"])["settle.txt"]
+    except KitError as error:
+        if "out of interval" not in str(error):
+            raise
+        return WINDOW_NS, WINDOW_NS
+    values = table(text, ["up_ns", "down_ns", "gate_ns"])
+    if min(values.values()) <= 0:
+        raise SizeError(f"the D{bit} driver settles before its input edge: {values}")
+    return max(values["up_ns"], values["down_ns"]), values["gate_ns"]
 
 
 def driver_limits(bits, bit, cu_ff):
@@ -177,8 +255,8 @@ def narrowest(shapes, resistivity, target, what):
     raise SizeError(f"no {what} up to {shapes[-1].width_um} um reaches {target:.0f} ohm")
 
 
-def size_drivers(kit, bits, cu_settle_ff):
-    """The narrowest output devices of every bit that meet half its settling limit."""
+def size_drivers(kit, bits, cu_settle_ff, side_um):
+    """Output devices of every bit that meet half its settling limit, in resistance and in a transient."""
     limits = {bit: driver_limits(bits, bit, cu_settle_ff) for bit in range(bits)}
 
     # bound R.W over the finger widths from a coarse table
@@ -193,18 +271,48 @@ def size_drivers(kit, bits, cu_settle_ff):
     fingers_p = [shape.finger_um for (bit, kind), found in shapes.items() if kind == "p" for shape in found]
     rw_n, rw_p = measure_rw(kit, fingers_n, fingers_p)
 
+    asked = {}
+    for bit in range(bits):
+        target = limits[bit][3]
+        shape_n = narrowest(shapes[bit, "n"], rw_n, target, f"D{bit} nfet")
+        shape_p = narrowest(shapes[bit, "p"], rw_p, target, f"D{bit} pfet")
+        asked[bit] = (max(rw_n[shape_n.finger_um] / target, W_MIN_UM), max(rw_p[shape_p.finger_um] / target, W_MIN_UM))
+
+    # The output stage spends its first nanoseconds in saturation, slower than its resistance says,
+    # so widen every driver that misses half the limit in its own transient, in proportion to its lateness.
+    # Keep each bit's fastest round, so that a driver that cannot meet the aim is still recorded
+    # with its time and the settling rows judge it.
+    scale = {bit: 1.0 for bit in range(bits)}
+    aim = BIT_NS * SETTLE_SHARE - LAYOUT_NS
+    best = {}
+    for _ in range(SETTLE_ROUNDS):
+        drawn = {bit: (drawable_width(asked[bit][0] * scale[bit]), drawable_width(asked[bit][1] * scale[bit]))
+                 for bit in range(bits) if bit not in best or best[bit][0] > aim}
+        with ThreadPoolExecutor(max_workers=bits) as pool:
+            futures = {bit: pool.submit(measure_settle, kit, bits, bit, side_um, n.width_um, p.width_um)
+                       for bit, (n, p) in drawn.items()}
+            for bit, future in futures.items():
+                time, gate = future.result()
+                if bit not in best or time < best[bit][0]:
+                    best[bit] = (time, gate, drawn[bit], scale[bit])
+                scale[bit] *= max(1.0, min(time, WINDOW_NS) / aim * SETTLE_MARGIN)
+        if all(time <= aim for time, _, _, _ in best.values()):
+            break
+    drawn = {bit: shapes for bit, (_, _, shapes, _) in best.items()}
+
+    # measure R.W of the fingers as drawn
+    rw_n, rw_p = measure_rw(kit, [n.finger_um for n, _ in drawn.values()], [p.finger_um for _, p in drawn.values()])
     drivers = []
     for bit in range(bits - 1, -1, -1):
         load, steps, limit, target = limits[bit]
-        shape_n = narrowest(shapes[bit, "n"], rw_n, target, f"D{bit} nfet")
-        shape_p = narrowest(shapes[bit, "p"], rw_p, target, f"D{bit} pfet")
-        rn, rp = rw_n[shape_n.finger_um], rw_p[shape_p.finger_um]
+        shape_n, shape_p = drawn[bit]
         drivers.append(Driver(bit=bit, load_pf=load, time_constants=steps, r_limit_ohm=limit,
                               r_target_ohm=target,
-                              wn_asked_um=rn / target, wn_um=shape_n.width_um, wn_fingers=shape_n.count,
-                              rw_n_ohm_um=rn,
-                              wp_asked_um=rp / target, wp_um=shape_p.width_um, wp_fingers=shape_p.count,
-                              rw_p_ohm_um=rp))
+                              wn_asked_um=asked[bit][0] * best[bit][3], wn_um=shape_n.width_um,
+                              wn_fingers=shape_n.count, rw_n_ohm_um=rw_n[shape_n.finger_um],
+                              wp_asked_um=asked[bit][1] * best[bit][3], wp_um=shape_p.width_um,
+                              wp_fingers=shape_p.count, rw_p_ohm_um=rw_p[shape_p.finger_um],
+                              settle_ns=best[bit][0], gate_ns=best[bit][1]))
     return drivers
 
 

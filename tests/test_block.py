@@ -19,7 +19,8 @@ PORTS = ["TOP"] + [f"D{bit}" for bit in range(9, -1, -1)] + ["VREF", "VDD", "VSS
 @pytest.fixture(scope="module")
 def block():
     record = read_sizing(RECORD)
-    return block_canvas(record["unit"]["side_um"], record["inputs"]["bits"], record["drivers"])
+    widths = {bit: (str(d["wn_um"]), str(d["wp_um"])) for bit, d in record["drivers"].items()}
+    return block_canvas(record["unit"]["side_um"], record["inputs"]["bits"], widths)
 
 
 def overlaps(a, b):
@@ -63,7 +64,7 @@ def test_each_lead_lands_on_its_own_bus(block):
 
 def test_missing_driver_fails():
     record = read_sizing(RECORD)
-    drivers = {bit: value for bit, value in record["drivers"].items() if bit != 3}
+    drivers = {bit: (str(d["wn_um"]), str(d["wp_um"])) for bit, d in record["drivers"].items() if bit != 3}
     with pytest.raises(LayoutError, match="no driver for D3"):
         block_canvas(record["unit"]["side_um"], 10, drivers)
 

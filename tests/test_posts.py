@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
@@ -986,4 +987,230 @@ def test_main_garbled_weights(bench_folder, monkeypatch, capsys):
     output = capsys.readouterr()
     assert output.out == ""
     assert output.err.startswith("plumb.posts weights: ") and "is not a number" in output.err
+    print(output.err.strip())
+
+
+# check the settle post on top-plate waveforms built by hand
+
+LSB = VREF / 1024
+BAND_LSB = 0.5
+RAMP_NS = 0.1
+UP_NS, DOWN_NS, END_NS = 10.0, 210.0, 400.0
+HALF_UP_NS, HALF_DOWN_NS = UP_NS + RAMP_NS / 2, DOWN_NS + RAMP_NS / 2
+SETTLE_COLUMNS = ["time", "v(top)", "v(d9)", "v(vref)"]
+
+# take nine tenths of 512 units as the D9 step on TOP
+STEP_LSB = 0.9 * 512
+
+
+@dataclass
+class Edge:
+    """Response of TOP to one D9 edge in LSB, against ns after the input's 50% point."""
+    step_lsb: float = STEP_LSB
+    delay_ns: float = 0.5
+    tau_ns: float = 1.0
+    bumps: tuple = ()
+
+    def lsb(self, time_ns):
+        value = 0.0
+        if time_ns > self.delay_ns:
+            value = self.step_lsb * -math.expm1(-(time_ns - self.delay_ns) / self.tau_ns)
+
+        # add triangular bumps given as (centre_ns, height_lsb, half_width_ns)
+        for centre, height, width in self.bumps:
+            value += height * max(0.0, 1 - abs(time_ns - centre) / width)
+        return value
+
+    def hand_ns(self):
+        return self.delay_ns + self.tau_ns * math.log(self.step_lsb / BAND_LSB)
+
+
+def d9_ramps(time_ns):
+    """D9 input of the deck, 0 to VDD at 10 ns and back at 210 ns."""
+    rise = (time_ns - UP_NS) / RAMP_NS
+    fall = (time_ns - DOWN_NS) / RAMP_NS
+    return VREF * min(max(rise, 0.0), 1.0) * (1 - min(max(fall, 0.0), 1.0))
+
+
+def bump_exit_ns(centre, height, width):
+    # leave the band on the trailing side of a triangle
+    return centre + width * (1 - BAND_LSB / abs(height))
+
+
+def write_settle(folder, up=None, down=None, step_ns=0.05, d9=d9_ramps, vref=VREF):
+    """Write settle.txt as the deck's wrdata does, with TOP rising on the up edge and falling on the down edge."""
+    up, down = up or Edge(), down or Edge()
+    rows = [SETTLE_COLUMNS]
+    for index in range(round(END_NS / step_ns) + 1):
+        time_ns = index * step_ns
+        top = TOP + LSB * (up.lsb(time_ns - HALF_UP_NS) - down.lsb(time_ns - HALF_DOWN_NS))
+        rows.append([f"{value: .10e}" for value in (time_ns * 1e-9, top, d9(time_ns), vref)])
+    write_rows(folder / "settle.txt", rows)
+
+
+def test_settle_timing_matches_the_deck():
+    deck = (ROOT / "benches" / "settle.sp").read_text()
+    pulse = re.search(r"^vd9 d9 0 pulse\(0 \{vdd\} (\S+)n (\S+)n (\S+)n (\S+)n 1\)$", deck, re.MULTILINE)
+    delay, rise, fall, width = map(float, pulse.groups())
+    assert (delay, rise, fall) == (UP_NS, RAMP_NS, RAMP_NS)
+    assert delay + rise + width == pytest.approx(DOWN_NS, abs=1e-9)
+    assert re.search(r"^tran \S+ (\S+)n", deck, re.MULTILINE).group(1) == f"{END_NS:g}"
+    assert ".param vref = {vdd}" in deck
+    assert re.search(r"^wrdata settle.txt (.*)$", deck, re.MULTILINE).group(1).split() == SETTLE_COLUMNS[1:]
+    print(f"D9 up at {delay:g} ns and down at {delay + rise + width:g} ns with {rise:g} ns ramps, run to {END_NS:g} ns")
+
+
+def test_settle_exponential_edges(tmp_path):
+    up, down = Edge(delay_ns=0.6, tau_ns=1.2), Edge(delay_ns=0.4, tau_ns=0.9)
+    write_settle(tmp_path, up, down, step_ns=0.01)
+    figures = posts.settle(tmp_path)
+
+    # settle by delay + tau ln(step / 0.5 LSB) from the 50% point
+    assert figures["up_ns"] == pytest.approx(up.hand_ns(), abs=0.05)
+    assert figures["down_ns"] == pytest.approx(down.hand_ns(), abs=0.05)
+    assert figures["msb_ns"] == max(figures["up_ns"], figures["down_ns"])
+    assert figures["step_lsb"] == pytest.approx(STEP_LSB, abs=1e-3)
+    print(f"up {figures['up_ns']:.4f} ns (hand {up.hand_ns():.4f}), down {figures['down_ns']:.4f} ns "
+          f"(hand {down.hand_ns():.4f}), step {figures['step_lsb']:.3f} LSB")
+
+
+@pytest.mark.parametrize("tau_up, tau_down", [(3.0, 1.0), (1.0, 3.0)], ids=["slow_rise", "slow_fall"])
+def test_settle_takes_slower_edge(tau_up, tau_down, tmp_path):
+    up, down = Edge(tau_ns=tau_up), Edge(tau_ns=tau_down)
+    write_settle(tmp_path, up, down)
+    figures = posts.settle(tmp_path)
+    slower = max(up.hand_ns(), down.hand_ns())
+    assert figures["up_ns"] == pytest.approx(up.hand_ns(), abs=0.05)
+    assert figures["down_ns"] == pytest.approx(down.hand_ns(), abs=0.05)
+    assert figures["msb_ns"] == pytest.approx(slower, abs=0.05)
+    print(f"tau up {tau_up:g}, down {tau_down:g} ns: msb {figures['msb_ns']:.3f} ns, hand {slower:.3f} ns")
+
+
+@pytest.mark.parametrize("height", [2.0, -2.0], ids=["overshoot", "undershoot"])
+def test_settle_counts_the_last_exit(height, tmp_path):
+    # ring out of the band well after the first entry
+    bump = (20.0, height, 2.0)
+    up = Edge(bumps=(bump,))
+    write_settle(tmp_path, up)
+    figures = posts.settle(tmp_path)
+    assert up.hand_ns() < 10
+    assert figures["up_ns"] == pytest.approx(bump_exit_ns(*bump), abs=0.05)
+    print(f"{height:+g} LSB bump at 20 ns: up {figures['up_ns']:.3f} ns, first entry {up.hand_ns():.3f} ns")
+
+
+@pytest.mark.parametrize("edge", ["up", "down"])
+def test_settle_within_band_at_the_edge(edge, tmp_path):
+    other = "down" if edge == "up" else "up"
+    moving = Edge()
+    write_settle(tmp_path, **{edge: Edge(step_lsb=0.4), other: moving})
+    figures = posts.settle(tmp_path)
+    assert figures[f"{edge}_ns"] == 0.0
+    assert figures[f"{other}_ns"] == pytest.approx(moving.hand_ns(), abs=0.05)
+    print(f"0.4 LSB step on the {edge} edge: {figures[f'{edge}_ns']} ns, {other} {figures[f'{other}_ns']:.3f} ns")
+
+
+@pytest.mark.parametrize("edge", ["up", "down"])
+def test_settle_unsettled_edge_fails(edge, tmp_path):
+    # leave TOP tens of LSB short of its step at the next edge or the end of the run
+    write_settle(tmp_path, **{edge: Edge(tau_ns=100.0)})
+    with pytest.raises(PostError, match="has not settled") as error:
+        figures = posts.settle(tmp_path)
+        print(f"tau 100 ns on the {edge} edge: {edge}_ns = {figures[f'{edge}_ns']:.3f} ns, no error")
+    print(error.value)
+
+
+@pytest.mark.parametrize("height", [0.49, 0.51, -0.49, -0.51])
+def test_settle_band_edge(height, tmp_path):
+    bump = (100.0, height, 5.0)
+    down = Edge(bumps=(bump,))
+    write_settle(tmp_path, down=down)
+    figures = posts.settle(tmp_path)
+    expected = bump_exit_ns(*bump) if abs(height) > BAND_LSB else down.hand_ns()
+    assert figures["down_ns"] == pytest.approx(expected, abs=0.05)
+    print(f"{height:+g} LSB at 100 ns after the down edge: {figures['down_ns']:.3f} ns, hand {expected:.3f} ns")
+
+
+# refuse missing, garbled and implausible waveforms
+
+def garble_settle(path, kind):
+    header, *rows = read_rows(path)
+    if kind == "text":
+        rows[5][1] = "abc"
+    elif kind == "short":
+        rows[5] = rows[5][:-1]
+    elif kind == "column":
+        header, rows = header[:-1], [row[:-1] for row in rows]
+    elif kind == "order":
+        rows[3], rows[4] = rows[4], rows[3]
+    elif kind == "repeat":
+        rows[4][0] = rows[3][0]
+    write_rows(path, [header] + rows)
+    if kind == "empty":
+        path.write_text("")
+    elif kind == "missing":
+        path.unlink()
+
+
+@pytest.mark.parametrize("kind, match", [
+    ("missing", "cannot read .*settle.txt"),
+    ("empty", "settle.txt has no data row"),
+    ("text", "line 7: 'abc' is not a number"),
+    ("short", "line 7 has 3 fields, the header 4"),
+    ("column", r"no single column v\(vref\)"),
+    ("order", "times that do not rise"),
+    ("repeat", "times that do not rise"),
+])
+def test_settle_garbled_file_fails(kind, match, tmp_path):
+    write_settle(tmp_path, step_ns=0.5)
+    garble_settle(tmp_path / "settle.txt", kind)
+    with pytest.raises(PostError, match=match) as error:
+        posts.settle(tmp_path)
+    print(f"{kind}: {error.value}")
+
+
+@pytest.mark.parametrize("level", [0.0, VREF], ids=["low", "high"])
+def test_settle_d9_never_rising_fails(level, tmp_path):
+    write_settle(tmp_path, step_ns=0.5, d9=lambda time_ns: level)
+    with pytest.raises(PostError, match="D9 input never rises") as error:
+        posts.settle(tmp_path)
+    print(f"D9 held at {level:g} V: {error.value}")
+
+
+def test_settle_vref_zero_fails(tmp_path):
+    write_settle(tmp_path, step_ns=0.5, vref=0.0)
+    with pytest.raises(PostError, match="VREF of 0 V gives no LSB") as error:
+        posts.settle(tmp_path)
+    print(error.value)
+
+
+# run the settle post from the command line
+
+def test_main_prints_settle(tmp_path, monkeypatch, capsys):
+    write_settle(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert posts.main(["settle"]) == 0
+
+    # read back 'name = value' lines
+    output = capsys.readouterr()
+    printed = {}
+    for line in output.out.splitlines():
+        match = re.match(r"^(\w+) = (\S+)$", line)
+        assert match, line
+        printed[match.group(1)] = float(match.group(2))
+    assert output.err == ""
+    assert list(printed) == ["msb_ns", "up_ns", "down_ns", "step_lsb"]
+    assert printed == pytest.approx(posts.settle(tmp_path), rel=1e-5)
+    print(output.out.strip())
+
+
+def test_main_garbled_settle(tmp_path, monkeypatch, capsys):
+    write_settle(tmp_path, step_ns=0.5)
+    garble_settle(tmp_path / "settle.txt", "text")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert posts.main(["settle"]) == 1
+
+    # check the reason is on stderr and nothing on stdout
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert output.err.startswith("plumb.posts settle: ") and "is not a number" in output.err
     print(output.err.strip())

@@ -118,17 +118,18 @@ def test_record_missing_a_driver_fails(tmp_path, capsys):
 
 def test_msb_driver_limit():
     cu = CU["settle"]
-    load = 512 * cu * (1024 - 512) * cu / (1024 * cu) / 1000
+    # the plates in series with the rest of the array, and 1.3 fF of wiring on each unit
+    load = (512 * cu * (1024 - 512) * cu / (1024 * cu) + 512 * 1.3) / 1000
     steps = math.log(512 / 0.5)
     limit = 20e-9 / (steps * load * 1e-12)
-    assert (load, steps, limit) == pytest.approx((2.0177, 6.931, 1430), rel=1e-3)
+    assert (load, steps, limit) == pytest.approx((2.6833, 6.931, 1075), rel=1e-3)
     assert driver_limits(10, 9, cu) == pytest.approx((load, steps, limit, limit / 2), rel=1e-6)
     print(f"D9: load {load:.4f} pF, {steps:.3f} time constants, limit {limit:.1f} ohm, target {limit / 2:.1f} ohm")
 
 
 def test_lsb_driver_limit():
     cu = CU["settle"]
-    load = 1 * cu * (1024 - 1) * cu / (1024 * cu) / 1000
+    load = (1 * cu * (1024 - 1) * cu / (1024 * cu) + 1.3) / 1000
     steps = math.log(1 / 0.5)
     limit = 20e-9 / (steps * load * 1e-12)
     assert driver_limits(10, 0, cu) == pytest.approx((load, steps, limit, limit / 2), rel=1e-6)

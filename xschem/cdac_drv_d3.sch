@@ -46,12 +46,12 @@ C {lab_pin.sym} 920 170 0 1 {name=l_920_170 lab=G}
 C {lab_pin.sym} 880 200 0 0 {name=l_880_200 lab=B}
 C {lab_pin.sym} 920 230 0 1 {name=l_920_230 lab=VSS}
 C {lab_pin.sym} 920 200 0 1 {name=l_920_200 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -200 0 0 {name=MPO L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -200 0 0 {name=MPO L=0.35 W=0.45 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -170 0 1 {name=l_1220_-170 lab=BOT}
 C {lab_pin.sym} 1180 -200 0 0 {name=l_1180_-200 lab=G}
 C {lab_pin.sym} 1220 -230 0 1 {name=l_1220_-230 lab=VREF}
 C {lab_pin.sym} 1220 -200 0 1 {name=l_1220_-200 lab=VREF}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 200 0 0 {name=MNO L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 200 0 0 {name=MNO L=0.15 W=0.45 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l_1220_170 lab=BOT}
 C {lab_pin.sym} 1180 200 0 0 {name=l_1180_200 lab=G}
 C {lab_pin.sym} 1220 230 0 1 {name=l_1220_230 lab=VSS}

@@ -36,22 +36,22 @@ C {lab_pin.sym} 620 170 0 1 {name=l_620_170 lab=B}
 C {lab_pin.sym} 580 200 0 0 {name=l_580_200 lab=DN}
 C {lab_pin.sym} 620 230 0 1 {name=l_620_230 lab=VSS}
 C {lab_pin.sym} 620 200 0 1 {name=l_620_200 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -200 0 0 {name=MPB L=0.35 W=3.735 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -200 0 0 {name=MPB L=0.35 W=2.85 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -170 0 1 {name=l_920_-170 lab=G}
 C {lab_pin.sym} 880 -200 0 0 {name=l_880_-200 lab=B}
 C {lab_pin.sym} 920 -230 0 1 {name=l_920_-230 lab=VREF}
 C {lab_pin.sym} 920 -200 0 1 {name=l_920_-200 lab=VREF}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 200 0 0 {name=MNB L=0.15 W=0.735 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 200 0 0 {name=MNB L=0.15 W=1.635 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 170 0 1 {name=l_920_170 lab=G}
 C {lab_pin.sym} 880 200 0 0 {name=l_880_200 lab=B}
 C {lab_pin.sym} 920 230 0 1 {name=l_920_230 lab=VSS}
 C {lab_pin.sym} 920 200 0 1 {name=l_920_200 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -200 0 0 {name=MPO L=0.35 W=3.735 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -200 0 0 {name=MPO L=0.35 W=3.795 nf=1 mult=9 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -170 0 1 {name=l_1220_-170 lab=BOT}
 C {lab_pin.sym} 1180 -200 0 0 {name=l_1180_-200 lab=G}
 C {lab_pin.sym} 1220 -230 0 1 {name=l_1220_-230 lab=VREF}
 C {lab_pin.sym} 1220 -200 0 1 {name=l_1220_-200 lab=VREF}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 200 0 0 {name=MNO L=0.15 W=2.935 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 200 0 0 {name=MNO L=0.15 W=3.27 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l_1220_170 lab=BOT}
 C {lab_pin.sym} 1180 200 0 0 {name=l_1180_200 lab=G}
 C {lab_pin.sym} 1220 230 0 1 {name=l_1220_230 lab=VSS}

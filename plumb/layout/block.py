@@ -29,7 +29,7 @@ def snap(value):
 
 
 def block_canvas(side_um, bits, drivers, cell="cdac10", array_cell="cdac10_array"):
-    """The array with its drivers in a row under the bottom-plate buses."""
+    """The array with its drivers in a row under the bottom-plate buses, drivers[bit] = (wn, wp) in um."""
     array, shape = array_canvas(side_um, bits, array_cell)
     ax0, ay0, _, _ = array.bounds()
     canvas = Canvas(cell)
@@ -41,7 +41,7 @@ def block_canvas(side_um, bits, drivers, cell="cdac10", array_cell="cdac10_array
         if bit not in drivers:
             raise LayoutError(f"the record has no driver for D{bit}")
         name = f"cdac_drv_d{bit}"
-        row.append((bit, name, driver_canvas(name, str(drivers[bit]["wn_um"]), str(drivers[bit]["wp_um"]))))
+        row.append((bit, name, driver_canvas(name, *drivers[bit])))
 
     # run the supply straps under the array, VREF nearest
     vref_y1 = ay0 - STRAP_GAP
