@@ -61,19 +61,19 @@ $(RECORD) $(RECORD:.toml=.spice) &: $(SIZER) $(FIT_RECORD) | venv
 	$(PYTHON) -m plumb size -o $@
 
 # Magic Tcl from the generators, at the sizes of the record
-build/tcl/cdac_unit.tcl: $(RECORD) $(wildcard plumb/layout/*.py) | venv
+build/tcl/cdac_unit.tcl: $(RECORD) plumb/cli.py $(wildcard plumb/layout/*.py) | venv
 	@mkdir -p $(@D)
 	$(PYTHON) -m plumb unit --record $(RECORD) -o $@
 
-build/tcl/cdac10_array.tcl: $(RECORD) $(wildcard plumb/layout/*.py) | venv
+build/tcl/cdac10_array.tcl: $(RECORD) plumb/cli.py $(wildcard plumb/layout/*.py) | venv
 	@mkdir -p $(@D)
 	$(PYTHON) -m plumb array --record $(RECORD) -o $@
 
-build/tcl/cdac10.tcl: $(RECORD) $(wildcard plumb/layout/*.py) | venv
+build/tcl/cdac10.tcl: $(RECORD) plumb/cli.py $(wildcard plumb/layout/*.py) | venv
 	@mkdir -p $(@D)
 	$(PYTHON) -m plumb cdac10 --record $(RECORD) -o $@
 
-build/tcl/cdac_drv_d%.tcl: $(RECORD) $(wildcard plumb/layout/*.py) | venv
+build/tcl/cdac_drv_d%.tcl: $(RECORD) plumb/cli.py $(wildcard plumb/layout/*.py) | venv
 	@mkdir -p $(@D)
 	$(PYTHON) -m plumb driver --cell cdac_drv_d$* --record $(RECORD) --bit $* -o $@
 

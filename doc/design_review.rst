@@ -4,7 +4,10 @@ Design review
 The plan of Plumb was read in three rounds before the first cells were drawn.
 The first round (R1 to R12) looked for failures of ordinary operation, of limits
 and of budgets. The second (S1 to S4) read four cases of the sampler and the
-split supplies, and the third (T1 to T4) read the revised sampler. This table
+split supplies, and the third (T1 to T4) read the revised sampler. A fourth
+round (U1 to U5, and three smaller findings listed as U6 to U8) read the block,
+the weights and the plans for the sampler, the agreement and the crossings
+before the block was assembled. This table
 gives each finding with the case that fails, its severity, what was done about
 it, and the test or run that covers it now. Where the part is not built yet, the
 covering entry is the row of ``signoff/pending`` that holds it. Every CI run
@@ -153,15 +156,18 @@ table, and "the sizing run" is ``plumb size`` with no arguments, which wrote
      - ``tests/test_posts.py::test_weights_drift_cancels_in_the_bits``;
        ``tests/test_weights_bench.py``; locked rows ``dnl_low``, ``dnl_high``,
        ``inl_low``, ``inl_high``, ``carry_sign`` and ``mid_sigma`` (mid-step
-       sigma 0.079 LSB at tt in the full run).
+       sigma 0.066 LSB at tt in the full run).
    * - R12
      - A slow driver would be clipped, not measured (45 to 55 ns under the
        fault eighth_switch).
      - Medium
-     - The own bench ``drvsettle`` gives each edge of the D9 driver a 200 ns
-       window. The settle bench of the array is to have 400 ns.
-     - Own row ``msb_driver_settle`` (15.1 ns at ss in the full run); pending
-       ``cdac10:spec:msb_settle`` and ``plumb:fault:eighth_switch``.
+     - The ``settle`` bench runs the extracted block for 400 ns and gives each
+       edge of D9 a 200 ns window, and its post refuses an edge that is still
+       moving in the last tenth of its window. The own bench ``drvsettle`` does
+       the same for the D9 driver alone.
+     - Locked row ``msb_settle`` (9.56 ns at ss in the full run); own rows
+       ``msb_settle_vref_high`` and ``_low`` and ``msb_driver_settle``; fault
+       ``eighth_switch`` (78.1 ns).
    * - S1
      - The bootstrapped switch sees up to 2.64 V from gate to TOP at 1.32 V on
        a full-scale step, because the gate jumps to VIN + VDD while TOP lags.
@@ -228,6 +234,73 @@ table, and "the sizing run" is ``plumb size`` with no arguments, which wrote
        both split pairs as own rows.
      - ``tests/test_sizing.py::test_sampler_budgets``; pending
        ``plumb:sampler:track_split``.
+   * - U1
+     - ``plumb agree`` had nothing to read, because signoff keeps only the rows
+       and one sigma for ``mid_sigma``.
+     - High
+     - The ``weights`` post writes each sample's weights to
+       ``build/weights/CORNER-seedSEED.csv``, and ``make signoff`` clears the
+       folder first. ``plumb agree`` reads exactly the 40 tt files of the run.
+     - ``tests/test_agree.py`` (39 and 41 files, a file of another corner, a
+       garbled file); the ``agree`` step of ``.ci/run``.
+   * - U2
+     - The mid-scale INL prediction was sqrt(2) too high, and the prediction
+       ignored the parasitic part of the extracted unit, so the ratio would fail
+       about half the runs.
+     - High
+     - ``plumb agree`` predicts the mid-scale INL as
+       sqrt(2^(N-1) (2^(N-1) - 1) / (2^N - 1)) s_u (16.0 s_u at 10 bits), and
+       scales every prediction by the record's Cu over the extracted unit of the
+       AC bench (6.37 of 6.79 fF, a share of 0.938).
+     - ``tests/test_agree.py::test_inl_formula_matches_a_monte_carlo_of_unit_errors``;
+       the ``agree`` step of ``.ci/run``.
+   * - U3
+     - ``eighth_switch`` could not build, because an eighth of the 2.935 um
+       output nfet is under the 0.42 um minimum.
+     - Medium
+     - The patch draws both output devices at one eighth of the record's width,
+       never under 0.42 um. The driver cell, its schematic and the block take
+       the widths from one function, so the block still passes LVS.
+     - Fault ``eighth_switch`` (``msb_settle`` 78.1 ns at ss in the run that
+       added it).
+   * - U4
+     - A signed track error breaks the lone maximum of the track row.
+     - Medium
+     - The track bench is to print the largest magnitude of its three errors.
+       Not built yet.
+     - Pending ``cdac10:spec:track``.
+   * - U5
+     - The input range of 0 to VREF is not reachable, because 228 fF from TOP
+       to VSS shrinks the span of TOP.
+     - Medium
+     - The ``weights`` post prints ``span_lsb``. It is 991.5 at tt, 997.0 at ss
+       and 984.4 at ff in the run that added the bench, so the input must stay
+       within VREF/2 plus or minus 0.481 VREF. ``doc/cells.md`` gives the range.
+     - ``tests/test_weights_bench.py::test_span_equals_the_bit_capacitance_over_the_total``.
+   * - U6
+     - The sampler's junction on TOP makes the floating-TOP weights move with the
+       TOP voltage, so the equality with the AC bench holds only without it.
+     - Low
+     - The test holds the block without the sampler. The sampler's issue is to
+       measure the change of the mid step. Not built yet.
+     - ``tests/test_weights_bench.py::test_charge_sharing_mid_step_equals_the_ac_bench``;
+       pending ``plumb:sampler``.
+   * - U7
+     - The crossings run no weights, although the code-low offset of D9 at ff
+       and 85 C needs them.
+     - Medium
+     - The crossings study is to run the weights at ff, 85 C and 1.32 V with 40
+       samples. Not built yet.
+     - Pending ``plumb:crossings``.
+   * - U8
+     - ``plumb size`` with other options overwrote the committed default record,
+       so a user trying another resolution broke the rebuilt check.
+     - Low
+     - Without ``-o``, only the default configuration writes
+       ``records/cdac10.toml``. Any other writes a record under
+       ``build/records/`` named for its options, such as
+       ``build/records/cdac12-margin1.toml``.
+     - ``tests/test_sizing.py::test_only_the_default_configuration_writes_the_committed_record``.
 
 Probe runs of the second round
 ------------------------------

@@ -1,6 +1,7 @@
 # Plumb command line
 
 import argparse
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -80,10 +81,28 @@ def size_command(args, argv):
                                       side_min=args.side_min, grid=args.grid, fit=fit,
                                       arguments=given_arguments(argv, ("-o", "--output")))
     sys.stdout.write(report)
-    spice = Path(args.output).with_suffix(".spice")
-    write_record(args.output, record)
+    output = args.output or default_output(args, argv)
+    spice = Path(output).with_suffix(".spice")
+    write_record(output, record)
     write_record(spice, parameters)
-    print(f"plumb: wrote {args.output} and {spice}")
+    print(f"plumb: wrote {output} and {spice}")
+
+
+def default_output(args, argv):
+    """The committed record for the default configuration, and a record under build/ named for any other."""
+    words = given_arguments(argv, ("-o", "--output"))
+    if not words:
+        return RECORD
+    parts = [f"cdac{args.bits}"]
+    for index, word in enumerate(words):
+        if not word.startswith("--"):
+            continue
+        name, _, value = word[2:].partition("=")
+        if not value and index + 1 < len(words) and not words[index + 1].startswith("--"):
+            value = words[index + 1]
+        if name != "bits":
+            parts.append(name + re.sub(r"[^A-Za-z0-9.]", "_", Path(value).stem if "/" in value else value))
+    return f"build/records/{'-'.join(parts)}.toml"
 
 
 def fit_command(args, argv):
@@ -148,7 +167,8 @@ def main(argv=None):
     size.add_argument("--side-min", type=float, default=1.0, help="capm minimum width in um")
     size.add_argument("--grid", type=float, default=0.005, help="drawing grid in um")
     size.add_argument("--fit", help=f"fit record of the coefficient (default: {FIT_RECORD} if it exists)")
-    size.add_argument("-o", "--output", default=RECORD)
+    size.add_argument("-o", "--output", help=f"record to write (default: {RECORD} for the default configuration, "
+                                               "else a file under build/records/ named for the options)")
 
     fitting = commands.add_parser("fit", help="fit the MIM pair mismatch coefficient from seeded Monte Carlo")
     fitting.add_argument("--kit", default=DEFAULT_KIT)

@@ -296,19 +296,155 @@ def drvsettle(folder):
     return {"settle_ns": max(times)}
 
 
+# columns of the sampler's ports in the block bench, where VSS is ground
+SAMPLER_PORTS = {"VIN": "v(vin)", "TOP": "v(top)", "SAMPLE": "v(sample)", "SAMPLE_B": "v(sample_b)",
+                 "VREF": "v(vref)", "VDD": "v(vdd)", "VSS": None}
+
+# figure that each device voltage feeds
+STRESS_FIGURES = {"|Vgs|": "worst_gs", "|Vgd|": "worst_gd", "|Vds|": "worst_ds",
+                  "|Vdb|": "worst_junction", "|Vsb|": "worst_junction",
+                  "Vgb in accumulation": "worst_gb_accumulation"}
+
+
+def read_devices(path):
+    """Name of a flat subcircuit and its MOS devices as (name, kind, drain, gate, source, body)."""
+    lines = []
+    for line in read_text(path).splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    subcircuit, inside, devices = None, False, []
+    for line in lines:
+        tokens = line.split()
+        if not tokens or tokens[0].startswith("*"):
+            continue
+        keyword = tokens[0].lower()
+        if keyword == ".subckt":
+            if len(tokens) < 2:
+                raise PostError(f"{path} has a .subckt line without a name")
+            if subcircuit is not None:
+                raise PostError(f"{path} holds {subcircuit} and {tokens[1]}, and only a flat sampler can be judged")
+            subcircuit, inside = tokens[1], True
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x"):
+            # the model is the last word before the first parameter
+            first = next((index for index, token in enumerate(tokens) if "=" in token), len(tokens))
+            if first < 2:
+                continue
+            model = tokens[first - 1].lower()
+            kind = "nfet" if "nfet" in model else "pfet" if "pfet" in model else None
+            if kind is None:
+                continue
+            nets = tokens[1:first - 1]
+            if len(nets) != 4:
+                raise PostError(f"{path}: {tokens[0]} has {len(nets)} nets where drain, gate, source and body "
+                                "were expected")
+            devices.append((tokens[0], kind, *nets))
+
+    if subcircuit is None:
+        raise PostError(f"{path} has no .subckt line")
+    if not devices:
+        raise PostError(f"{subcircuit} in {path} has no MOS device")
+    return subcircuit, devices
+
+
+def read_header(path):
+    try:
+        with open(path) as handle:
+            for line in handle:
+                if line.strip():
+                    return line.split()
+    except OSError as error:
+        raise PostError(f"cannot read {path}: {error.strerror}") from None
+    raise PostError(f"{path} is empty")
+
+
+def device_stress(kind, drain, gate, source, body):
+    """Judged voltages of one device at every sample."""
+    # Count Vgb only in accumulation, because in depletion and inversion the oxide
+    # carries much less than Vgb.
+    sense = 1 if kind == "nfet" else -1
+    return {"|Vgs|": [abs(g - s) for g, s in zip(gate, source)],
+            "|Vgd|": [abs(g - d) for g, d in zip(gate, drain)],
+            "|Vds|": [abs(d - s) for d, s in zip(drain, source)],
+            "|Vdb|": [abs(d - b) for d, b in zip(drain, body)],
+            "|Vsb|": [abs(s - b) for s, b in zip(source, body)],
+            "Vgb in accumulation": [max(0.0, sense * (b - g)) for g, b in zip(gate, body)]}
+
+
+def stress(folder, netlist, ports=SAMPLER_PORTS, prefix="xdut.xs."):
+    """Largest device voltages of the sampler over every stress case in the folder."""
+    subcircuit, devices = read_devices(netlist)
+
+    # map each net to its column, with None for ground
+    ports = {name.upper(): column for name, column in ports.items()}
+    columns = {}
+    for _, _, *nets in devices:
+        for net in nets:
+            columns[net] = None if net == "0" else ports.get(net.upper(), f"v({prefix}{net.lower()})")
+    needed = sorted({column for column in columns.values() if column is not None})
+
+    # find the cases
+    try:
+        cases = sorted(name for name in os.listdir(folder) if name.startswith("stress_") and name.endswith(".txt"))
+    except OSError as error:
+        raise PostError(f"cannot list {folder}: {error.strerror}") from None
+    if not cases:
+        raise PostError(f"{folder} holds no stress_*.txt waveforms")
+
+    figures = dict.fromkeys(["worst_v", *STRESS_FIGURES.values()], 0.0)
+    worst = None
+    for case in cases:
+        path = os.path.join(folder, case)
+
+        # read the case
+        header = read_header(path)
+        for net, column in columns.items():
+            if column is not None and column not in header:
+                raise PostError(f"{path} has no column {column} for net {net} of {subcircuit}")
+        values = read_table(path, ["time", *needed])
+        times = values["time"]
+        if any(later <= earlier for earlier, later in zip(times, times[1:])):
+            raise PostError(f"{path} has times that do not rise")
+        ground = [0.0] * len(times)
+
+        # take each device's peaks
+        for device, kind, *nets in devices:
+            drain, gate, source, body = (ground if columns[net] is None else values[columns[net]] for net in nets)
+            for quantity, trace in device_stress(kind, drain, gate, source, body).items():
+                index = max(range(len(trace)), key=trace.__getitem__)
+                figure = STRESS_FIGURES[quantity]
+                figures[figure] = max(figures[figure], trace[index])
+                if worst is None or trace[index] > worst[0]:
+                    worst = (trace[index], quantity, device, case, times[index])
+
+    peak, quantity, device, case, time = worst
+    figures["worst_v"] = peak
+    print(f"plumb.posts stress: the worst is {quantity} of {device} in {subcircuit} at {peak:.4g} V, "
+          f"{case} at {time * 1e9:.4g} ns", file=sys.stderr)
+    return figures
+
+
 POSTS = {"unitcap": unitcap, "arraycap": arraycap, "drive": drive, "split": split, "drvsettle": drvsettle,
-         "weights": weights, "settle": settle}
+         "weights": weights, "settle": settle, "stress": stress}
 
 # posts that read the sizing record as well as the run's output
 RECORD_POSTS = {"drive"}
+
+# posts that read the sampler's netlist
+NETLIST_POSTS = {"stress"}
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     name = argv[0] if argv else None
-    if name not in POSTS or len(argv) != (2 if name in RECORD_POSTS else 1):
-        print(f"usage: python3 -m plumb.posts {{{','.join(sorted(set(POSTS) - RECORD_POSTS))}}}\n"
-              f"       python3 -m plumb.posts {{{','.join(sorted(RECORD_POSTS))}}} RECORD", file=sys.stderr)
+    if name not in POSTS or len(argv) != (2 if name in RECORD_POSTS | NETLIST_POSTS else 1):
+        print(f"usage: python3 -m plumb.posts {{{','.join(sorted(set(POSTS) - RECORD_POSTS - NETLIST_POSTS))}}}\n"
+              f"       python3 -m plumb.posts {{{','.join(sorted(RECORD_POSTS))}}} RECORD\n"
+              f"       python3 -m plumb.posts {{{','.join(sorted(NETLIST_POSTS))}}} NETLIST", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:

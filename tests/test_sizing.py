@@ -197,3 +197,20 @@ def test_record_widths_are_drawable():
             assert drawable_width(width).width_um == width, f"D{bit} {side} {width} um"
             assert driver[f"{side}_asked_um"] <= width
         print(f"D{bit}: wn {driver['wn_um']} um, wp {driver['wp_um']} um drawn as recorded")
+
+
+# name the record of each configuration
+
+@pytest.mark.parametrize("argv, bits, expected", [
+    (["size"], 10, "records/cdac10.toml"),
+    (["size", "--bits", "12", "--margin", "1"], 12, "build/records/cdac12-margin1.toml"),
+    (["size", "--bits=8"], 8, "build/records/cdac8.toml"),
+    (["size", "--fit", "build/fit/short.toml"], 10, "build/records/cdac10-fitshort.toml"),
+])
+def test_only_the_default_configuration_writes_the_committed_record(argv, bits, expected):
+    from types import SimpleNamespace
+
+    from plumb.cli import default_output
+    path = default_output(SimpleNamespace(bits=bits), argv)
+    print(f"{' '.join(argv)}: {path}")
+    assert path == expected

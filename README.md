@@ -68,10 +68,13 @@ Every input of the bound is an option (`--bits`, `--margin`, `--dnl`, `--k`,
 predicted step sigma at every major carry, the unit at each budget corner, the
 sampler budgets and a table of the ten bottom-plate drivers, and writes the
 record and a `.param` view of it for testbenches. Each driver is sized for half
-of its bit's 20 ns settling limit at ss, 1.08 V and 85 C with cap high, from an
-R.W of each output device that ngspice measures there. The table gives each
-width as asked and as drawn, because a width is rounded up until equal fingers
-of at most 4 um fall on the grid.
+of its bit's 20 ns settling limit at ss, 1.08 V and 85 C with cap high. The
+sizer first takes the narrowest devices whose R.W, measured by ngspice at that
+corner, meets half the limit. It then runs each driver into its plates in a
+transient and widens it until it settles 1.5 ns ahead of 10 ns, which the
+extracted block needs for its layout. The table gives each width as asked and
+as drawn, because a width is rounded up until equal fingers of at most 4 um
+fall on the grid, and the settling time and gate delay of each driver's run.
 
 `plumb documents` holds the bound against the reference documents. It prints
 the table of "SAR ADC capacitor DAC: how monotonicity bounds the minimum unit
@@ -99,6 +102,21 @@ that folder before the run.
 over the weights, refines every code transition by bisection to 0.001 LSB, and
 gives DNL and INL with the endpoint fit. A code that the loop never gives is
 a missing code, with a DNL of -1 LSB.
+
+## Settling and agreement
+
+The `settle` bench switches D9 up and back down alone on the extracted block at
+ss and 1.08 V, with TOP floating from VREF/2 and a 200 ns window for each edge.
+`msb_ns` is the time from the 50% point of the input edge until TOP stays within
+0.5 LSB of its final value, for the slower edge.
+
+`make agree` runs `plumb agree` after the signoff run. It reads the 40 tt weight
+files of that run and prints, for every major carry and for the INL at mid-scale,
+the predicted step sigma beside the measured one, their ratio and a 90% interval
+of the measured sigma. Each prediction is scaled by the share of the extracted
+unit that carries the kit's mismatch (the record's Cu over the unit that the AC
+bench `arraycap` extracts). The command writes `build/agree/agree.png` and fails
+when a ratio leaves 1/1.5 to 1.5.
 
 ## Tools
 

@@ -147,21 +147,34 @@ over 50 um.
 
 Each driver is sized for its bit's settling budget at ss, 1.08 V and 85 C with
 cap high, where the drawn unit is 7.88 fF in the kit's model. The bit's plates
-in series with the rest of the array load it, and a step of 2^k LSB must settle
-to 0.5 LSB within the 20 ns bit budget. That sets a limit on the resistance of
-each device, and `plumb size` aims at half of it, from an R.W that ngspice
-measures for each finger width at the same corner with the gate at VREF. Widths
-run down to the minimum device, so D4 to D0 are far below their limits.
+in series with the rest of the array load it, with 1.3 fF of bottom-plate wiring
+for each of its units (0.68 pF on D9 in the extracted block). A step of 2^k LSB
+must settle to 0.5 LSB within the 20 ns bit budget, which sets a limit on the
+resistance of each device. `plumb size` first takes the narrowest devices that
+meet half of it, from an R.W that ngspice measures for each finger width at the
+same corner with the gate at VREF. Widths run down to the minimum device.
+
+The output stage starts a full-swing step in saturation, where it carries less
+than its resistance 50 mV from the rail suggests. Drivers sized by resistance
+alone settled in 15.1 ns into the kit's model of the array and in 19.9 ns in
+the block (first attempt). The sizer therefore runs each driver into its plates
+and wiring at the same corner and widens it in proportion to its lateness until
+it settles in 8.5 ns, 1.5 ns ahead of the 10 ns aim. The block settled 1.4 ns
+later than this transient when it aimed at 10 ns (11.15 ns against 9.72 ns,
+second attempt), from the layout of the driver's front end and the wiring on
+TOP. With the allowance the block settles in 9.56 ns (third attempt). The
+record keeps each driver's settling time and its delay to the output gate.
 
 | Cell | Output nfet | Output pfet | Limit | Pull-down | Pull-up | Area |
 |---|---|---|---|---|---|---|
-| cdac_drv_d9 | 2.935 um | 14.94 um, 4 fingers | 1430 Ohm | 715 Ohm | 714 Ohm | 191 um² |
-| cdac_drv_d8 | 2.04 um | 10.2 um, 3 fingers | 2119 Ohm | 1058 Ohm | 1058 Ohm | 166 um² |
-| cdac_drv_d7 | 1.14 um | 5.38 um, 2 fingers | 4086 Ohm | 2045 Ohm | 2041 Ohm | 138 um² |
-| cdac_drv_d6 | 0.61 um | 2.525 um | 8716 Ohm | 4319 Ohm | 4355 Ohm | 130 um² |
-| cdac_drv_d5 | 0.42 um | 1.155 um | 19.7 kOhm | 7075 Ohm | 9810 Ohm | 114 um² |
-| cdac_drv_d4 | 0.42 um | 0.51 um | 46.5 kOhm | 7072 Ohm | 23.2 kOhm | 110 um² |
-| cdac_drv_d3 to d0 | 0.42 um | 0.42 um | 115 kOhm and up | 7072 Ohm | 29.6 kOhm | 110 um² |
+| cdac_drv_d9 | 6.54 um, 2 fingers | 34.155 um, 9 fingers | 1075 Ohm | 317 Ohm | 312 Ohm | 260 um² |
+| cdac_drv_d8 | 4.28 um, 2 fingers | 21.99 um, 6 fingers | 1737 Ohm | 502 Ohm | 486 Ohm | 204 um² |
+| cdac_drv_d7 | 2.27 um | 10.89 um, 3 fingers | 3438 Ohm | 942 Ohm | 983 Ohm | 172 um² |
+| cdac_drv_d6 | 1.245 um | 5.33 um, 2 fingers | 7412 Ohm | 1843 Ohm | 2061 Ohm | 139 um² |
+| cdac_drv_d5 | 0.675 um | 2.145 um | 16.8 kOhm | 3806 Ohm | 5147 Ohm | 125 um² |
+| cdac_drv_d4 | 0.69 um | 0.94 um | 39.8 kOhm | 3703 Ohm | 12.1 kOhm | 111 um² |
+| cdac_drv_d3 | 0.45 um | 0.45 um | 98.9 kOhm | 6429 Ohm | 27.1 kOhm | 110 um² |
+| cdac_drv_d2 to d0 | 0.42 um | 0.42 um | 263 kOhm and up | 7072 Ohm | 29.6 kOhm | 110 um² |
 
 The resistances are extracted and measured 50 mV from each rail at ss by the
 bench `drive`. Two rows compare each of the twenty with the resistance that the
@@ -170,27 +183,28 @@ the figure: `sizer_low` and `sizer_high` hold the ratio between 0.8 and 1.25, an
 the run gives 1.000 to 1.001. A driver drawn at half the record's width gives
 2.13 and fails (the committed cases under `tests/cases/posts/drive_d9_half*`).
 The row `driver_budget` holds every device under its limit, and the run gives at
-most 0.50 of it. The D9 rows `msb_pull_down` and `msb_pull_up` hold the locked
+most 0.31 of it. The D9 rows `msb_pull_down` and `msb_pull_up` hold the locked
 1390 Ohm of the plan.
 
 | Row | Figure | Limit |
 |---|---|---|
-| `msb_driver_settle`, at tt, ss and ff | 7.8 ns, 15.1 ns, 4.3 ns | 20 ns |
-| `msb_driver_settle_vref_high` (ss, VDD 1.08 V, VREF 1.32 V) | 10.8 ns | 20 ns |
-| `msb_driver_settle_vref_low` (ss, VDD 1.32 V, VREF 1.08 V) | 14.7 ns | 20 ns |
+| `msb_settle` (the block, ss) | 9.56 ns | 20 ns |
+| `msb_settle_vref_high` (the block, ss, VDD 1.08 V, VREF 1.32 V) | 7.03 ns | 20 ns |
+| `msb_settle_vref_low` (the block, ss, VDD 1.32 V, VREF 1.08 V) | 9.50 ns | 20 ns |
+| `msb_driver_settle` (D9 alone, tt, ss and ff) | 2.46 ns to 7.62 ns, 7.62 ns at ss | 20 ns |
+| `msb_driver_settle_vref_high` (D9 alone, ss, VDD 1.08 V, VREF 1.32 V) | 5.70 ns | 20 ns |
+| `msb_driver_settle_vref_low` (D9 alone, ss, VDD 1.32 V, VREF 1.08 V) | 7.27 ns | 20 ns |
 
-The settling bench `drvsettle` switches the D9 driver up and then down into the
-kit's MIM model of the two array halves at the record's side, so the load follows
-the corner, and gives each edge a 200 ns window. By the sizer's arithmetic the
-output stage settles in 10 ns (6.9 time constants of 715 Ohm on 2.02 pF). The
-other 5 ns at ss are, by estimate, the delay of the level shifter and the buffer and the start
-of the output stage from a full-swing step, where its resistance is higher than
-50 mV from the rail. Runs of `signoff sim signoff/cdac10.toml drvsettle --corner ss`
-with a buffer of a half, a quarter and an eighth of the output stage gave
-14.99 ns, 15.09 ns and 15.4 ns, and without the buffer 16.45 ns, at the earlier
-1.655 um unit and its wider drivers. The quarter was
-kept for its smaller load on the shifter. The 10 ns aim is not met, and it stands
-in `signoff/pending` as `plumb:drivers:settle_half`.
+The `settle` bench switches D9 up and then down alone on the extracted block with
+TOP floating, and times each edge from the 50% point of the input until TOP stays
+within 0.5 LSB of its final value. The `drvsettle` bench drives the kit's MIM
+model of the two array halves without the wiring. The fault `eighth_switch` draws
+the D9 output devices at one eighth of their width and moves `msb_settle` to
+78.1 ns. By the hand figure of the sizer's 1.10 ns gate delay and 6.93 time
+constants of 317 Ohm on 2.683 pF, D9 would settle in 7.0 ns, 27% short of the
+bench, because that figure leaves out the saturation at the start of the step.
+The test of this hand figure fails its 20% and stands in `signoff/pending` as
+`plumb:settle:hand_check`, and a test of a factor of 2 stands beside it.
 
 Note that at ff and 85 C the off pfet of the output stage leaks, so a code-low
 bottom plate of D9 sits 1.10 mV (0.85 LSB at 1.32 V, the figure `low_lsb_d9` of
@@ -238,22 +252,26 @@ the DNL of the carry into 512.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| DNL, least and greatest | -0.179 / 0.137 LSB | -0.161 / 0.132 LSB | -0.198 / 0.145 LSB | -0.5 to 0.5 LSB |
-| INL, least and greatest | -0.137 / 0.133 LSB | -0.122 / 0.120 LSB | -0.153 / 0.149 LSB | -1 to 1 LSB |
+| DNL, least and greatest | -0.202 / 0.146 LSB | -0.188 / 0.138 LSB | -0.220 / 0.157 LSB | -0.5 to 0.5 LSB |
+| INL, least and greatest | -0.142 / 0.133 LSB | -0.128 / 0.121 LSB | -0.156 / 0.146 LSB | -1 to 1 LSB |
 | carry steps of wrong sign | 0 | 0 | 0 | 0 |
-| least carry step | 0.821 LSB | 0.838 LSB | 0.803 LSB | |
-| mid step, mean and sigma | -0.027, 0.079 LSB | -0.016, 0.076 LSB | -0.039, 0.082 LSB | sigma 0.0556 to 0.125 LSB at tt |
+| least carry step | 0.798 LSB | 0.814 LSB | 0.779 LSB | |
+| mid step, mean and sigma | -0.039, 0.066 LSB | -0.029, 0.063 LSB | -0.050, 0.069 LSB | sigma 0.0556 to 0.125 LSB at tt |
 | span | 991.5 | 997.0 | 984.4 | |
 
 Without mismatch at tt the mid step is -0.048 LSB by charge sharing and -0.050
-LSB from the AC capacitances of the array (`tests/test_weights_bench.py`). One
+LSB from the AC capacitances of the array (`tests/test_weights_bench.py`). The
+seeds draw each device's mismatch in netlist order, so a change of the drivers'
+fingers moves the draws of the array: the mid-step sigma at tt was 0.079 LSB
+before the drivers were widened and 0.066 LSB after, both within the band around
+the predicted 0.078 LSB. `plumb agree` prints every carry of the run. One
 sample takes 3.3 s of one ngspice thread and 0.15 s of post script.
 
 ## Area
 
 The stretch row asks for 15,000 um² for the whole block. The block measures
-20,077 um² in the full run, and the array alone 14,752 um² with its buses. The
-ten drivers take 1,288 um² as drawn, but in one row they are 132 um long, 18 um
+21,325 um² in the full run, and the array alone 14,752 um² with its buses. The
+ten drivers take 1,451 um² as drawn, but in one row they are about 135 um long,
 longer than the array, and they add 20 um of height with the straps. The y pitch
 carries the 0.43 um tab under every plate. A tab beside the plate would need the
 same room in x, so the tab is the price of separate bottom plates. Most of a small
