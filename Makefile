@@ -14,7 +14,7 @@ FIT_RECORD := records/mim_fit.toml
 SIZER := $(addprefix plumb/,bound.py kit.py records.py sizing.py switches.py layout/driver.py layout/magic.py)
 BITS := 9 8 7 6 5 4 3 2 1 0
 DRIVERS := $(BITS:%=cdac_drv_d%)
-CELLS := cdac_unit $(DRIVERS) cdac10_array cdac10
+CELLS := cdac_unit $(DRIVERS) cdac10_array cdac_sampler cdac10
 LEAVES := $(filter-out cdac10,$(CELLS))
 
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -73,6 +73,10 @@ build/tcl/cdac10.tcl: $(RECORD) plumb/cli.py $(wildcard plumb/layout/*.py) | ven
 	@mkdir -p $(@D)
 	$(PYTHON) -m plumb cdac10 --record $(RECORD) -o $@
 
+build/tcl/cdac_sampler.tcl: $(RECORD) plumb/cli.py $(wildcard plumb/layout/*.py) | venv
+	@mkdir -p $(@D)
+	$(PYTHON) -m plumb sampler --record $(RECORD) -o $@
+
 build/tcl/cdac_drv_d%.tcl: $(RECORD) plumb/cli.py $(wildcard plumb/layout/*.py) | venv
 	@mkdir -p $(@D)
 	$(PYTHON) -m plumb driver --cell cdac_drv_d$* --record $(RECORD) --bit $* -o $@
@@ -99,6 +103,10 @@ build/xschem/cdac10.sch: $(RECORD) plumb/schematic.py $(LEAVES:%=build/xschem/%.
 	@mkdir -p $(@D)
 	$(PYTHON) -m plumb cdac10-sch --record $(RECORD) -o $@
 
+build/xschem/cdac_sampler.sch: $(RECORD) plumb/schematic.py plumb/layout/sampler.py | venv
+	@mkdir -p $(@D)
+	$(PYTHON) -m plumb sampler-sch --record $(RECORD) -o $@
+
 build/xschem/cdac_unit.sch: $(RECORD) plumb/schematic.py | venv
 	@mkdir -p $(@D)
 	$(PYTHON) -m plumb unit-sch --record $(RECORD) -o $@
@@ -113,7 +121,7 @@ build/netlist/%.spice: build/xschem/%.sch
 # own layout checks of the array: dummy rings, centroids and TOP over foreign met3
 check-layout: build/gds/cdac10_array.gds build/gds/cdac10.gds | venv
 	$(PYTHON) -m plumb.layout.checks build/gds/cdac10_array.gds --cell cdac10_array --bits 10
-	$(PYTHON) -m plumb.layout.checks build/gds/cdac10.gds --cell cdac10 --bits 10
+	$(PYTHON) -m plumb.layout.checks build/gds/cdac10.gds --cell cdac10 --bits 10 --inside cdac10_array
 
 # placement picture of the array for doc/cells.md, coloured by bit
 picture: build/gds/cdac10_array.gds | venv

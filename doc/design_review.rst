@@ -36,25 +36,31 @@ table, and "the sizing run" is ``plumb size`` with no arguments, which wrote
        VIN = VREF an off pfet_01v8_lvt of L 0.35 um leaks about 190 nA per um,
        against 2.2 nA for the whole node.
      - High
-     - The sampler is a bootstrapped nfet_01v8_lvt, and no pfet touches TOP.
-       Not built yet.
-     - Pending ``plumb:sampler``, ``cdac10:spec:droop`` and
-       ``plumb:sampler:gate_stress``.
+     - The sampler ``cdac_sampler`` is a bootstrapped nfet_01v8_lvt of 2 x
+       0.75 um with a half-width dummy, and no pfet touches TOP. The off switch
+       leaks 0.134 nA at ff and 85 C with TOP at VREF/2 and VIN at 0.
+     - Locked row ``droop`` (at most 0.017 LSB at 85 C in the full run);
+       ``tests/test_droop_bench.py`` (0.0153 LSB by hand against 0.0160 LSB).
    * - R2
      - Nothing checked that the block samples at all. A switch shrunk until
        droop passes leaves 75% of a step on TOP after 200 ns at ss and -40 C.
      - High
-     - The locked track row holds 0.5 LSB at the end of the sampling phase at
-       0, VREF/2 and VREF. The track bench is not built yet.
-     - Locked row ``track``, which fails in every run and stands as
-       ``cdac10:spec:track``.
+     - The ``track`` bench samples 0, VREF and VREF/2, each after the other end
+       of the range, on the extracted block, and reads TOP 50 ns after SAMPLE
+       falls against VIN at the falling edge. The row misses at every corner
+       (0.44, 1.19 and 0.54 LSB), so the block does sample, but not yet within
+       0.5 LSB.
+     - Locked row ``track``, pending as ``cdac10:spec:track`` with three
+       recorded attempts.
    * - R3
      - The droop bench tested the wrong inputs over the wrong time (1.1 VREF,
        0.1 VREF, a signed droop, a 1 us hold, the sample-to-hold step).
      - Medium
-     - The droop bench will use 0, VREF/2 and VREF of the corner and the
-       magnitude of the change over 800 ns from the settled code. Not built yet.
-     - Pending ``cdac10:spec:droop``.
+     - The ``droop`` bench samples 0, VREF/2 and VREF of the corner, applies the
+       converged code (1023, 512 and 0), moves VIN to the other end of the range
+       and takes the magnitude of the TOP change over 800 ns from 60 ns after the
+       code.
+     - Locked row ``droop`` at 85 C; ``tests/test_posts.py::test_droop_takes_the_largest_magnitude``.
    * - R4
      - The fault drop_sqrt could not be caught once the array is rebuilt. The
        patched bound grows Cu about 1000 times, and the drivers follow past the
@@ -172,9 +178,13 @@ table, and "the sizing run" is ``plumb size`` with no arguments, which wrote
      - The bootstrapped switch sees up to 2.64 V from gate to TOP at 1.32 V on
        a full-scale step, because the gate jumps to VIN + VDD while TOP lags.
      - High
-     - The gate is driven to VREF for 20 ns and the boost is then ramped in
-       over 20 ns from a VREF-domain bootstrap. Not built yet.
-     - Pending ``plumb:sampler:gate_stress``.
+     - The gate is driven to VREF until a timer of a long nfet into a MIM
+       releases the bootstrap's bottom plate (12 to 43 ns over the corners
+       before layout), and the boost then ramps in from a bootstrap charged to
+       VREF. The ``stress`` bench judges every device with 10 ps steps.
+     - Own rows ``stress_worst`` (1.59 V at ff and 1.32 V in the full run) and
+       ``stress_worst_cold`` (1.61 V at ss, -40 C and 1.32 V);
+       ``tests/test_stress.py``.
    * - S2
      - With VREF above VDD the output pfets do not turn off (VREF 1.32 V, VDD
        1.08 V leaves 0.24 V of gate drive on the MSB pfet).
@@ -191,17 +201,22 @@ table, and "the sizing run" is ``plumb size`` with no arguments, which wrote
        2.33 LSB low at tt, while the track row read TOP before the switch
        opened.
      - High
-     - The track bench is to read TOP after the gate is low, against VIN at
-       the falling edge. The turn-off budget is 1.37 fC in the sizing run.
-     - Pending ``plumb:sampler:turn_off``.
+     - The track bench reads TOP 50 ns after SAMPLE falls, against VIN at the
+       falling edge. ``plumb size`` holds the switch to the 1.37 fC turn-off
+       budget (0.784 fC per um, at most 1.75 um). After layout the turn-off
+       error at VIN = VREF is -0.44 LSB at tt and -0.54 LSB at ff.
+     - Locked row ``track``, pending as ``cdac10:spec:track``.
    * - S4
      - The device-voltage check left out drain-to-source voltage. The upper
        nfet of a two-device gate pull-down reached 2.14 to 2.41 V for 120 to
        190 ps in a probe.
      - Medium
-     - The stress bench is to judge the magnitudes of Vgs, Vgd, Vds and the junctions of
-       every sampler device at all times. Not built yet.
-     - Pending ``plumb:sampler:device_voltages``.
+     - The stress bench judges |Vgs|, |Vgd|, |Vds| and both junctions of every
+       sampler device at all times. The gate is discharged through one nfet in
+       its own p-well on the bootstrap's bottom plate, after the plate has
+       carried the gate down to VREF, so no two-device pull-down is needed.
+     - Own rows ``stress_worst`` and ``stress_worst_cold``;
+       ``tests/test_stress.py::test_drain_junction``.
    * - T1
      - A boost of 0.86 VDD leaves 5 mV for a preset of TOP to VCM, which a
        weak preset nfet cannot reach in 20 ns.
@@ -209,14 +224,14 @@ table, and "the sizing run" is ``plumb size`` with no arguments, which wrote
      - No preset. The gate ramp of S1 lets TOP follow the gate. Step cases
        start from the other end of the range, and ss at -40 C and 1.32 V is
        added to the stress runs.
-     - Pending ``plumb:sampler`` and ``plumb:sampler:gate_stress``.
+     - Own rows ``stress_worst`` and ``stress_worst_cold``.
    * - T2
      - A rule on the gate-to-body voltage while the device has no channel
        fails a sound switch (1.92 V to 1.80 V for 12 to 24 ps at turn-off).
      - Medium
      - Vgs, Vgd and Vds are judged at all times, and Vgb only in
-       accumulation. Not built yet.
-     - Pending ``plumb:sampler:gate_stress``.
+       accumulation.
+     - ``tests/test_stress.py::test_gate_to_body_only_in_accumulation``.
    * - T3
      - A preset to VCM loads the comparator's reference with the previous
        sample (about 37 mV on a 10 kOhm source with 100 pF).
@@ -230,10 +245,10 @@ table, and "the sizing run" is ``plumb size`` with no arguments, which wrote
        budget.
      - High
      - The bootstrap runs from VREF. ``plumb size`` sets the turn-off budget at
-       VREF 1.08 V (1.37 fC in the sizing run). The track bench is to run at
-       both split pairs as own rows.
-     - ``tests/test_sizing.py::test_sampler_budgets``; pending
-       ``plumb:sampler:track_split``.
+       VREF 1.08 V (1.37 fC in the sizing run). The track bench runs at both
+       split pairs as own rows, which miss (0.54 and 1.20 LSB).
+     - ``tests/test_sizing.py::test_sampler_budgets``; own rows
+       ``track_vref_high`` and ``track_vref_low``, pending with their figures.
    * - U1
      - ``plumb agree`` had nothing to read, because signoff keeps only the rows
        and one sigma for ``mid_sigma``.
@@ -281,10 +296,10 @@ table, and "the sizing run" is ``plumb size`` with no arguments, which wrote
      - The sampler's junction on TOP makes the floating-TOP weights move with the
        TOP voltage, so the equality with the AC bench holds only without it.
      - Low
-     - The test holds the block without the sampler. The sampler's issue is to
-       measure the change of the mid step. Not built yet.
-     - ``tests/test_weights_bench.py::test_charge_sharing_mid_step_equals_the_ac_bench``;
-       pending ``plumb:sampler``.
+     - The sampler moved the nominal mid step from -0.0477 to -0.0493 LSB and the
+       span from 991.47 to 990.79, and the test allows those shifts beside its
+       0.005 LSB and 0.5.
+     - ``tests/test_weights_bench.py::test_charge_sharing_mid_step_equals_the_ac_bench``.
    * - U7
      - The crossings run no weights, although the code-low offset of D9 at ff
        and 85 C needs them.

@@ -13,7 +13,7 @@ from .layout.block import block_tcl
 from .layout.driver import driver_tcl
 from .layout.magic import LayoutError
 from .layout.unit import unit_tcl
-from .records import RecordError, read_sizing, write_record
+from .records import RecordError, read_sizing, read_switch, write_record
 from .schematic import array_schematic, block_schematic, block_symbols, driver_schematic, unit_schematic
 from .switches import SizeError
 
@@ -216,6 +216,13 @@ def main(argv=None):
         command.add_argument("--cell", default=cell)
         command.add_argument("-o", "--output", default="-")
 
+    for name, text in (("sampler", "Magic Tcl of the sampling switch"),
+                       ("sampler-sch", "xschem schematic of the sampling switch")):
+        command = commands.add_parser(name, help=text)
+        command.add_argument("--record", required=True, help="take the switch from this sizing record")
+        command.add_argument("--cell", default="cdac_sampler")
+        command.add_argument("-o", "--output", default="-")
+
     for name, text in (("driver", "Magic Tcl of a bottom-plate driver"),
                        ("driver-sch", "xschem schematic of a bottom-plate driver")):
         command = commands.add_parser(name, help=text)
@@ -269,8 +276,11 @@ def main(argv=None):
                 write(args.output, array_schematic(args.cell, side, bits))
         elif args.command == "cdac10":
             record = read_sizing(args.record)
+            from .layout.sampler import sampler_canvas, sampler_design
             widths = {bit: driver_widths(record, bit, args.record) for bit in range(record["inputs"]["bits"])}
-            write(args.output, block_tcl(record["unit"]["side_um"], record["inputs"]["bits"], widths, args.cell))
+            sampler = sampler_canvas("cdac_sampler", *sampler_design(*read_switch(record, args.record)))
+            write(args.output, block_tcl(record["unit"]["side_um"], record["inputs"]["bits"], widths, args.cell,
+                                         sampler=sampler))
         elif args.command == "cdac10-sch":
             if args.output == "-":
                 raise RecordError("cdac10-sch writes symbols beside the schematic, so give -o with a path")
@@ -278,6 +288,14 @@ def main(argv=None):
             write(args.output, block_schematic(args.cell, bits))
             for name, text in block_symbols(bits).items():
                 write(str(Path(args.output).with_name(name)), text)
+        elif args.command in ("sampler", "sampler-sch"):
+            from .layout.sampler import sampler_tcl
+            from .schematic import sampler_cell_schematic
+            fingers, finger = read_switch(read_sizing(args.record), args.record)
+            if args.command == "sampler":
+                write(args.output, sampler_tcl(fingers, finger, args.cell))
+            else:
+                write(args.output, sampler_cell_schematic(args.cell, fingers, finger))
         elif args.command == "unit-sch":
             side = read_sizing(args.record)["unit"]["side_um"]
             write(args.output, unit_schematic(args.cell, side))

@@ -158,6 +158,13 @@ CARRY_FIRST = 2 * BITS + 1
 READS = CARRY_FIRST + 2 * len(CARRY_CODES)
 WEIGHTS_FOLDER = "build/weights"
 
+# cases of the track bench: the input and the end of the range sampled before it
+TRACK_NAMES = ("zero_after_vref", "vref_after_zero", "half_after_vref", "half_after_zero")
+TRACK_CASES = len(TRACK_NAMES)
+
+# cases of the droop bench: the sampled input
+DROOP_NAMES = ("zero", "half", "vref")
+
 
 def weights_path(corner, seed):
     return os.path.join(WEIGHTS_FOLDER, f"{corner}-seed{seed}.csv")
@@ -276,8 +283,39 @@ def settle(folder):
     down = crossing(times, d9, half, False, up)
     up_ns = settling(times, top, up, down, lsb / 2) * 1e9
     down_ns = settling(times, top, down, times[-1], lsb / 2) * 1e9
-    return {"msb_ns": max(up_ns, down_ns), "up_ns": up_ns, "down_ns": down_ns,
-            "step_lsb": (top[times.index(max(t for t in times if t <= down))] - top[0]) / lsb}
+    before = top[times.index(max(time for time in times if time <= up))]
+    after = top[times.index(max(time for time in times if time <= down))]
+    return {"msb_ns": max(up_ns, down_ns), "up_ns": up_ns, "down_ns": down_ns, "step_lsb": (after - before) / lsb}
+
+
+def track(folder):
+    """Largest magnitude of the sampled error over the cases, in LSB of the corner's VREF."""
+    values = read_table(os.path.join(folder, "track.txt"), ["top_read", "vin_edge", "vref_v"])
+    lsb = values["vref_v"][0] / 1024
+    if lsb <= 0:
+        raise PostError(f"VREF of {lsb * 1024:g} V gives no LSB")
+    if len(values["top_read"]) != TRACK_CASES:
+        raise PostError(f"track.txt holds {len(values['top_read'])} cases, {TRACK_CASES} expected")
+    errors = [(top - vin) / lsb for top, vin in zip(values["top_read"], values["vin_edge"])]
+    figures = {"error_lsb": max(abs(error) for error in errors)}
+    for name, error in zip(TRACK_NAMES, errors):
+        figures[f"error_{name}"] = error
+    return figures
+
+
+def droop(folder):
+    """Largest magnitude of the top-plate change over the conversion, in LSB of the corner's VREF."""
+    values = read_table(os.path.join(folder, "droop.txt"), ["top_settled", "top_ended", "vref_v"])
+    lsb = values["vref_v"][0] / 1024
+    if lsb <= 0:
+        raise PostError(f"VREF of {lsb * 1024:g} V gives no LSB")
+    if len(values["top_settled"]) != len(DROOP_NAMES):
+        raise PostError(f"droop.txt holds {len(values['top_settled'])} cases, {len(DROOP_NAMES)} expected")
+    changes = [(end - start) / lsb for start, end in zip(values["top_settled"], values["top_ended"])]
+    figures = {"droop_lsb": max(abs(change) for change in changes)}
+    for name, change in zip(DROOP_NAMES, changes):
+        figures[f"change_{name}"] = change
+    return figures
 
 
 def read_text(path):
@@ -401,11 +439,16 @@ def stress(folder, netlist, ports=SAMPLER_PORTS, prefix="xdut.xs."):
         path = os.path.join(folder, case)
 
         # read the case
+        # An extracted block names an inner net xdut.xs_net where the schematic names it xdut.xs.net.
         header = read_header(path)
+        flat = {column: column.replace(prefix, prefix[:-1] + "_") for column in needed if column.startswith(f"v({prefix}")}
         for net, column in columns.items():
-            if column is not None and column not in header:
+            if column is not None and column not in header and flat.get(column) not in header:
                 raise PostError(f"{path} has no column {column} for net {net} of {subcircuit}")
-        values = read_table(path, ["time", *needed])
+        found = [column if column in header else flat[column] for column in needed]
+        values = read_table(path, ["time", *found])
+        for column, name in zip(needed, found):
+            values[column] = values[name]
         times = values["time"]
         if any(later <= earlier for earlier, later in zip(times, times[1:])):
             raise PostError(f"{path} has times that do not rise")
@@ -429,7 +472,7 @@ def stress(folder, netlist, ports=SAMPLER_PORTS, prefix="xdut.xs."):
 
 
 POSTS = {"unitcap": unitcap, "arraycap": arraycap, "drive": drive, "split": split, "drvsettle": drvsettle,
-         "weights": weights, "settle": settle, "stress": stress}
+         "weights": weights, "settle": settle, "track": track, "droop": droop, "stress": stress}
 
 # posts that read the sizing record as well as the run's output
 RECORD_POSTS = {"drive"}

@@ -17,7 +17,7 @@ def toml_value(value):
     if isinstance(value, float):
         if not math.isfinite(value):
             raise RecordError(f"a record cannot hold {value}")
-        text = f"{value:.6g}"
+        text = f"{value:.9g}"
         return text if any(mark in text for mark in ".en") else text + ".0"
     if isinstance(value, str):
         return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
@@ -102,6 +102,17 @@ def read_sizing(path):
         raise RecordError(f"{path} sizes the drivers {sorted(found)}, not D0 to D{bits - 1}")
     record["drivers"] = found
     return record
+
+
+def read_switch(record, path):
+    """Fingers and finger width in nm of the sampling switch of a sizing record."""
+    switch = record.get("switch")
+    if not isinstance(switch, dict):
+        raise RecordError(f"{path} has no [switch] table")
+    fingers, finger = need(switch, "fingers", int, f"{path} [switch]"), need(switch, "finger_um", float, f"{path} [switch]")
+    if fingers < 1 or finger <= 0:
+        raise RecordError(f"{path}: the switch has no width")
+    return fingers, round(finger * 1000)
 
 
 def read_fit(path, kit):

@@ -11,7 +11,7 @@ PFET_PINS = {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)}
 
 
 def fet_line(mos, x, y):
-    model = "nfet_01v8_lvt" if mos.kind == "n" else "pfet_01v8_lvt"
+    model = ("nfet_01v8" if mos.kind == "n" else "pfet_01v8") + ("_lvt" if getattr(mos, "lvt", True) else "")
     return (f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={mos.name} "
             f"L={mos.l / 1000:g} W={mos.w / 1000:g} nf=1 mult={mos.nf} model={model} spiceprefix=X}}")
 
@@ -72,6 +72,8 @@ def array_schematic(cell, side_um, bits):
     return "\n".join(lines) + "\n"
 
 
+SAMPLER_PINS = (("VIN", "in"), ("TOP", "inout"), ("SAMPLE", "in"), ("SAMPLE_B", "in"), ("VREF", "inout"),
+                ("VSS", "inout"))
 DRIVER_PINS = (("D", "in"), ("BOT", "out"), ("VDD", "inout"), ("VREF", "inout"), ("VSS", "inout"))
 
 
@@ -96,15 +98,18 @@ def block_schematic(cell, bits, array_cell="cdac10_array"):
     """An xschem schematic of the block: the array and one driver for every bit."""
     array_pins = ("TOP",) + tuple(f"B{bit}" for bit in range(bits - 1, -1, -1)) + ("VSS",)
     lines = [HEADER.format(note=f"{cell}: written by plumb.schematic, edit the generator and not this file").rstrip("\n")]
-    ports = ["TOP"] + [f"D{bit}" for bit in range(bits - 1, -1, -1)] + ["VREF", "VDD", "VSS"]
+    ports = ["VIN", "TOP", "SAMPLE", "SAMPLE_B"] + [f"D{bit}" for bit in range(bits - 1, -1, -1)] + ["VREF", "VDD", "VSS"]
     for index, port in enumerate(ports):
-        kind = "ipin" if port.startswith("D") else "iopin"
+        kind = "ipin" if port.startswith(("D", "VIN", "SAMPLE")) else "iopin"
         lines.append(f"C {{{kind}.sym}} -400 {-400 + 40 * index} 0 0 {{name=p{index + 1} lab={port}}}")
 
     # place the array and the drivers with a label on every pin
     lines.append(f"C {{{array_cell}.sym}} 0 0 0 0 {{name=xarray}}")
     for index, pin in enumerate(array_pins):
         lines.append(label_line(pin, -80, 20 * index, False))
+    lines.append("C {cdac_sampler.sym} 0 -400 0 0 {name=xs}")
+    for index, (pin, _) in enumerate(SAMPLER_PINS):
+        lines.append(label_line(pin, -80, -400 + 20 * index, False))
     for column, bit in enumerate(range(bits - 1, -1, -1)):
         x = 300 + 200 * column
         lines.append(f"C {{cdac_drv_d{bit}.sym}} {x} 0 0 0 {{name=xd{bit}}}")
@@ -119,4 +124,38 @@ def block_symbols(bits, array_cell="cdac10_array"):
     symbols = {f"{array_cell}.sym": symbol(array_cell, [(pin, "inout") for pin in array_pins])}
     for bit in range(bits):
         symbols[f"cdac_drv_d{bit}.sym"] = symbol(f"cdac_drv_d{bit}", DRIVER_PINS)
+    symbols["cdac_sampler.sym"] = symbol("cdac_sampler", SAMPLER_PINS)
     return symbols
+
+
+def sampler_schematic(cell, columns, caps, ports):
+    """An xschem schematic of the sampler, device for device as drawn, each cap plate its own instance."""
+    lines = [HEADER.format(note=f"{cell}: written by plumb.schematic, edit the generator and not this file").rstrip("\n")]
+    x = 0
+    for nmos, pmos in columns:
+        for mos, y in ((pmos, -200), (nmos, 200)):
+            if not mos:
+                continue
+            pins = NFET_PINS if mos.kind == "n" else PFET_PINS
+            nets = {"D": mos.drain, "G": mos.gate, "S": mos.source, "B": mos.body}
+            lines.append(fet_line(mos, x, y))
+            for pin, (dx, dy) in pins.items():
+                lines.append(label_line(nets[pin], x + dx, y + dy, pin != "G"))
+        x += 300
+    for cap in caps:
+        for plate in range(cap.count):
+            side = cap.side / 1000
+            lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} 600 0 0 {{name={cap.name}{plate + 1} "
+                         f"model=cap_mim_m3_1 W={side:g} L={side:g} MF=1 spiceprefix=X}}")
+            lines.append(label_line(cap.top, x, 570, False))
+            lines.append(label_line(cap.bottom, x, 630, False))
+            x += 100
+    for index, (port, symbol) in enumerate(ports):
+        lines.append(f"C {{{symbol}.sym}} -200 {-200 + 60 * index} 0 0 {{name=p{index + 1} lab={port}}}")
+    return "\n".join(lines) + "\n"
+
+
+def sampler_cell_schematic(cell, switch_fingers, finger_nm):
+    from .layout.sampler import SAMPLER_PORTS, sampler_design
+    columns, caps = sampler_design(switch_fingers, finger_nm)
+    return sampler_schematic(cell, columns, caps, SAMPLER_PORTS)

@@ -341,3 +341,97 @@ def measure_units(kit, side_um):
     with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
         futures = {corner: pool.submit(measure_unit, kit, corner, side_um) for corner in CORNERS}
         return {corner: future.result() for corner, future in futures.items()}
+
+
+# Sampling switch, nfet_01v8_lvt of L 0.15 um in fingers of 0.75 um: the model leaks more per um
+# in a wider finger (0.19 nA/um at 1 um, 0.89 nA/um at 2.5 um, ff and 85 C).
+SWITCH_FINGER_UM = 0.75
+SWITCH_L_UM = 0.15
+SWITCH_MARGIN = 1.15
+
+# The bootstrap leaves the gate at VIN plus this share of VREF, from the cell's own transient.
+BOOST_SHARE = 0.985
+
+TRACK_CORNERS = {"track_hot": ("ss", "high", 85, 1.08), "track_cold": ("ss", "high", -40, 1.08)}
+INPUT_STEPS = 11
+
+
+def switch_rw_deck(kit, corner):
+    process, passives, temp, vref = TRACK_CORNERS[corner]
+    lines = [f"* sampling switch 50 mV across it at {corner}", corner_header(kit, process, passives, temp).rstrip()]
+    names = []
+    for index in range(INPUT_STEPS):
+        vin = vref * index / (INPUT_STEPS - 1)
+        lines += [f"vs{index} s{index} 0 {vin:.4f}", f"vd{index} d{index} 0 {vin + VDS:.4f}",
+                  f"vg{index} g{index} 0 {vin + BOOST_SHARE * vref:.4f}",
+                  f"x{index} d{index} g{index} s{index} 0 sky130_fd_pr__nfet_01v8_lvt w={SWITCH_FINGER_UM} "
+                  f"l={SWITCH_L_UM}"]
+        names.append(f"i(vd{index})")
+    lines += [".control", "op", "set wr_singlescale", "set wr_vecnames", "wrdata rw.txt " + " ".join(names),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+def switch_leak_deck(kit):
+    process, passives, temp, vref = CORNERS["droop"]
+    return "\n".join([
+        "* off sampling switch at the droop corner, TOP at each end of the range with VIN at the other",
+        corner_header(kit, process, passives, temp).rstrip(),
+        f"vlow low 0 0", f"vhigh high 0 {vref}",
+        f"vt1 t1 0 {vref}", f"x1 t1 0 low 0 sky130_fd_pr__nfet_01v8_lvt w={SWITCH_FINGER_UM} l={SWITCH_L_UM}",
+        "vt2 t2 0 0", f"x2 t2 0 high 0 sky130_fd_pr__nfet_01v8_lvt w={SWITCH_FINGER_UM} l={SWITCH_L_UM}",
+        ".control", "op", "set wr_singlescale", "set wr_vecnames", "wrdata leak.txt i(vt1) i(vt2)", ".endc", ".end",
+    ]) + "\n"
+
+
+def switch_charge_deck(kit, total_pf):
+    process, passives, temp, vref = CORNERS["turn_off"]
+    high = vref + BOOST_SHARE * vref
+    return "\n".join([
+        "* turn-off charge of one finger into the top plate at VIN = VREF",
+        corner_header(kit, process, passives, temp).rstrip(),
+        f"vin vin 0 {vref}",
+        f"vg g 0 pwl(0 {high:.4f} 10n {high:.4f} 11n 0)",
+        f"x1 vin g top 0 sky130_fd_pr__nfet_01v8_lvt w={SWITCH_FINGER_UM} l={SWITCH_L_UM}",
+        f"ctop top 0 {total_pf}p",
+        ".control", "tran 0.01n 40n",
+        "meas tran before find v(top) at = 9n", "meas tran after find v(top) at = 40n",
+        "set run = $curplot", "setplot new", "let index = 0",
+        f"let charge_fc = ({{$run}}.before - {{$run}}.after) * {total_pf} * 1e3",
+        "set wr_singlescale", "set wr_vecnames", "wrdata charge.txt charge_fc", ".endc", ".end",
+    ]) + "\n"
+
+
+def size_switch(kit, sampler):
+    """Fingers of the sampling switch and the width window that its three budgets leave, in um."""
+    worst_rw = 0.0
+    for corner in TRACK_CORNERS:
+        deck, names = switch_rw_deck(kit, corner)
+        values = table(run_ngspice(deck, ["rw.txt"])["rw.txt"], names)
+        for name in names:
+            current = -values[name]
+            if current <= 0:
+                raise SizeError(f"the switch carries {current:g} A at {corner}")
+            worst_rw = max(worst_rw, VDS / current * SWITCH_FINGER_UM)
+    leak = table(run_ngspice(switch_leak_deck(kit), ["leak.txt"])["leak.txt"], ["i(vt1)", "i(vt2)"])
+    leak_na_um = max(abs(value) for value in leak.values()) * 1e9 / SWITCH_FINGER_UM
+    charge = table(run_ngspice(switch_charge_deck(kit, sampler["total_turn_off_pf"]), ["charge.txt"])["charge.txt"],
+                   ["charge_fc"])
+    charge_fc_um = abs(charge["charge_fc"]) / SWITCH_FINGER_UM
+
+    # open the window between the resistance and the two charge budgets
+    low = worst_rw / sampler["switch_ohm"]
+    high_leak = sampler["leak_na"] / leak_na_um
+    high_charge = sampler["turn_off_fc"] / charge_fc_um
+    high = min(high_leak, high_charge)
+    if low > high:
+        raise SizeError(f"the switch budgets leave no width: at least {low:.2f} um for {sampler['switch_ohm']:.0f} ohm, "
+                        f"at most {high:.2f} um for leakage and turn-off charge")
+    fingers = max(1, math.ceil(low * SWITCH_MARGIN / SWITCH_FINGER_UM))
+    if fingers * SWITCH_FINGER_UM > high:
+        fingers = math.ceil(low / SWITCH_FINGER_UM)
+    return {"finger_um": SWITCH_FINGER_UM, "fingers": fingers, "width_um": fingers * SWITCH_FINGER_UM,
+            "l_um": SWITCH_L_UM, "boost_share": BOOST_SHARE, "rw_ohm_um": worst_rw,
+            "r_ohm": worst_rw / (fingers * SWITCH_FINGER_UM), "leak_na_per_um": leak_na_um,
+            "charge_fc_per_um": charge_fc_um, "window_low_um": low, "window_high_leak_um": high_leak,
+            "window_high_charge_um": high_charge}

@@ -8,19 +8,21 @@ import pytest
 from plumb.cli import main
 from plumb.layout.block import block_canvas
 from plumb.layout.magic import LayoutError
-from plumb.records import read_sizing
+from plumb.layout.sampler import sampler_canvas, sampler_design
+from plumb.records import read_sizing, read_switch
 from plumb.schematic import DRIVER_PINS, block_schematic, block_symbols, driver_schematic
 
 ROOT = Path(__file__).parent.parent
 RECORD = ROOT / "records" / "cdac10.toml"
-PORTS = ["TOP"] + [f"D{bit}" for bit in range(9, -1, -1)] + ["VREF", "VDD", "VSS"]
+PORTS = ["VIN", "TOP", "SAMPLE", "SAMPLE_B"] + [f"D{bit}" for bit in range(9, -1, -1)] + ["VREF", "VDD", "VSS"]
 
 
 @pytest.fixture(scope="module")
 def block():
     record = read_sizing(RECORD)
     widths = {bit: (str(d["wn_um"]), str(d["wp_um"])) for bit, d in record["drivers"].items()}
-    return block_canvas(record["unit"]["side_um"], record["inputs"]["bits"], widths)
+    sampler = sampler_canvas("cdac_sampler", *sampler_design(*read_switch(record, RECORD)))
+    return block_canvas(record["unit"]["side_um"], record["inputs"]["bits"], widths, sampler=sampler)
 
 
 def overlaps(a, b):
@@ -55,7 +57,8 @@ def test_every_input_and_lead_is_apart(block):
 
 
 def test_each_lead_lands_on_its_own_bus(block):
-    vias = [rect for layer, rect in block.shapes if layer == "via2"]
+    # take the via2 cuts among the buses, under the array and over the supply straps
+    vias = [rect for layer, rect in block.shapes if layer == "via2" and -8000 < rect.y0 < 0]
     assert len(vias) == 10
     heights = sorted({rect.y0 for rect in vias}, reverse=True)
     print(f"via2 landings at {[y / 1000 for y in heights]} um")

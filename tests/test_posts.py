@@ -762,9 +762,10 @@ def bench_folder(tmp_path, monkeypatch):
 
 def test_weights_steps_match_the_deck():
     deck = (ROOT / "benches" / "weights.sp").read_text()
-    ups = re.findall(r"^vd(\d) d\d e\d pulse\(0 \{vdd\} \{(\d+) \* step\}", deck, re.MULTILINE)
+    ups = re.findall(r"^vd(\d) d\d e\d pulse\(0 \{vdd\} \{start \+ (\d+) \* step\}", deck, re.MULTILINE)
     assert {int(bit): int(step) for bit, step in ups} == posts.BIT_UP == {bit: 2 * (9 - bit) + 1 for bit in range(10)}
-    assert re.search(r"^\.param carries = \{(\d+) \* step\}", deck, re.MULTILINE).group(1) == str(posts.CARRY_FIRST)
+    carries = re.search(r"^\.param carries = \{start \+ (\d+) \* step\}", deck, re.MULTILINE)
+    assert carries.group(1) == str(posts.CARRY_FIRST)
     assert deck.count(f"vector({STEPS})") == 2 and posts.READS == STEPS
     print(f"D9 up at step {posts.BIT_UP[9]}, D0 at {posts.BIT_UP[0]}, carries from step {posts.CARRY_FIRST}, "
           f"{posts.READS} reads")
@@ -995,7 +996,7 @@ def test_main_garbled_weights(bench_folder, monkeypatch, capsys):
 LSB = VREF / 1024
 BAND_LSB = 0.5
 RAMP_NS = 0.1
-UP_NS, DOWN_NS, END_NS = 10.0, 210.0, 400.0
+UP_NS, DOWN_NS, END_NS = 210.0, 410.0, 600.0
 HALF_UP_NS, HALF_DOWN_NS = UP_NS + RAMP_NS / 2, DOWN_NS + RAMP_NS / 2
 SETTLE_COLUMNS = ["time", "v(top)", "v(d9)", "v(vref)"]
 
@@ -1214,3 +1215,54 @@ def test_main_garbled_settle(tmp_path, monkeypatch, capsys):
     assert output.out == ""
     assert output.err.startswith("plumb.posts settle: ") and "is not a number" in output.err
     print(output.err.strip())
+
+
+# track and droop posts
+
+def write_case_rows(folder, name, columns, rows):
+    text = " ".join(columns) + "\n" + "".join(" ".join(f"{value:.12e}" for value in row) + "\n" for row in rows)
+    (folder / name).write_text(text)
+
+
+@pytest.mark.parametrize("errors, worst", [((0.1, -0.3, 0.2, 0.0), 0.3), ((-0.1, 0.3, -0.2, 0.0), 0.3),
+                                           ((0.49, 0.0, 0.0, 0.0), 0.49), ((0.0, 0.0, 0.0, -0.51), 0.51)])
+def test_track_takes_the_largest_magnitude(tmp_path, errors, worst):
+    lsb = 1.2 / 1024
+    rows = [(0.6 + error * lsb, 0.6, 1.2) for error in errors]
+    write_case_rows(tmp_path, "track.txt", ["case", "top_read", "vin_edge", "vref_v"], [(i, *row) for i, row in enumerate(rows)])
+    figures = posts.track(tmp_path)
+    print(f"errors {errors}: error_lsb {figures['error_lsb']:.4f}")
+    assert figures["error_lsb"] == pytest.approx(worst, abs=1e-9)
+
+
+@pytest.mark.parametrize("changes, worst", [((0.01, -0.2, 0.1), 0.2), ((-0.01, 0.2, -0.1), 0.2),
+                                            ((0.249, 0.0, 0.0), 0.249), ((0.0, 0.0, -0.251), 0.251)])
+def test_droop_takes_the_largest_magnitude(tmp_path, changes, worst):
+    lsb = 1.32 / 1024
+    rows = [(index, 0.66, 0.66 + change * lsb, 1.32) for index, change in enumerate(changes)]
+    write_case_rows(tmp_path, "droop.txt", ["case", "top_settled", "top_ended", "vref_v"], rows)
+    figures = posts.droop(tmp_path)
+    print(f"changes {changes}: droop_lsb {figures['droop_lsb']:.4f}")
+    assert figures["droop_lsb"] == pytest.approx(worst, abs=1e-9)
+
+
+@pytest.mark.parametrize("post, name, columns", [
+    ("track", "track.txt", ["case", "top_read", "vin_edge", "vref_v"]),
+    ("droop", "droop.txt", ["case", "top_settled", "top_ended", "vref_v"])])
+def test_track_and_droop_refuse_bad_files(tmp_path, post, name, columns):
+    function = getattr(posts, post)
+    with pytest.raises(PostError, match="cannot read"):
+        function(tmp_path)
+    (tmp_path / name).write_text("")
+    with pytest.raises(PostError):
+        function(tmp_path)
+    write_case_rows(tmp_path, name, columns, [(0, 0.6, 0.6, 1.2)])
+    with pytest.raises(PostError, match="cases"):
+        function(tmp_path)
+    (tmp_path / name).write_text(" ".join(columns) + "\n0 0.6 x 1.2\n")
+    with pytest.raises(PostError, match="not a number"):
+        function(tmp_path)
+    write_case_rows(tmp_path, name, columns, [(index, 0.6, 0.6, 0.0) for index in range(4 if post == "track" else 3)])
+    with pytest.raises(PostError, match="no LSB"):
+        function(tmp_path)
+    print(f"{post}: missing, empty, short, garbled and zero-VREF files refused")

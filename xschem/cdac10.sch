@@ -6,20 +6,23 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -400 0 0 {name=p1 lab=TOP}
-C {ipin.sym} -400 -360 0 0 {name=p2 lab=D9}
-C {ipin.sym} -400 -320 0 0 {name=p3 lab=D8}
-C {ipin.sym} -400 -280 0 0 {name=p4 lab=D7}
-C {ipin.sym} -400 -240 0 0 {name=p5 lab=D6}
-C {ipin.sym} -400 -200 0 0 {name=p6 lab=D5}
-C {ipin.sym} -400 -160 0 0 {name=p7 lab=D4}
-C {ipin.sym} -400 -120 0 0 {name=p8 lab=D3}
-C {ipin.sym} -400 -80 0 0 {name=p9 lab=D2}
-C {ipin.sym} -400 -40 0 0 {name=p10 lab=D1}
-C {ipin.sym} -400 0 0 0 {name=p11 lab=D0}
-C {iopin.sym} -400 40 0 0 {name=p12 lab=VREF}
-C {iopin.sym} -400 80 0 0 {name=p13 lab=VDD}
-C {iopin.sym} -400 120 0 0 {name=p14 lab=VSS}
+C {ipin.sym} -400 -400 0 0 {name=p1 lab=VIN}
+C {iopin.sym} -400 -360 0 0 {name=p2 lab=TOP}
+C {ipin.sym} -400 -320 0 0 {name=p3 lab=SAMPLE}
+C {ipin.sym} -400 -280 0 0 {name=p4 lab=SAMPLE_B}
+C {ipin.sym} -400 -240 0 0 {name=p5 lab=D9}
+C {ipin.sym} -400 -200 0 0 {name=p6 lab=D8}
+C {ipin.sym} -400 -160 0 0 {name=p7 lab=D7}
+C {ipin.sym} -400 -120 0 0 {name=p8 lab=D6}
+C {ipin.sym} -400 -80 0 0 {name=p9 lab=D5}
+C {ipin.sym} -400 -40 0 0 {name=p10 lab=D4}
+C {ipin.sym} -400 0 0 0 {name=p11 lab=D3}
+C {ipin.sym} -400 40 0 0 {name=p12 lab=D2}
+C {ipin.sym} -400 80 0 0 {name=p13 lab=D1}
+C {ipin.sym} -400 120 0 0 {name=p14 lab=D0}
+C {iopin.sym} -400 160 0 0 {name=p15 lab=VREF}
+C {iopin.sym} -400 200 0 0 {name=p16 lab=VDD}
+C {iopin.sym} -400 240 0 0 {name=p17 lab=VSS}
 C {cdac10_array.sym} 0 0 0 0 {name=xarray}
 C {lab_pin.sym} -80 0 0 0 {name=l_-80_0 lab=TOP}
 C {lab_pin.sym} -80 20 0 0 {name=l_-80_20 lab=B9}
@@ -33,6 +36,13 @@ C {lab_pin.sym} -80 160 0 0 {name=l_-80_160 lab=B2}
 C {lab_pin.sym} -80 180 0 0 {name=l_-80_180 lab=B1}
 C {lab_pin.sym} -80 200 0 0 {name=l_-80_200 lab=B0}
 C {lab_pin.sym} -80 220 0 0 {name=l_-80_220 lab=VSS}
+C {cdac_sampler.sym} 0 -400 0 0 {name=xs}
+C {lab_pin.sym} -80 -400 0 0 {name=l_-80_-400 lab=VIN}
+C {lab_pin.sym} -80 -380 0 0 {name=l_-80_-380 lab=TOP}
+C {lab_pin.sym} -80 -360 0 0 {name=l_-80_-360 lab=SAMPLE}
+C {lab_pin.sym} -80 -340 0 0 {name=l_-80_-340 lab=SAMPLE_B}
+C {lab_pin.sym} -80 -320 0 0 {name=l_-80_-320 lab=VREF}
+C {lab_pin.sym} -80 -300 0 0 {name=l_-80_-300 lab=VSS}
 C {cdac_drv_d9.sym} 300 0 0 0 {name=xd9}
 C {lab_pin.sym} 220 0 0 0 {name=l_220_0 lab=D9}
 C {lab_pin.sym} 220 20 0 0 {name=l_220_20 lab=B9}

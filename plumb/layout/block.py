@@ -22,13 +22,16 @@ VIA2_M2 = 40
 VIA2_M3 = 60
 BUS_END = 400
 EDGE = 600
+SAMPLER_GAP = 1500
+TOP_RISE = 400
+VREF_RISE = 1200
 
 
 def snap(value):
     return value // GRID_NM * GRID_NM
 
 
-def block_canvas(side_um, bits, drivers, cell="cdac10", array_cell="cdac10_array"):
+def block_canvas(side_um, bits, drivers, cell="cdac10", array_cell="cdac10_array", sampler=None):
     """The array with its drivers in a row under the bottom-plate buses, drivers[bit] = (wn, wp) in um."""
     array, shape = array_canvas(side_um, bits, array_cell)
     ax0, ay0, _, _ = array.bounds()
@@ -108,9 +111,15 @@ def block_canvas(side_um, bits, drivers, cell="cdac10", array_cell="cdac10_array
         canvas.paint("metal3", centre - LEAD // 2, bottom, centre + LEAD // 2, row_y + track.y1)
         inputs.append((bit, canvas.paint("metal3", centre - LEAD // 2, bottom, centre + LEAD // 2, bottom + LEAD)))
 
-    # label the ports, TOP on the array's exit
+    # place the sampler above the array's TOP exit, and label its ports first, TOP on the exit
     top = array.port("TOP")
+    pins = place_sampler(canvas, sampler, top, side_x0, side_x1, vref, ay0) if sampler is not None else {}
+    if pins:
+        canvas.label("VIN", "metal3", pins["VIN"])
     canvas.label("TOP", "metal4", canvas.paint("metal4", top.x0, top.y0, top.x1, top.y1))
+    for port in ("SAMPLE", "SAMPLE_B"):
+        if pins:
+            canvas.label(port, "metal3", pins[port])
     for bit, pin in inputs:
         canvas.label(f"D{bit}", "metal3", pin)
     canvas.label("VREF", "metal2", canvas.paint("metal2", vref.x0, vref.y0, vref.x0 + 1000, vref.y1))
@@ -121,13 +130,59 @@ def block_canvas(side_um, bits, drivers, cell="cdac10", array_cell="cdac10_array
     for bit, lead in leads:
         canvas.label(f"B{bit}", "metal3", canvas.paint("metal3", lead.x0, vdd_y0 - STRAP_GAP, lead.x1,
                                                        vdd_y0 - STRAP_GAP + 400), port=False)
-
-    # The sampler goes above the array beside the TOP exit, in the middle of the top edge,
-    # where VIN, SAMPLE and SAMPLE_B will enter; its supplies will come up the left edge
-    # outside the VSS side strap.
     return canvas
 
 
-def block_tcl(side_um, bits, drivers, cell="cdac10"):
-    canvas = block_canvas(side_um, bits, drivers, cell)
-    return canvas.tcl(f"{cell}, {bits} bits, the array and its drivers, written by plumb")
+def free_x(sampler, track, reach_y):
+    """An x on the sampler's TOP track that no met4 of the sampler comes near below reach_y."""
+    blocked = [rect for layer, rect in sampler.shapes if layer == "metal4" and rect.y0 < reach_y]
+    for x in range(track.x0 + 400, track.x1 - 400, GRID_NM * 10):
+        if all(x + TOP_RISE // 2 + 300 <= rect.x0 or rect.x1 + 300 <= x - TOP_RISE // 2 for rect in blocked):
+            return x
+    raise LayoutError("the sampler's TOP track has no place clear of its met4 leads for the rise from the array")
+
+
+def place_sampler(canvas, sampler, top, side_x0, side_x1, vref, ay0):
+    """Put the sampler over the TOP exit and join it to TOP, VSS and VREF; leave pin rects for its inputs."""
+    track = sampler.port("TOP")
+    tx = free_x(sampler, track, track.y1)
+    ox, oy = snap(top.cx - tx), top.y1 + SAMPLER_GAP
+    canvas.place(sampler.cell, "xs", ox, oy)
+
+    # rise on met4 from the array's exit to the TOP track
+    ty = oy + (track.y0 + track.y1) // 2
+    canvas.paint("metal4", top.cx - TOP_RISE // 2, top.y0, top.cx + TOP_RISE // 2, ty + 200)
+    canvas.paint("via3", top.cx - 160, ty - 160, top.cx + 160, ty + 160)
+
+    # carry the VSS side strap up to the sampler's rail
+    rail = sampler.port("VSS")
+    canvas.paint("metal2", side_x0, ay0, side_x1, oy + rail.y1)
+    canvas.paint("metal1", side_x0, oy + rail.y0, ox + rail.x0 + 1000, oy + rail.y1)
+    canvas.paint("via1", side_x0 + 200, oy + rail.y0 + 110, side_x1 - 200, oy + rail.y1 - 110)
+
+    # bring VREF from the left end of its strap up the left edge on met4 to the sampler's VREF rail
+    high = sampler.port("VREF")
+    rise_x0, rise_x1 = side_x0 - SIDE_CLEAR - VREF_RISE, side_x0 - SIDE_CLEAR
+    canvas.paint("metal3", vref.x0, vref.y0, vref.x0 + 1000, vref.y1)
+    canvas.paint("via2", vref.x0 + 100, vref.y0 + 100, vref.x0 + 900, vref.y1 - 100)
+    canvas.paint("via3", vref.x0 + 100, vref.y0 + 100, vref.x0 + 900, vref.y1 - 100)
+    canvas.paint("metal4", rise_x0, vref.y0, vref.x0 + 1000, vref.y1)
+    canvas.paint("metal4", rise_x0, vref.y0, rise_x1, oy + high.y1 + 300)
+    canvas.paint("metal1", rise_x0, oy + high.y0, ox + high.x0 + 1000, oy + high.y1)
+    stack_y0, stack_y1 = oy + high.y0 - 300, oy + high.y1 + 300
+    for layer in ("metal1", "metal2", "metal3"):
+        canvas.paint(layer, rise_x0, stack_y0, rise_x1, stack_y1)
+    for via in ("via1", "via2", "via3"):
+        canvas.paint(via, rise_x0 + 150, stack_y0 + 150, rise_x1 - 150, stack_y1 - 150)
+
+    # copy the input tracks for the block's pins
+    pins = {}
+    for port in ("VIN", "SAMPLE", "SAMPLE_B"):
+        rect = sampler.port(port)
+        pins[port] = canvas.paint("metal3", ox + rect.x0, oy + rect.y0, ox + rect.x1, oy + rect.y1)
+    return pins
+
+
+def block_tcl(side_um, bits, drivers, cell="cdac10", sampler=None):
+    canvas = block_canvas(side_um, bits, drivers, cell, sampler=sampler)
+    return canvas.tcl(f"{cell}, {bits} bits, the array, its drivers and the sampler, written by plumb")

@@ -70,7 +70,7 @@ def net_name(l2n, layer, point):
     return net.name
 
 
-def read_array(gds, cell_name):
+def read_array(gds, cell_name, inside=None):
     # refuse a missing file or one of another format
     path = Path(gds)
     if not path.is_file():
@@ -88,6 +88,19 @@ def read_array(gds, cell_name):
     cell = layout.cell(cell_name)
     if cell is None:
         raise InputError(f"{gds} holds no cell {cell_name}")
+
+    # keep to the placements of the array cell when the array sits in a block
+    window = None
+    if inside:
+        array = layout.cell(inside)
+        if array is None:
+            raise InputError(f"{gds} holds no cell {inside}")
+        window = db.Region()
+        for instance in cell.each_inst():
+            if instance.cell_index == array.cell_index():
+                window.insert(instance.bbox())
+        if window.is_empty():
+            raise InputError(f"{cell_name} in {gds} places no {inside}")
 
     # build the connectivity
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
@@ -112,6 +125,8 @@ def read_array(gds, cell_name):
     # name the plates of every unit
     units, odd = [], []
     capm = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["capm"]))).merged()
+    if window is not None:
+        capm = capm.inside(window)
     for polygon in capm.each():
         box = polygon.bbox()
         if not polygon.is_box():
@@ -131,6 +146,9 @@ def read_array(gds, cell_name):
     # A region built on a shape iterator reads the layout lazily, and the layout is gone after the return.
     met3 = db.Region()
     met3.insert(cell.begin_shapes_rec(layout.layer(*LAYERS["met3"])))
+    if window is not None:
+        top_metal &= window
+        met3 &= window
     return Array(cell_name, layout.dbu, units, odd, top_metal, met3)
 
 
@@ -327,12 +345,12 @@ CHECKS = (("dummy rings", check_rings), ("core contents", check_contents),
           ("centroids", check_centroids), ("TOP over foreign met3", check_top_metal))
 
 
-def run(gds, cell, bits):
+def run(gds, cell, bits, inside=None):
     if bits < 2 or bits % 2:
         print(f"checks: FAIL {bits} bits cannot be checked because a square core needs an even resolution")
         return 1
     print(f"checks: reading {cell} from {gds}")
-    array = read_array(gds, cell)
+    array = read_array(gds, cell, inside)
     print(f"checks: {len(array.units)} capm units found, nets extracted, core {core_width(bits)} x {core_width(bits)}")
 
     # run every check and list its failures
@@ -359,9 +377,10 @@ def main(argv=None):
     parser.add_argument("gds")
     parser.add_argument("--cell", required=True)
     parser.add_argument("--bits", type=int, required=True)
+    parser.add_argument("--inside", help="check only the placements of this array cell in the given cell")
     args = parser.parse_args(argv)
     try:
-        return run(args.gds, args.cell, args.bits)
+        return run(args.gds, args.cell, args.bits, args.inside)
     except InputError as error:
         print(f"checks: {error}", file=sys.stderr)
         return 2

@@ -27,6 +27,8 @@ TRACK = 330
 TRACK_PITCH = 650
 RAIL = 480
 TAP_GAP = 400
+SOURCE_RISE = 500
+SOURCE_JOG = 300
 NWELL_OVER_PDIFF = 180
 NWELL_SPACING = 1270
 MET2_SPACING = 140
@@ -41,11 +43,15 @@ class Mos:
     the routing channel on the gate-bar side (up for nfets, down for pfets).
     """
 
-    def __init__(self, name, kind, w, l, nf, gate, drain, source, pad_shift=0):
+    def __init__(self, name, kind, w, l, nf, gate, drain, source, pad_shift=0, lvt=True, source_track=False):
+        if source_track and nf != 1:
+            raise LayoutError(f"{name} takes its source to a track, which needs one finger, not {nf}")
         self.name, self.kind = name, kind
         self.w, self.l, self.nf = w, l, nf
         self.gate, self.drain, self.source = gate, drain, source
         self.pad_shift = pad_shift
+        self.lvt = lvt
+        self.source_track = source_track
 
     @property
     def width(self):
@@ -72,9 +78,9 @@ class Mos:
         return x0 - PAD_OFFSET - self.pad_shift
 
     def draw(self, canvas, x0, y0, up):
-        """Paint the device; return its gate pad, drain strap and drain stub x."""
-        diff, contact, fet = (("ndiff", "ndc", "nfetlvt") if self.kind == "n"
-                              else ("pdiff", "pdc", "pfetlvt"))
+        """Paint the device; return its gate pad, drain strap, drain stub x and source pad or None."""
+        diff, contact, fet = (("ndiff", "ndc", "nfet") if self.kind == "n" else ("pdiff", "pdc", "pfet"))
+        fet += "lvt" if self.lvt else ""
         w = self.w
 
         # flip y for a device that faces down
@@ -111,8 +117,18 @@ class Mos:
             box("mcon", cx - 85, CONTACT_INSET_Y, cx + 85, w - CONTACT_INSET_Y)
             if index % 2:
                 box("metal1", cx - 160, 0, cx + 160, w)
-            else:
+            elif not self.source_track:
                 box("metal1", cx - 115, -TAP_GAP - 100, cx + 115, w)
+
+        # take a source off its rail over the gate bar, jogged away from the drain stub
+        source_pad = None
+        if self.source_track:
+            cx = columns[0]
+            top = w + BAR_GAP + BAR_HEIGHT + SOURCE_RISE
+            box("metal1", cx - 115, 0, cx + 115, top)
+            box("metal1", cx - SOURCE_JOG - 160, top - 360, cx + 115, top)
+            box("via1", cx - SOURCE_JOG - 130, top - 330, cx - SOURCE_JOG + 130, top - 70)
+            source_pad = box("metal2", cx - SOURCE_JOG - 160, top - 360, cx - SOURCE_JOG + 160, top)
 
         # drain strap on met2
         # keep the strap on the grid when the finger is an odd number of grid steps
@@ -120,7 +136,7 @@ class Mos:
         for cx in drains:
             box("via1", cx - 130, mid - 130, cx + 130, mid + 130)
         strap = box("metal2", drains[0] - 160, mid - 160, drains[-1] + 160, mid + 160)
-        return pad, strap, drains[-1]
+        return pad, strap, drains[-1], source_pad
 
 
 def exact_split(width_nm, finger_max_nm):
@@ -226,7 +242,7 @@ def driver_canvas(cell, wn_um, wp_um, finger_max_um=FINGER_LIMIT_UM, lp_um=0.35)
     stubs = []
     for x0, (nmos, pmos) in zip(places, columns):
         for mos, y0, up in ((nmos, yn, True), (pmos, yp_top - pmos.w, False)):
-            pad, strap, drain_x = mos.draw(canvas, x0, y0, up)
+            pad, strap, drain_x, _ = mos.draw(canvas, x0, y0, up)
             stubs.append((mos.gate, pad.cx, pad, up))
             stubs.append((mos.drain, drain_x, strap, up))
 

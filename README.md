@@ -74,7 +74,9 @@ corner, meets half the limit. It then runs each driver into its plates in a
 transient and widens it until it settles 1.5 ns ahead of 10 ns, which the
 extracted block needs for its layout. The table gives each width as asked and
 as drawn, because a width is rounded up until equal fingers of at most 4 um
-fall on the grid, and the settling time and gate delay of each driver's run.
+fall on the grid, and the settling time and gate delay of each driver's run. The
+sampling switch is sized from its R.W at the tracking corner against the three
+sampler budgets, and the command prints the width window that they leave.
 
 `plumb documents` holds the bound against the reference documents. It prints
 the table of "SAR ADC capacitor DAC: how monotonicity bounds the minimum unit
@@ -102,6 +104,16 @@ that folder before the run.
 over the weights, refines every code transition by bisection to 0.001 LSB, and
 gives DNL and INL with the endpoint fit. A code that the loop never gives is
 a missing code, with a DNL of -1 LSB.
+
+## Sampling
+
+The `track`, `droop` and `stress` benches run the extracted block with its
+sampler. `track` samples 0, VREF and VREF/2, each after the other end of the
+range, and prints the largest magnitude of TOP against VIN once the gate is low.
+`droop` applies the converged code after each sample and prints the largest TOP
+change over the 800 ns conversion. `stress` prints the largest device voltage of
+the sampler over both SAMPLE edges with 10 ps steps. The `weights` and `settle`
+benches start from a real 200 ns sample of VREF/2.
 
 ## Settling and agreement
 
@@ -139,7 +151,8 @@ All Python packages come from PyPI. No package was refused or replaced.
 | `cdac_unit` | one cap_mim_m3_1 unit, TOP on capm and met4, BOT on met3, at the record's side (1.635 um) | `plumb unit`, `plumb unit-sch` |
 | `cdac10_array` | 32 x 32 common-centroid core of units with two dummy rings, bottom-plate buses and TOP mesh | `plumb array`, `plumb array-sch` |
 | `cdac_drv_d9` to `cdac_drv_d0` | bottom-plate drivers: level shifter into the VREF domain, buffer and output stage at the record's widths | `plumb driver` |
-| `cdac10` | the block: the array with the ten drivers in a row under its bottom-plate buses | `plumb cdac10`, `plumb cdac10-sch` |
+| `cdac_sampler` | bootstrapped nfet_01v8_lvt switch from VIN to TOP, with its timer, ramp and a gate discharge in its own p-well | `plumb sampler`, `plumb sampler-sch` |
+| `cdac10` | the block: the array, the ten drivers in a row under its bottom-plate buses and the sampler over its TOP exit | `plumb cdac10`, `plumb cdac10-sch` |
 
 `plumb cdac10-sch` also writes the xschem symbols of the array and the drivers
 beside the block's schematic. `make check-layout` reads the built array with

@@ -1,9 +1,9 @@
 # Cells of cdac10
 
 The 10-bit CDAC is built from the unit capacitor, the capacitor array, one
-bottom-plate driver for each bit, and the sampler. The unit capacitor, the array,
-all ten drivers and the block `cdac10` that joins them are drawn. The sampler is
-not built yet and stands in `signoff/pending`.
+bottom-plate driver for each bit, and the sampler, and the block `cdac10` joins
+them. Every cell is drawn. The block's tracking row misses its limit and stands
+in `signoff/pending` with its figures.
 
 Every cell is written by Plumb at the sizes of the sizing record that `plumb size`
 writes, built from source by `make cells`, and judged after extraction by
@@ -225,7 +225,9 @@ The D9 lead is 1.2 um wide and the others 0.4 um.
 
 | Port | Layer | Description |
 |---|---|---|
+| VIN | met3 | analog input, on the sampler's input track |
 | TOP | met4 | top plate, at the array's exit in the middle of the top edge |
+| SAMPLE, SAMPLE_B | met3 | sampling control in the VDD domain, SAMPLE high tracks, on the sampler's tracks |
 | D9 to D0 | met3 | code bits in the VDD domain, at the bottom edge |
 | VREF | met2 | reference, a 2 um strap under the array |
 | VDD | met2 | supply of the input inverters, a 1 um strap under the VREF strap |
@@ -236,8 +238,10 @@ VREF / 500 Ohm (2.6 mA) at ff. Each driver's VDD and VREF rails reach their stra
 through met1 stubs 1 um wide. Neighbouring drivers stand 1 um apart, which keeps
 the VREF well of one 1.4 um from the VDD well of the next. Two drivers at the
 right end lie past the end of the array, so their buses are carried on to their
-leads. The sampler will be placed above the array beside the TOP exit, where VIN,
-SAMPLE and SAMPLE_B will enter.
+leads. The sampler sits above the array over the TOP exit, and a met4 rise joins
+the exit to the sampler's TOP track. Its VSS rail is fed by the VSS side strap
+carried up the left edge, and its VREF rail by a met4 rise from the left end of
+the VREF strap.
 
 The block passes the kit's DRC, LVS and pex "c" in the full run, and `make
 check-layout` passes on the array inside it. The extracted block has 221.6 fF
@@ -267,10 +271,67 @@ before the drivers were widened and 0.066 LSB after, both within the band around
 the predicted 0.078 LSB. `plumb agree` prints every carry of the run. One
 sample takes 3.3 s of one ngspice thread and 0.15 s of post script.
 
+## Sampler
+
+`cdac_sampler` is a bootstrapped nfet_01v8_lvt switch from VIN to TOP, and no
+pfet touches TOP. SAMPLE and SAMPLE_B drive a level shifter into the VREF domain.
+While SAMPLE is high the switch gate first sits at VREF, because the bootstrap's
+bottom plate is held at VSS. A timer, a long nfet discharging a MIM capacitor,
+releases the plate after 12 to 43 ns over the corners, and a long nfet then
+charges the plate from VIN, so that the gate ramps to about VIN + VREF while TOP
+follows it. When SAMPLE falls, the plate drops to VSS and carries the gate down to
+VREF. Only once the plate is low does one nfet, in its own p-well over deep
+n-well with its body on the plate, take the gate to VSS. So no device sees more
+than VREF plus a margin across any pair of terminals. A dummy nfet of half the
+switch width on TOP turns on as the switch turns off.
+
+| Port | Layer | Description |
+|---|---|---|
+| VIN | met3 | analog input |
+| TOP | met3 | top plate, the lowest track of the channel |
+| SAMPLE, SAMPLE_B | met3 | sampling control, VDD domain |
+| VREF | met1 | reference and the rail of the bootstrap's logic |
+| VSS | met1 | ground and substrate |
+
+`plumb size` measures R.W of a 0.75 um finger at ss and 1.08 V, at 85 C and -40 C,
+with the gate at VIN + 0.985 VREF over the input range, the off current per um at
+ff, 85 C and 1.32 V, and the turn-off charge per um at ff, cap low and VREF
+1.08 V. It prints the window that the three budgets leave and draws the switch in
+the fewest fingers that meet the resistance with 15% to spare.
+
+| Budget | Limit | Per um | Width |
+|---|---|---|---|
+| on-resistance | 2600 Ohm | 3570 Ohm um | at least 1.37 um |
+| leakage into TOP | 2.10 nA | 0.186 nA/um | at most 11.25 um |
+| turn-off charge | 1.37 fC | 0.784 fC/um | at most 1.75 um |
+
+The switch is drawn as 2 x 0.75 um, 2380 Ohm by the sizer. The cell passes the
+kit's DRC, LVS and pex "c" alone and inside the block, and measures 1,803 um².
+
+| Row | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| `track` | 0.44 LSB | 1.19 LSB | 0.54 LSB | 0.5 LSB |
+| `track_vref_high` (VDD 1.08 V, VREF 1.32 V) | 0.37 to 0.54 LSB over the three | | 0.54 LSB | 0.5 LSB |
+| `track_vref_low` (VDD 1.32 V, VREF 1.08 V) | 0.44 to 1.20 LSB over the three | 1.20 LSB | | 0.5 LSB |
+| `droop` at 85 C | 0.008 LSB | 0.017 LSB | 0.016 LSB | 0.25 LSB |
+| `stress_worst` at 1.32 V | 1.53 V | 1.51 V | 1.59 V | 1.8 V |
+| `stress_worst_cold`, ss at -40 C and 1.32 V | | 1.61 V | | 1.8 V |
+
+The track row misses on the extracted block. At VIN = VREF the turn-off charge
+puts TOP 0.44 LSB low at tt and 0.54 LSB at ff, against 0.15 and 0.20 LSB in the
+cell before layout, and at ss the switch has not settled when SAMPLE falls (1.19
+LSB at VREF after 0). The dummy helps at VIN = 0 only, because its gate reaches
+only VREF. The three attempts are listed in `signoff/pending`. The droop row holds
+with margin. By hand, the off current of the two fingers at ff and 85 C (0.134 nA
+with TOP at VREF/2 and VIN at 0) gives 0.0153 LSB over 800 ns on the array,
+against 0.0160 LSB in the bench. The sampler adds about 5 fF to TOP, which moved
+the nominal mid step from -0.0477 to -0.0493 LSB and the span from 991.47 to
+990.79 LSB at tt.
+
 ## Area
 
 The stretch row asks for 15,000 um² for the whole block. The block measures
-21,325 um² in the full run, and the array alone 14,752 um² with its buses. The
+26,635 um² with the sampler, and the array alone 14,752 um² with its buses. The
 ten drivers take 1,451 um² as drawn, but in one row they are about 135 um long,
 longer than the array, and they add 20 um of height with the straps. The y pitch
 carries the 0.43 um tab under every plate. A tab beside the plate would need the
