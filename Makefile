@@ -21,7 +21,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SCHEMATICS := $(CELLS:%=build/xschem/%.sch)
 
-.PHONY: all venv fit fit-short check-fit size cells schematics check-layout picture test signoff agree clean
+.PHONY: all venv fit fit-short check-fit size cells schematics check-layout picture test signoff agree crossings clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -136,6 +136,10 @@ signoff: cells | venv
 	. $(VENV)/bin/activate && signoff run signoff/cdac10.toml
 
 # compare the bound's predicted sigmas with the Monte Carlo of the last signoff run
+# the crossings outside CI, once per release, into doc/crossings.md
+crossings: cells | venv
+	. $(VENV)/bin/activate && $(PYTHON) -m plumb.crossings -o doc/crossings.md
+
 agree: | venv
 	$(PYTHON) -m plumb agree
 

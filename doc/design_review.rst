@@ -51,7 +51,9 @@ table, and "the sizing run" is ``plumb size`` with no arguments, which wrote
        (0.44, 1.19 and 0.54 LSB), so the block does sample, but not yet within
        0.5 LSB.
      - Locked row ``track``, pending as ``cdac10:spec:track`` with three
-       recorded attempts.
+       recorded attempts; ``tests/test_track_bench.py`` (the settling tail at
+       ss against the switch's resistance and the block's capacitance, 25.6 ns
+       against 20.6 ns).
    * - R3
      - The droop bench tested the wrong inputs over the wrong time (1.1 VREF,
        0.1 VREF, a signed droop, a 1 us hold, the sample-to-hold step).
@@ -72,10 +74,13 @@ table, and "the sizing run" is ``plumb size`` with no arguments, which wrote
        ``drop_sqrt`` patches the lost square root into the bound, and the
        rebuilt record then differs. Driver devices are drawn in fingers of at
        most 4 um, and the generator refuses a finger limit over 50 um.
-       The weights-bench catch (``drop_sqrt_mc``) is not added yet.
+       The weights-bench catch ``drop_sqrt_mc`` rebuilds the block from the
+       patched bound and runs only with ``--release``. Its one run failed in
+       the build, as ``signoff/pending`` says.
      - Fault ``drop_sqrt`` (passes in the full run);
        ``tests/test_bound.py::test_two_more_bits_give_four_times_the_area``;
-       pending ``plumb:fault:drop_sqrt_mc``.
+       fault ``drop_sqrt_mc`` with ``--release``, pending as
+       ``plumb:fault:drop_sqrt_mc``.
    * - R5
      - CI did not fit 60 minutes on 2 cores (286 runs of 15 s each take 36
        minutes before DRC, extraction, rebuilds and tests).
@@ -288,9 +293,10 @@ table, and "the sizing run" is ``plumb size`` with no arguments, which wrote
      - The input range of 0 to VREF is not reachable, because 228 fF from TOP
        to VSS shrinks the span of TOP.
      - Medium
-     - The ``weights`` post prints ``span_lsb``. It is 991.5 at tt, 997.0 at ss
-       and 984.4 at ff in the run that added the bench, so the input must stay
-       within VREF/2 plus or minus 0.481 VREF. ``doc/cells.md`` gives the range.
+     - The ``weights`` post prints ``span_lsb``. With the sampler it is 990.4
+       at tt, 996.1 at ss and 983.1 at ff in the full run, so the input must stay
+       within VREF/2 plus or minus 0.480 VREF. ``doc/cells.md`` and the release
+       notes give the range.
      - ``tests/test_weights_bench.py::test_span_equals_the_bit_capacitance_over_the_total``.
    * - U6
      - The sampler's junction on TOP makes the floating-TOP weights move with the

@@ -185,6 +185,9 @@ def main(argv=None):
 
     commands.add_parser("documents", help="the bound against the reference documents' table")
 
+    energy_deck = commands.add_parser("energy-deck", help="type out the energy bench from the ideal SAR codes")
+    energy_deck.add_argument("-o", "--output", default="benches/energy.sp")
+
     converter = commands.add_parser("sar", help="DNL and INL of bit weights through a behavioural SAR loop")
     converter.add_argument("weights", help="CSV of name,volts rows with the bit weights d0 to dN-1")
     converter.add_argument("--plot", help="PNG of DNL and INL against code (default: beside the weights)")
@@ -246,6 +249,9 @@ def main(argv=None):
                 sys.stdout.write(report())
             except DocumentsError as error:
                 raise RecordError(str(error)) from None
+        elif args.command == "energy-deck":
+            from .energy import deck
+            write(args.output, deck())
         elif args.command == "sar":
             sar_command(args)
         elif args.command == "agree":

@@ -164,6 +164,7 @@ TRACK_CASES = len(TRACK_NAMES)
 
 # cases of the droop bench: the sampled input
 DROOP_NAMES = ("zero", "half", "vref")
+ENERGY_CASES = 3
 
 
 def weights_path(corner, seed):
@@ -315,6 +316,25 @@ def droop(folder):
     figures = {"droop_lsb": max(abs(change) for change in changes)}
     for name, change in zip(DROOP_NAMES, changes):
         figures[f"change_{name}"] = change
+    return figures
+
+
+def energy(folder):
+    """Mean energy drawn from VREF over the cases of one conversion and the return to mid-scale, pJ."""
+    values = read_table(os.path.join(folder, "energy.txt"), ["charge", "vref_v"])
+    if len(values["charge"]) != ENERGY_CASES:
+        raise PostError(f"energy.txt holds {len(values['charge'])} cases, {ENERGY_CASES} expected")
+    vref = values["vref_v"][0]
+    if vref <= 0:
+        raise PostError(f"VREF of {vref:g} V draws no energy")
+
+    # the source's current is negative while it delivers charge
+    drawn = [-charge * vref * 1e12 for charge in values["charge"]]
+    if min(drawn) <= 0:
+        raise PostError(f"a case takes {min(drawn):g} pJ from VREF, so the supply is crossed")
+    figures = {"conversion_pj": sum(drawn) / len(drawn)}
+    for name, value in zip(("quarter", "half", "three_quarters"), drawn):
+        figures[f"energy_{name}_pj"] = value
     return figures
 
 
@@ -472,7 +492,7 @@ def stress(folder, netlist, ports=SAMPLER_PORTS, prefix="xdut.xs."):
 
 
 POSTS = {"unitcap": unitcap, "arraycap": arraycap, "drive": drive, "split": split, "drvsettle": drvsettle,
-         "weights": weights, "settle": settle, "track": track, "droop": droop, "stress": stress}
+         "weights": weights, "settle": settle, "track": track, "droop": droop, "energy": energy, "stress": stress}
 
 # posts that read the sizing record as well as the run's output
 RECORD_POSTS = {"drive"}

@@ -352,6 +352,9 @@ SWITCH_MARGIN = 1.15
 # The bootstrap leaves the gate at VIN plus this share of VREF, from the cell's own transient.
 BOOST_SHARE = 0.985
 
+# The turn-off charge is read on a fixed load, large beside the finger and small enough to resolve.
+CHARGE_LOAD_PF = 5.0
+
 TRACK_CORNERS = {"track_hot": ("ss", "high", 85, 1.08), "track_cold": ("ss", "high", -40, 1.08)}
 INPUT_STEPS = 11
 
@@ -415,9 +418,11 @@ def size_switch(kit, sampler):
             worst_rw = max(worst_rw, VDS / current * SWITCH_FINGER_UM)
     leak = table(run_ngspice(switch_leak_deck(kit), ["leak.txt"])["leak.txt"], ["i(vt1)", "i(vt2)"])
     leak_na_um = max(abs(value) for value in leak.values()) * 1e9 / SWITCH_FINGER_UM
-    charge = table(run_ngspice(switch_charge_deck(kit, sampler["total_turn_off_pf"]), ["charge.txt"])["charge.txt"],
-                   ["charge_fc"])
-    charge_fc_um = abs(charge["charge_fc"]) / SWITCH_FINGER_UM
+    charge = table(run_ngspice(switch_charge_deck(kit, CHARGE_LOAD_PF), ["charge.txt"])["charge.txt"], ["charge_fc"])
+    charge_fc_um = charge["charge_fc"] / SWITCH_FINGER_UM
+    if leak_na_um <= 0 or charge_fc_um <= 0:
+        raise SizeError(f"the switch finger leaks {leak_na_um:g} nA/um and injects {charge_fc_um:g} fC/um, "
+                        "where both must be above zero")
 
     # open the window between the resistance and the two charge budgets
     low = worst_rw / sampler["switch_ohm"]

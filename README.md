@@ -115,6 +115,20 @@ change over the 800 ns conversion. `stress` prints the largest device voltage of
 the sampler over both SAMPLE edges with 10 ps steps. The `weights` and `settle`
 benches start from a real 200 ns sample of VREF/2.
 
+## Energy and crossings
+
+The `energy` bench runs one conversion and the return to mid-scale for inputs of
+VREF/4, VREF/2 and 3 VREF/4, each with the code sequence of an ideal SAR, and
+prints the mean energy drawn from VREF. `plumb energy-deck` types the bench out
+from the codes, so edit `plumb/energy.py` and not the deck.
+
+`make crossings` runs the settle, track, droop and stress benches at the four
+crossings that the locked corners leave out (ss at -40 C, ff at 85 C and 1.08 V,
+ss transistors with low passives, ff transistors with high passives) and 40
+weights samples at ff, 85 C and 1.32 V, from `signoff/crossings.toml`. It writes
+`doc/crossings.md` with every figure and the command that made it. It is not part
+of CI.
+
 ## Settling and agreement
 
 The `settle` bench switches D9 up and back down alone on the extracted block at

@@ -235,8 +235,8 @@ The D9 lead is 1.2 um wide and the others 0.4 um.
 
 The VREF and VSS straps carry the MSB driver's peak current, about
 VREF / 500 Ohm (2.6 mA) at ff. Each driver's VDD and VREF rails reach their straps
-through met1 stubs 1 um wide. Neighbouring drivers stand 1 um apart, which keeps
-the VREF well of one 1.4 um from the VDD well of the next. Two drivers at the
+through met1 stubs 1 um wide. Neighbouring drivers stand 0.87 um apart, which
+keeps the VREF well of one 1.27 um from the VDD well of the next. Two drivers at the
 right end lie past the end of the array, so their buses are carried on to their
 leads. The sampler sits above the array over the TOP exit, and a met4 rise joins
 the exit to the sampler's TOP track. Its VSS rail is fed by the VSS side strap
@@ -245,30 +245,30 @@ the VREF strap.
 
 The block passes the kit's DRC, LVS and pex "c" in the full run, and `make
 check-layout` passes on the array inside it. The extracted block has 221.6 fF
-from TOP to VSS. In the `weights` runs TOP moves over 991.5 LSB of VREF/1024 from
-code 0 to code 1023 at tt, 997.0 at ss and 984.4 at ff (the means of 40 samples),
-so the converter reaches VREF/2 for an input within VREF/2 plus or minus 0.481 VREF
-at every corner.
+from TOP to VSS. In the `weights` runs TOP moves over 990.4 LSB of VREF/1024 from
+code 0 to code 1023 at tt, 996.1 at ss and 983.1 at ff (the means of 40 samples
+with the sampler), so the converter reaches VREF/2 for an input within VREF/2
+plus or minus 0.480 VREF at every corner.
 
 The rows of the `weights` bench hold 40 samples at each corner. The figures
-below are the extremes over the samples of the full run, and the mid step is
-the DNL of the carry into 512.
+below are the extremes over the samples of the full run with the sampler, and
+the mid step is the DNL of the carry into 512.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| DNL, least and greatest | -0.202 / 0.146 LSB | -0.188 / 0.138 LSB | -0.220 / 0.157 LSB | -0.5 to 0.5 LSB |
-| INL, least and greatest | -0.142 / 0.133 LSB | -0.128 / 0.121 LSB | -0.156 / 0.146 LSB | -1 to 1 LSB |
+| DNL, least and greatest | -0.145 / 0.140 LSB | -0.136 / 0.138 LSB | -0.155 / 0.142 LSB | -0.5 to 0.5 LSB |
+| INL, least and greatest | -0.115 / 0.109 LSB | -0.110 / 0.104 LSB | -0.120 / 0.112 LSB | -1 to 1 LSB |
 | carry steps of wrong sign | 0 | 0 | 0 | 0 |
-| least carry step | 0.798 LSB | 0.814 LSB | 0.779 LSB | |
-| mid step, mean and sigma | -0.039, 0.066 LSB | -0.029, 0.063 LSB | -0.050, 0.069 LSB | sigma 0.0556 to 0.125 LSB at tt |
-| span | 991.5 | 997.0 | 984.4 | |
+| least carry step | 0.837 LSB | 0.852 LSB | 0.821 LSB | |
+| mid step, mean and sigma | -0.038, 0.070 LSB | -0.028, 0.067 LSB | -0.049, 0.073 LSB | sigma 0.0556 to 0.125 LSB at tt |
+| span | 990.4 | 996.1 | 983.1 | |
 
 Without mismatch at tt the mid step is -0.048 LSB by charge sharing and -0.050
 LSB from the AC capacitances of the array (`tests/test_weights_bench.py`). The
 seeds draw each device's mismatch in netlist order, so a change of the drivers'
 fingers moves the draws of the array: the mid-step sigma at tt was 0.079 LSB
-before the drivers were widened and 0.066 LSB after, both within the band around
-the predicted 0.078 LSB. `plumb agree` prints every carry of the run. One
+before the drivers were widened, 0.066 LSB after, and 0.070 LSB with the
+sampler, each within the band around the predicted 0.078 LSB. `plumb agree` prints every carry of the run. One
 sample takes 3.3 s of one ngspice thread and 0.15 s of post script.
 
 ## Sampler
@@ -331,7 +331,13 @@ the nominal mid step from -0.0477 to -0.0493 LSB and the span from 991.47 to
 ## Area
 
 The stretch row asks for 15,000 um² for the whole block. The block measures
-26,635 um² with the sampler, and the array alone 14,752 um² with its buses. The
+26,419 um² with the sampler, and the array alone 14,752 um² with its buses. The
+cells alone add up to 18,006 um² (the array, 1,451 um² of drivers and the 1,803
+um² sampler), and even at the least pitch that separate plates allow the array
+would keep about 13,600 um² with its buses, so the figure cannot be met with
+separate bottom plates at this unit. One attempt moved the drivers from 1 um to
+the least 0.87 um apart that keeps their wells 1.27 um apart, which took the
+block from 26,635 um² to 26,419 um². The
 ten drivers take 1,451 um² as drawn, but in one row they are about 135 um long,
 longer than the array, and they add 20 um of height with the straps. The y pitch
 carries the 0.43 um tab under every plate. A tab beside the plate would need the
