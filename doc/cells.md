@@ -321,7 +321,10 @@ The track row misses on the extracted block. At VIN = VREF the turn-off charge
 puts TOP 0.44 LSB low at tt and 0.54 LSB at ff, against 0.15 and 0.20 LSB in the
 cell before layout, and at ss the switch has not settled when SAMPLE falls (1.19
 LSB at VREF after 0). The dummy helps at VIN = 0 only, because its gate reaches
-only VREF. The three attempts are listed in `signoff/pending`. The droop row holds
+only VREF. The extracted block couples 1.6 fF from the wiring of the switch gate
+to TOP, and the gate falls by about 1.7 V after the switch opens, which accounts
+for about 2.7 fC, the layout's share of the error. Moving TOP to the highest
+track of the sampler raised that coupling to 3.1 fF and was undone. The three attempts are listed in `signoff/pending`. The droop row holds
 with margin. By hand, the off current of the two fingers at ff and 85 C (0.134 nA
 with TOP at VREF/2 and VIN at 0) gives 0.0153 LSB over 800 ns on the array,
 against 0.0160 LSB in the bench. The sampler adds about 5 fF to TOP, which moved
