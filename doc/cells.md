@@ -7,9 +7,9 @@ in `signoff/pending` with its figures.
 
 Every cell is written by Plumb at the sizes of the sizing record that `plumb size`
 writes, built from source by `make cells`, and judged after extraction by
-`signoff run signoff/cdac10.toml`. The figures below are the ones that this run
-printed in `build/signoff/cdac10/spec/table.md` on the commit that last changed
-this guide. Run it again to see the figures of your checkout.
+`signoff run signoff/cdac10.toml`. Unless a figure names another run, it comes from
+`bash .ci/run` on a clean clone of commit 4fc881b, as printed in
+`build/signoff/cdac10/spec/table.md`. Run it again to see the figures of your checkout.
 
 ## Unit capacitor
 
@@ -256,18 +256,18 @@ the mid step is the DNL of the carry into 512.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| DNL, least and greatest | -0.145 / 0.140 LSB | -0.136 / 0.138 LSB | -0.155 / 0.142 LSB | -0.5 to 0.5 LSB |
-| INL, least and greatest | -0.115 / 0.109 LSB | -0.110 / 0.104 LSB | -0.120 / 0.112 LSB | -1 to 1 LSB |
+| DNL, least and greatest | -0.198 / 0.164 LSB | -0.188 / 0.153 LSB | -0.210 / 0.176 LSB | -0.5 to 0.5 LSB |
+| INL, least and greatest | -0.139 / 0.131 LSB | -0.130 / 0.123 LSB | -0.153 / 0.143 LSB | -1 to 1 LSB |
 | carry steps of wrong sign | 0 | 0 | 0 | 0 |
-| least carry step | 0.837 LSB | 0.852 LSB | 0.821 LSB | |
-| mid step, mean and sigma | -0.038, 0.070 LSB | -0.028, 0.067 LSB | -0.049, 0.073 LSB | sigma 0.0556 to 0.125 LSB at tt |
+| least carry step | 0.785 LSB | 0.801 LSB | 0.767 LSB | |
+| mid step, mean and sigma | -0.061, 0.069 LSB | -0.051, 0.067 LSB | -0.073, 0.072 LSB | sigma 0.0556 to 0.125 LSB at tt |
 | span | 990.4 | 996.1 | 983.1 | |
 
 Without mismatch at tt the mid step is -0.048 LSB by charge sharing and -0.050
 LSB from the AC capacitances of the array (`tests/test_weights_bench.py`). The
 seeds draw each device's mismatch in netlist order, so a change of the drivers'
 fingers moves the draws of the array: the mid-step sigma at tt was 0.079 LSB
-before the drivers were widened, 0.066 LSB after, and 0.070 LSB with the
+before the drivers were widened, 0.066 LSB after, and 0.069 LSB with the
 sampler, each within the band around the predicted 0.078 LSB. `plumb agree` prints every carry of the run. One
 sample takes 3.3 s of one ngspice thread and 0.15 s of post script.
 
@@ -311,8 +311,8 @@ kit's DRC, LVS and pex "c" alone and inside the block, and measures 1,803 um².
 | Row | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | `track` | 0.44 LSB | 1.19 LSB | 0.54 LSB | 0.5 LSB |
-| `track_vref_high` (VDD 1.08 V, VREF 1.32 V) | 0.37 to 0.54 LSB over the three | | 0.54 LSB | 0.5 LSB |
-| `track_vref_low` (VDD 1.32 V, VREF 1.08 V) | 0.44 to 1.20 LSB over the three | 1.20 LSB | | 0.5 LSB |
+| `track_vref_high` (VDD 1.08 V, VREF 1.32 V) | 0.45 LSB | 0.37 LSB | 0.54 LSB | 0.5 LSB |
+| `track_vref_low` (VDD 1.32 V, VREF 1.08 V) | 0.44 LSB | 1.20 LSB | 0.54 LSB | 0.5 LSB |
 | `droop` at 85 C | 0.008 LSB | 0.017 LSB | 0.016 LSB | 0.25 LSB |
 | `stress_worst` at 1.32 V | 1.53 V | 1.51 V | 1.59 V | 1.8 V |
 | `stress_worst_cold`, ss at -40 C and 1.32 V | | 1.61 V | | 1.8 V |

@@ -32,30 +32,29 @@ the `weights` bench writes one file of weights for each Monte Carlo sample there
 | VSS | supply | ground and substrate |
 
 TOP moves by 990.4 LSB of VREF/1024 from code 0 to code 1023 at tt (996.1 at ss
-and 983.1 at ff), because TOP also carries about 233 fF to VSS, so the input must
+and 983.1 at ff, the means of 40 samples), because TOP also carries about 233 fF
+to VSS, so the input must
 stay within VREF/2 plus or minus 0.48 VREF for the converter to reach VREF/2.
 `doc/cells.md` describes each cell, its ports and its layout.
 
 ## Figures
 
-The figures are those of `bash .ci/run` on a clean clone of the commit that
-added these notes, apart from the area and the energy, which come from the run
-of the following commit, which moved the drivers closer and added the energy
-bench. The corners are tt (1.2 V, 27 C), ss (1.08 V, 85 C, passives high) and ff
-(1.32 V, -40 C, passives low). The DNL, INL and carry rows take 40 samples at each
-corner, and the table gives the worst sample.
+The figures are those of `bash .ci/run` on a clean clone of commit 4fc881b,
+which passed with SIGNOFF OPEN. The corners are tt (1.2 V, 27 C), ss (1.08 V,
+85 C, passives high) and ff (1.32 V, -40 C, passives low). The DNL, INL and carry
+rows take 40 samples at each corner, and the table gives the worst sample.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| `dnl_low`, `dnl_high` | -0.5 to 0.5 LSB | -0.145 / 0.140 | -0.136 / 0.138 | -0.155 / 0.142 |
-| `inl_low`, `inl_high` | -1 to 1 LSB | -0.115 / 0.109 | -0.110 / 0.104 | -0.120 / 0.112 |
+| `dnl_low`, `dnl_high` | -0.5 to 0.5 LSB | -0.198 / 0.164 | -0.188 / 0.153 | -0.210 / 0.176 |
+| `inl_low`, `inl_high` | -1 to 1 LSB | -0.139 / 0.131 | -0.130 / 0.123 | -0.153 / 0.143 |
 | `carry_sign` | 0 steps | 0 | 0 | 0 |
-| `mid_sigma` | 0.0556 to 0.125 LSB | 0.070 | | |
+| `mid_sigma` | 0.0556 to 0.125 LSB | 0.069 | | |
 | `msb_settle` | at most 20 ns | | 9.56 ns | |
 | `msb_settle_vref_high`, `_low` (own) | at most 20 ns | | 7.04 / 9.50 ns | |
 | `track` | at most 0.5 LSB | 0.44, missed | 1.19, missed | 0.54, missed |
-| `track_vref_high` (own, VDD 1.08 V, VREF 1.32 V) | at most 0.5 LSB | 0.37 to 0.54 over the corners, missed at ff | | |
-| `track_vref_low` (own, VDD 1.32 V, VREF 1.08 V) | at most 0.5 LSB | 0.44 to 1.20 over the corners, missed at ss | | |
+| `track_vref_high` (own, VDD 1.08 V, VREF 1.32 V) | at most 0.5 LSB | 0.45 | 0.37 | 0.54, missed |
+| `track_vref_low` (own, VDD 1.32 V, VREF 1.08 V) | at most 0.5 LSB | 0.44 | 1.20, missed | 0.54, missed |
 | `droop` at 85 C | at most 0.25 LSB | 0.008 | 0.017 | 0.016 |
 | `stress_worst` (own, 1.32 V) | at most 1.8 V | 1.53 V | 1.51 V | 1.59 V |
 | `stress_worst_cold` (own, ss, -40 C, 1.32 V) | at most 1.8 V | | 1.61 V | |
@@ -65,12 +64,13 @@ corner, and the table gives the worst sample.
 | `unit_cap` (own) | 5.895 to 7.205 fF | 6.66 fF | | |
 | `msb_pull_down`, `msb_pull_up` (own) | at most 1390 Ohm | | 317 / 312 Ohm | |
 | `driver_budget` (own) | at most 1 | | 0.31 | |
+| `msb_driver_settle` (own, D9 alone) | at most 20 ns | 4.25 ns | 7.62 ns | 2.46 ns |
 | `split_vref_high`, `_low` (own, ff, 85 C) | at most 0.05 LSB | | | under 3e-8 |
 
 `plumb agree` holds the measured sigma of every major carry and of the mid-scale
 INL to the prediction of the bound, scaled by the share of the extracted unit
-that carries the kit's mismatch (0.938). In the run of this release every ratio
-lies between 0.84 and 1.24, inside the band of 1/1.5 to 1.5.
+that carries the kit's mismatch (0.938). In the same run every ratio lies
+between 0.82 and 1.16, inside the band of 1/1.5 to 1.5.
 
 ## Faults
 
@@ -79,7 +79,7 @@ must fail what it guards.
 
 | Fault | What it breaks | Caught by |
 |---|---|---|
-| `vdd_gate_drive` | the output stages gated from VDD | `split_vref_high`, 15.8 LSB |
+| `vdd_gate_drive` | the output stages gated from VDD | `split_vref_high`, 15.1 LSB |
 | `drop_sqrt` | the bound without its square root | the rebuilt record |
 | `fit_drop_sqrt` | the fit without its square root | `make check-fit`, "is not of Pelgrom form" |
 | `no_dummy_ring` | the outer dummy ring left out | `make check-layout` |
@@ -91,8 +91,8 @@ must fail what it guards.
 
 The tracking rows miss at every corner. At VIN = VREF the turn-off charge leaves
 TOP 0.44 LSB low at tt and 0.54 LSB at ff on the extracted block, and at ss the
-switch has not settled by the end of the sample. The crossings run misses the
-track row at three of its four corners. The area and energy stretch rows miss,
+switch has not settled by the end of the sample. The crossings run (`doc/crossings.md`) misses
+the track row at three of its four corners, by far the most at ss and -40 C. The area and energy stretch rows miss,
 and the first cannot be met with separate bottom plates at this unit. The
 comparator, the LEF, the Verilog-A model, the datasheet, the further sizing
 records and the later releases are not built. `signoff/pending` gives each item
