@@ -26,7 +26,7 @@ C {lab_pin.sym} 920 170 0 1 {name=l_920_170 lab=cap_bottom}
 C {lab_pin.sym} 880 200 0 0 {name=l_880_200 lab=release}
 C {lab_pin.sym} 920 230 0 1 {name=l_920_230 lab=VSS}
 C {lab_pin.sym} 920 200 0 1 {name=l_920_200 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 200 0 0 {name=MRAMP L=1.5 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 200 0 0 {name=MRAMP L=0.85 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l_1220_170 lab=VIN}
 C {lab_pin.sym} 1180 200 0 0 {name=l_1180_200 lab=gate}
 C {lab_pin.sym} 1220 230 0 1 {name=l_1220_230 lab=cap_bottom}
@@ -150,12 +150,15 @@ C {lab_pin.sym} 6100 630 0 0 {name=l_6100_630 lab=cap_bottom}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 6200 600 0 0 {name=CB3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 6200 570 0 0 {name=l_6200_570 lab=cap_top}
 C {lab_pin.sym} 6200 630 0 0 {name=l_6200_630 lab=cap_bottom}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 6300 600 0 0 {name=CT1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 6300 570 0 0 {name=l_6300_570 lab=timer}
-C {lab_pin.sym} 6300 630 0 0 {name=l_6300_630 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 6400 600 0 0 {name=CR1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 6400 570 0 0 {name=l_6400_570 lab=cap_bottom}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6300 600 0 0 {name=CB4 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 6300 570 0 0 {name=l_6300_570 lab=cap_top}
+C {lab_pin.sym} 6300 630 0 0 {name=l_6300_630 lab=cap_bottom}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6400 600 0 0 {name=CT1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 6400 570 0 0 {name=l_6400_570 lab=timer}
 C {lab_pin.sym} 6400 630 0 0 {name=l_6400_630 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6500 600 0 0 {name=CR1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 6500 570 0 0 {name=l_6500_570 lab=cap_bottom}
+C {lab_pin.sym} 6500 630 0 0 {name=l_6500_630 lab=VSS}
 C {ipin.sym} -200 -200 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -200 -140 0 0 {name=p2 lab=TOP}
 C {ipin.sym} -200 -80 0 0 {name=p3 lab=SAMPLE}

@@ -17,6 +17,10 @@ LEAD = 400
 LEAD_SPACE = 400
 BOTTOM_TAB = 1200
 SOURCE_PAD_SHIFT = 300
+
+# The switch's gate stub rises beside its TOP stub for several um, so it stands further off to keep
+# the gate's fall at turn-off from coupling into TOP.
+SWITCH_PAD_SHIFT = 3500
 STUB_ROOM = 700
 WELL_MARGIN = 300
 TRACK_END = 250
@@ -314,11 +318,12 @@ def sampler_canvas(cell, columns, caps, order=("TOP", "VIN", "VREF")):
     return canvas
 
 
-def device(name, kind, w_nm, l_nm, gate, drain, source, body, lvt=True):
+def device(name, kind, w_nm, l_nm, gate, drain, source, body, lvt=True, pad_shift=None):
     """One single-finger device, its source on a track unless it sits on its body's rail."""
     on_rail = source == body and (kind == "p" or source == "VSS")
-    mos = Mos(name, kind, w_nm, l_nm, 1, gate, drain, source, pad_shift=0 if on_rail else SOURCE_PAD_SHIFT,
-              lvt=lvt, source_track=not on_rail)
+    if pad_shift is None:
+        pad_shift = 0 if on_rail else SOURCE_PAD_SHIFT
+    mos = Mos(name, kind, w_nm, l_nm, 1, gate, drain, source, pad_shift=pad_shift, lvt=lvt, source_track=not on_rail)
     mos.body = body
     return mos
 
@@ -371,12 +376,12 @@ DEVICES = [
     ("MBOT", "n", "cap_bottom", "release", "VSS", "VSS", 1000, 150, False),
 
     # charge the bottom plate slowly from VIN, the gate about VREF above the source all the way
-    ("MRAMP", "n", "VIN", "gate", "cap_bottom", "VSS", 420, 1500, True),
+    ("MRAMP", "n", "VIN", "gate", "cap_bottom", "VSS", 420, 850, True),
 
     # take back the switch's channel charge with a dummy of half its width, on as the switch turns off
     ("MDUM", "n", "TOP", "keep_b", "TOP", "VSS", 750, 150, True),
 ]
-CAPS = [Cap("CB", 10000, 3, "cap_top", "cap_bottom"), Cap("CT", 5000, 1, "timer", "VSS"),
+CAPS = [Cap("CB", 10000, 4, "cap_top", "cap_bottom"), Cap("CT", 3000, 1, "timer", "VSS"),
         Cap("CR", 5000, 1, "cap_bottom", "VSS")]
 SWITCH = ("MSW", "VIN", "gate", "TOP")
 SAMPLER_PORTS = (("VIN", "ipin"), ("TOP", "iopin"), ("SAMPLE", "ipin"), ("SAMPLE_B", "ipin"), ("VREF", "iopin"),
@@ -388,8 +393,8 @@ def sampler_design(switch_fingers, finger_nm):
     devices = [device(name, kind, w, l, gate, drain, source, body, lvt)
                for name, kind, drain, gate, source, body, w, l, lvt in DEVICES]
     name, drain, gate, source = SWITCH
-    devices += [device(f"{name}{index + 1}", "n", finger_nm, 150, gate, drain, source, "VSS", True)
-                for index in range(switch_fingers)]
+    devices += [device(f"{name}{index + 1}", "n", finger_nm, 150, gate, drain, source, "VSS", True,
+                       pad_shift=SWITCH_PAD_SHIFT) for index in range(switch_fingers)]
     return columns_of([mos for mos in devices if mos.kind == "n"], [mos for mos in devices if mos.kind == "p"]), CAPS
 
 

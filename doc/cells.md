@@ -2,8 +2,8 @@
 
 The 10-bit CDAC is built from the unit capacitor, the capacitor array, one
 bottom-plate driver for each bit, and the sampler, and the block `cdac10` joins
-them. Every cell is drawn. The block's tracking row misses its limit and stands
-in `signoff/pending` with its figures.
+them. Every cell is drawn, and every row of the specification is met. The stretch
+rows for area and energy are missed and stand in `signoff/pending`.
 
 Every cell is written by Plumb at the sizes of the sizing record that `plumb size`
 writes, built from source by `make cells`, and judged after extraction by
@@ -276,14 +276,15 @@ sample takes 3.3 s of one ngspice thread and 0.15 s of post script.
 `cdac_sampler` is a bootstrapped nfet_01v8_lvt switch from VIN to TOP, and no
 pfet touches TOP. SAMPLE and SAMPLE_B drive a level shifter into the VREF domain.
 While SAMPLE is high the switch gate first sits at VREF, because the bootstrap's
-bottom plate is held at VSS. A timer, a long nfet discharging a MIM capacitor,
-releases the plate after 12 to 43 ns over the corners, and a long nfet then
+bottom plate is held at VSS. A timer, a long nfet discharging a 3 um MIM
+capacitor, releases the plate after about 20 ns at ss, and a 0.85 um nfet then
 charges the plate from VIN, so that the gate ramps to about VIN + VREF while TOP
-follows it. When SAMPLE falls, the plate drops to VSS and carries the gate down to
-VREF. Only once the plate is low does one nfet, in its own p-well over deep
-n-well with its body on the plate, take the gate to VSS. So no device sees more
-than VREF plus a margin across any pair of terminals. A dummy nfet of half the
-switch width on TOP turns on as the switch turns off.
+follows it. The bootstrap is four 10 um plates. When SAMPLE falls, the plate drops
+to VSS and carries the gate down to VREF. Only once the plate is low does one
+nfet, in its own p-well over deep n-well with its body on the plate, take the
+gate to VSS. So no device sees more than VREF plus a margin across any pair of
+terminals. A dummy nfet of half the switch width on TOP turns on as the switch
+turns off.
 
 | Port | Layer | Description |
 |---|---|---|
@@ -296,46 +297,58 @@ switch width on TOP turns on as the switch turns off.
 `plumb size` measures R.W of a 0.75 um finger at ss and 1.08 V, at 85 C and -40 C,
 with the gate at VIN + 0.985 VREF over the input range, the off current per um at
 ff, 85 C and 1.32 V, and the turn-off charge per um at ff, cap low and VREF
-1.08 V. It prints the window that the three budgets leave and draws the switch in
-the fewest fingers that meet the resistance with 15% to spare.
+1.08 V on a 5 pF load. It prints the window that the three budgets leave and
+draws the switch in the fewest fingers that meet the resistance with 15% to
+spare. The 0.985 comes from the cell's transient before layout. The extracted
+block reaches about 0.93 with three plates.
 
 | Budget | Limit | Per um | Width |
 |---|---|---|---|
 | on-resistance | 2600 Ohm | 3570 Ohm um | at least 1.37 um |
 | leakage into TOP | 2.10 nA | 0.186 nA/um | at most 11.25 um |
-| turn-off charge | 1.37 fC | 0.784 fC/um | at most 1.75 um |
+| turn-off charge | 1.37 fC | 0.787 fC/um | at most 1.74 um |
 
-The switch is drawn as 2 x 0.75 um, 2380 Ohm by the sizer. The cell passes the
-kit's DRC, LVS and pex "c" alone and inside the block, and measures 1,803 um².
+The switch is drawn as 2 x 0.75 um, 2380 Ohm by the sizer. Its gate pads stand
+3.5 um off its TOP stubs, because the first layout put them side by side over a
+rise of several um and coupled 1.6 fF from the gate to TOP. The cell passes the
+kit's DRC, LVS and pex "c" alone and inside the block, and measures 1,996 um².
 
 | Row | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| `track` | 0.44 LSB | 1.19 LSB | 0.54 LSB | 0.5 LSB |
-| `track_vref_high` (VDD 1.08 V, VREF 1.32 V) | 0.45 LSB | 0.37 LSB | 0.54 LSB | 0.5 LSB |
-| `track_vref_low` (VDD 1.32 V, VREF 1.08 V) | 0.44 LSB | 1.20 LSB | 0.54 LSB | 0.5 LSB |
-| `droop` at 85 C | 0.008 LSB | 0.017 LSB | 0.016 LSB | 0.25 LSB |
-| `stress_worst` at 1.32 V | 1.53 V | 1.51 V | 1.59 V | 1.8 V |
-| `stress_worst_cold`, ss at -40 C and 1.32 V | | 1.61 V | | 1.8 V |
+| `track` | 0.23 LSB | 0.48 LSB | 0.29 LSB | 0.5 LSB |
+| `track_vref_high` (VDD 1.08 V, VREF 1.32 V) | 0.24 LSB | 0.19 LSB | 0.29 LSB | 0.5 LSB |
+| `track_vref_low` (VDD 1.32 V, VREF 1.08 V) | 0.23 LSB | 0.48 LSB | 0.28 LSB | 0.5 LSB |
+| `stress_worst` at 1.32 V | 1.66 V | 1.69 V | 1.67 V | 1.8 V |
+| `stress_worst_cold`, ss at -40 C and 1.32 V | | 1.79 V | | 1.8 V |
 
-The track row misses on the extracted block. At VIN = VREF the turn-off charge
-puts TOP 0.44 LSB low at tt and 0.54 LSB at ff, against 0.15 and 0.20 LSB in the
-cell before layout, and at ss the switch has not settled when SAMPLE falls (1.19
-LSB at VREF after 0). The dummy helps at VIN = 0 only, because its gate reaches
-only VREF. The extracted block couples 1.6 fF from the wiring of the switch gate
-to TOP, and the gate falls by about 1.7 V after the switch opens, which accounts
-for about 2.7 fC, the layout's share of the error. Moving TOP to the highest
-track of the sampler raised that coupling to 3.1 fF and was undone. The three attempts are listed in `signoff/pending`. The droop row holds
-with margin. By hand, the off current of the two fingers at ff and 85 C (0.134 nA
-with TOP at VREF/2 and VIN at 0) gives 0.0153 LSB over 800 ns on the array,
-against 0.0160 LSB in the bench. The sampler adds about 5 fF to TOP, which moved
-the nominal mid step from -0.0477 to -0.0493 LSB and the span from 991.47 to
-990.79 LSB at tt.
+The margins are thin. At ss, 85 C and 1.08 V the switch is still settling when
+SAMPLE falls, and at ss, -40 C and 1.32 V the gate's ramp reaches 1.79 V from gate
+to source at the start of the boost. A faster ramp helps the first and hurts the
+second. The tracking error was 0.44, 1.19 and 0.54 LSB in the first layout, and
+the attempts that brought it under the limit are listed below.
+
+| Attempt | tt | ss | ff | Worst stress |
+|---|---|---|---|---|
+| first layout, two bootstrap plates | 0.43 | 8.32 | 0.53 | |
+| three plates, TOP beside VIN and VREF | 0.45 | 2.94 | 0.56 | |
+| faster timer and ramp, half-width dummy | 0.44 | 1.19 | 0.54 | 1.61 V |
+| TOP on the highest track (undone) | 0.83 | 1.64 | 1.01 | |
+| gate pads 3.5 um off the TOP stubs | 0.23 | 1.06 | 0.28 | |
+| 4 um timer cap, 1 um ramp | 0.23 | 0.70 | 0.28 | |
+| 3 um timer cap, 0.7 um ramp | 0.23 | 0.55 | 0.28 | 1.82 V (missed) |
+| four plates, 0.85 um ramp (kept) | 0.23 | 0.48 | 0.29 | 1.79 V |
+
+The droop row holds with margin. By hand, the off current of the two fingers at
+ff and 85 C gives 0.0153 LSB over 800 ns on the array, against 0.0160 LSB in the
+bench (the run that added the sampler). The sampler adds about 5 fF to TOP, which
+moved the nominal mid step from -0.0477 to -0.0493 LSB and the span from 991.47
+to 990.79 LSB at tt.
 
 ## Area
 
 The stretch row asks for 15,000 um² for the whole block. The block measures
 26,419 um² with the sampler, and the array alone 14,752 um² with its buses. The
-cells alone add up to 18,006 um² (the array, 1,451 um² of drivers and the 1,803
+cells alone add up to 18,199 um² (the array, 1,451 um² of drivers and the 1,996
 um² sampler), and even at the least pitch that separate plates allow the array
 would keep about 13,600 um² with its buses, so the figure cannot be met with
 separate bottom plates at this unit. One attempt moved the drivers from 1 um to
