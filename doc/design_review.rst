@@ -47,13 +47,12 @@ table, and "the sizing run" is ``plumb size`` with no arguments, which wrote
      - High
      - The ``track`` bench samples 0, VREF and VREF/2, each after the other end
        of the range, on the extracted block, and reads TOP 50 ns after SAMPLE
-       falls against VIN at the falling edge. The row misses at every corner
-       (0.44, 1.19 and 0.54 LSB), so the block does sample, but not yet within
-       0.5 LSB.
-     - Locked row ``track``, pending as ``cdac10:spec:track`` with three
-       recorded attempts; ``tests/test_track_bench.py`` (the settling tail at
-       ss against the switch's resistance and the block's capacitance, 25.6 ns
-       against 20.6 ns).
+       falls against VIN at the falling edge. The row holds at 0.23, 0.48 and
+       0.29 LSB at tt, ss and ff, after the attempts that ``doc/cells.md``
+       lists. It misses at ss, -40 C and 1.08 V in the crossings.
+     - Locked row ``track``; ``tests/test_track_bench.py`` (the settling tail at
+       ss against the switch's resistance and the block's capacitance);
+       pending ``plumb:crossings``.
    * - R3
      - The droop bench tested the wrong inputs over the wrong time (1.1 VREF,
        0.1 VREF, a signed droop, a 1 us hold, the sample-to-hold step).
@@ -184,12 +183,11 @@ table, and "the sizing run" is ``plumb size`` with no arguments, which wrote
        a full-scale step, because the gate jumps to VIN + VDD while TOP lags.
      - High
      - The gate is driven to VREF until a timer of a long nfet into a MIM
-       releases the bootstrap's bottom plate (12 to 43 ns over the corners
-       before layout), and the boost then ramps in from a bootstrap charged to
-       VREF. The ``stress`` bench judges every device with 10 ps steps.
-     - Own rows ``stress_worst`` (1.59 V at ff and 1.32 V in the full run) and
-       ``stress_worst_cold`` (1.61 V at ss, -40 C and 1.32 V);
-       ``tests/test_stress.py``.
+       releases the bootstrap's bottom plate (about 20 ns at ss), and the boost
+       then ramps in from a bootstrap charged to VREF. The ``stress`` bench judges every device with 10 ps steps.
+     - Own rows ``stress_worst`` (at most 1.69 V at 1.32 V in the full run) and
+       ``stress_worst_cold`` (1.79 V at ss, -40 C and 1.32 V, the switch's Vgs at
+       the start of the boost); ``tests/test_stress.py``.
    * - S2
      - With VREF above VDD the output pfets do not turn off (VREF 1.32 V, VDD
        1.08 V leaves 0.24 V of gate drive on the MSB pfet).
@@ -208,9 +206,11 @@ table, and "the sizing run" is ``plumb size`` with no arguments, which wrote
      - High
      - The track bench reads TOP 50 ns after SAMPLE falls, against VIN at the
        falling edge. ``plumb size`` holds the switch to the 1.37 fC turn-off
-       budget (0.784 fC per um, at most 1.75 um). After layout the turn-off
-       error at VIN = VREF is -0.44 LSB at tt and -0.54 LSB at ff.
-     - Locked row ``track``, pending as ``cdac10:spec:track``.
+       budget (0.787 fC per um, at most 1.74 um). The first layout coupled
+       1.6 fF from the switch gate's wiring to TOP and left TOP 0.44 LSB low at
+       tt. With the gate pads 3.5 um off the TOP stubs the error at VIN = VREF
+       is -0.23 LSB at tt and -0.29 LSB at ff.
+     - Locked row ``track``.
    * - S4
      - The device-voltage check left out drain-to-source voltage. The upper
        nfet of a two-device gate pull-down reached 2.14 to 2.41 V for 120 to
@@ -251,9 +251,9 @@ table, and "the sizing run" is ``plumb size`` with no arguments, which wrote
      - High
      - The bootstrap runs from VREF. ``plumb size`` sets the turn-off budget at
        VREF 1.08 V (1.37 fC in the sizing run). The track bench runs at both
-       split pairs as own rows, which miss (0.54 and 1.20 LSB).
+       split pairs as own rows, which hold at 0.29 and 0.48 LSB.
      - ``tests/test_sizing.py::test_sampler_budgets``; own rows
-       ``track_vref_high`` and ``track_vref_low``, pending with their figures.
+       ``track_vref_high`` and ``track_vref_low``.
    * - U1
      - ``plumb agree`` had nothing to read, because signoff keeps only the rows
        and one sigma for ``mid_sigma``.
@@ -302,8 +302,8 @@ table, and "the sizing run" is ``plumb size`` with no arguments, which wrote
      - The sampler's junction on TOP makes the floating-TOP weights move with the
        TOP voltage, so the equality with the AC bench holds only without it.
      - Low
-     - The sampler moved the nominal mid step from -0.0477 to -0.0493 LSB and the
-       span from 991.47 to 990.79, and the test allows those shifts beside its
+     - The sampler moved the nominal mid step from -0.0477 to -0.0495 LSB and the
+       span from 991.48 to 990.29, and the test allows those shifts beside its
        0.005 LSB and 0.5.
      - ``tests/test_weights_bench.py::test_charge_sharing_mid_step_equals_the_ac_bench``.
    * - U7

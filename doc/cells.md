@@ -340,9 +340,9 @@ the attempts that brought it under the limit are listed below.
 
 The droop row holds with margin. By hand, the off current of the two fingers at
 ff and 85 C gives 0.0153 LSB over 800 ns on the array, against 0.0160 LSB in the
-bench (the run that added the sampler). The sampler adds about 5 fF to TOP, which
-moved the nominal mid step from -0.0477 to -0.0493 LSB and the span from 991.47
-to 990.79 LSB at tt.
+bench (the run that added the sampler). The sampler adds about 8 fF to TOP, which
+moved the nominal mid step from -0.0477 to -0.0495 LSB and the span from 991.48
+to 990.29 LSB at tt.
 
 ## Area
 
