@@ -166,7 +166,7 @@ table, and "the sizing run" is ``plumb size`` with no arguments, which wrote
      - ``tests/test_posts.py::test_weights_drift_cancels_in_the_bits``;
        ``tests/test_weights_bench.py``; locked rows ``dnl_low``, ``dnl_high``,
        ``inl_low``, ``inl_high``, ``carry_sign`` and ``mid_sigma`` (mid-step
-       sigma 0.066 LSB at tt in the full run).
+       sigma 0.075 LSB at tt in the full run).
    * - R12
      - A slow driver would be clipped, not measured (45 to 55 ns under the
        fault eighth_switch).
@@ -293,8 +293,8 @@ table, and "the sizing run" is ``plumb size`` with no arguments, which wrote
      - The input range of 0 to VREF is not reachable, because 228 fF from TOP
        to VSS shrinks the span of TOP.
      - Medium
-     - The ``weights`` post prints ``span_lsb``. With the sampler it is 990.4
-       at tt, 996.1 at ss and 983.1 at ff in the full run, so the input must stay
+     - The ``weights`` post prints ``span_lsb``. With the sampler it is 990.3
+       at tt, 996.0 at ss and 983.0 at ff in the full run, so the input must stay
        within VREF/2 plus or minus 0.480 VREF. ``doc/cells.md`` and the release
        notes give the range.
      - ``tests/test_weights_bench.py::test_span_equals_the_bit_capacitance_over_the_total``.

@@ -7,9 +7,10 @@ a 10-bit single-ended top-plate DAC for a 1 MS/s SAR ADC. Its cells are drawn as
 xschem schematics and as Magic Tcl that Plumb writes, built from source, and
 judged after extraction over corners.
 
-Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. Until then
-the run ends in `SIGNOFF OPEN`, and every figure, cell, fault and deliverable that
-is not met or not built yet stands in `signoff/pending` with its reason.
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A run with
+a failure listed in `signoff/pending` ends in `SIGNOFF OPEN`. The pending list
+also holds every figure, cell, fault and deliverable of the plan that is not met
+or not built yet, with its reason, and no release is cut while it holds a row.
 
 ## Getting started
 

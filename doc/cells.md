@@ -8,7 +8,7 @@ rows for area and energy are missed and stand in `signoff/pending`.
 Every cell is written by Plumb at the sizes of the sizing record that `plumb size`
 writes, built from source by `make cells`, and judged after extraction by
 `signoff run signoff/cdac10.toml`. Unless a figure names another run, it comes from
-`bash .ci/run` on a clean clone of commit 4fc881b, as printed in
+`bash .ci/run` on a clean clone of commit 1527281, as printed in
 `build/signoff/cdac10/spec/table.md`. Run it again to see the figures of your checkout.
 
 ## Unit capacitor
@@ -245,8 +245,8 @@ the VREF strap.
 
 The block passes the kit's DRC, LVS and pex "c" in the full run, and `make
 check-layout` passes on the array inside it. The extracted block has 221.6 fF
-from TOP to VSS. In the `weights` runs TOP moves over 990.4 LSB of VREF/1024 from
-code 0 to code 1023 at tt, 996.1 at ss and 983.1 at ff (the means of 40 samples
+from TOP to VSS. In the `weights` runs TOP moves over 990.3 LSB of VREF/1024 from
+code 0 to code 1023 at tt, 996.0 at ss and 983.0 at ff (the means of 40 samples
 with the sampler), so the converter reaches VREF/2 for an input within VREF/2
 plus or minus 0.480 VREF at every corner.
 
@@ -256,18 +256,18 @@ the mid step is the DNL of the carry into 512.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| DNL, least and greatest | -0.198 / 0.164 LSB | -0.188 / 0.153 LSB | -0.210 / 0.176 LSB | -0.5 to 0.5 LSB |
-| INL, least and greatest | -0.139 / 0.131 LSB | -0.130 / 0.123 LSB | -0.153 / 0.143 LSB | -1 to 1 LSB |
+| DNL, least and greatest | -0.263 / 0.209 LSB | -0.249 / 0.194 LSB | -0.278 / 0.225 LSB | -0.5 to 0.5 LSB |
+| INL, least and greatest | -0.169 / 0.161 LSB | -0.158 / 0.149 LSB | -0.184 / 0.173 LSB | -1 to 1 LSB |
 | carry steps of wrong sign | 0 | 0 | 0 | 0 |
-| least carry step | 0.785 LSB | 0.801 LSB | 0.767 LSB | |
-| mid step, mean and sigma | -0.061, 0.069 LSB | -0.051, 0.067 LSB | -0.073, 0.072 LSB | sigma 0.0556 to 0.125 LSB at tt |
-| span | 990.4 | 996.1 | 983.1 | |
+| least carry step | 0.720 LSB | 0.739 LSB | 0.698 LSB | |
+| mid step, mean and sigma | -0.063, 0.075 LSB | -0.053, 0.073 LSB | -0.075, 0.079 LSB | sigma 0.0556 to 0.125 LSB at tt |
+| span | 990.3 | 996.0 | 983.0 | |
 
 Without mismatch at tt the mid step is -0.048 LSB by charge sharing and -0.050
 LSB from the AC capacitances of the array (`tests/test_weights_bench.py`). The
 seeds draw each device's mismatch in netlist order, so a change of the drivers'
 fingers moves the draws of the array: the mid-step sigma at tt was 0.079 LSB
-before the drivers were widened, 0.066 LSB after, and 0.069 LSB with the
+before the drivers were widened, 0.066 LSB after, and 0.075 LSB with the final
 sampler, each within the band around the predicted 0.078 LSB. `plumb agree` prints every carry of the run. One
 sample takes 3.3 s of one ngspice thread and 0.15 s of post script.
 

@@ -3,9 +3,10 @@
 Release 0.2 gives you the block `cdac10`: the 1296-unit common-centroid array,
 ten bottom-plate drivers and a bootstrapped sampling switch, drawn from the
 sizing record, built from source and judged after extraction. Every row of the
-specification is met at the locked corners, but the block is not signed off:
-the stretch rows, one crossing and the parts of later releases stand in
-`signoff/pending`, which is summarised at the end.
+specification is met at the locked corners, and `signoff run` ends in SIGNOFF
+PASS. The release is still not cut, because `signoff/pending` holds the
+project's own rows: the stretch figures, one crossing and the parts of later
+releases, summarised at the end.
 
 ## Running it
 
@@ -32,35 +33,35 @@ the `weights` bench writes one file of weights for each Monte Carlo sample there
 | VDD | supply | supply of the drivers' input stages, 1.08 V to 1.32 V |
 | VSS | supply | ground and substrate |
 
-TOP moves by 990.4 LSB of VREF/1024 from code 0 to code 1023 at tt (996.1 at ss
-and 983.1 at ff, the means of 40 samples), because TOP also carries about 233 fF
+TOP moves by 990.3 LSB of VREF/1024 from code 0 to code 1023 at tt (996.0 at ss
+and 983.0 at ff, the means of 40 samples), because TOP also carries about 233 fF
 to VSS, so the input must
 stay within VREF/2 plus or minus 0.48 VREF for the converter to reach VREF/2.
 `doc/cells.md` describes each cell, its ports and its layout.
 
 ## Figures
 
-The figures are those of `bash .ci/run` on a clean clone of commit 4fc881b,
-which passed with SIGNOFF OPEN. The corners are tt (1.2 V, 27 C), ss (1.08 V,
+The figures are those of `bash .ci/run` on a clean clone of commit 1527281,
+which ended in SIGNOFF PASS. The corners are tt (1.2 V, 27 C), ss (1.08 V,
 85 C, passives high) and ff (1.32 V, -40 C, passives low). The DNL, INL and carry
 rows take 40 samples at each corner, and the table gives the worst sample.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| `dnl_low`, `dnl_high` | -0.5 to 0.5 LSB | -0.198 / 0.164 | -0.188 / 0.153 | -0.210 / 0.176 |
-| `inl_low`, `inl_high` | -1 to 1 LSB | -0.139 / 0.131 | -0.130 / 0.123 | -0.153 / 0.143 |
+| `dnl_low`, `dnl_high` | -0.5 to 0.5 LSB | -0.263 / 0.209 | -0.249 / 0.194 | -0.278 / 0.225 |
+| `inl_low`, `inl_high` | -1 to 1 LSB | -0.169 / 0.161 | -0.158 / 0.149 | -0.184 / 0.173 |
 | `carry_sign` | 0 steps | 0 | 0 | 0 |
-| `mid_sigma` | 0.0556 to 0.125 LSB | 0.069 | | |
+| `mid_sigma` | 0.0556 to 0.125 LSB | 0.075 | | |
 | `msb_settle` | at most 20 ns | | 9.56 ns | |
 | `msb_settle_vref_high`, `_low` (own) | at most 20 ns | | 7.04 / 9.50 ns | |
-| `track` | at most 0.5 LSB | TRACK_TT | TRACK_SS | TRACK_FF |
-| `track_vref_high` (own, VDD 1.08 V, VREF 1.32 V) | at most 0.5 LSB | TVH_TT | TVH_SS | TVH_FF |
-| `track_vref_low` (own, VDD 1.32 V, VREF 1.08 V) | at most 0.5 LSB | TVL_TT | TVL_SS | TVL_FF |
+| `track` | at most 0.5 LSB | 0.23 | 0.48 | 0.29 |
+| `track_vref_high` (own, VDD 1.08 V, VREF 1.32 V) | at most 0.5 LSB | 0.24 | 0.19 | 0.29 |
+| `track_vref_low` (own, VDD 1.32 V, VREF 1.08 V) | at most 0.5 LSB | 0.23 | 0.48 | 0.28 |
 | `droop` at 85 C | at most 0.25 LSB | 0.008 | 0.017 | 0.016 |
-| `stress_worst` (own, 1.32 V) | at most 1.8 V | 1.53 V | 1.51 V | 1.59 V |
-| `stress_worst_cold` (own, ss, -40 C, 1.32 V) | at most 1.8 V | | 1.61 V | |
+| `stress_worst` (own, 1.32 V) | at most 1.8 V | 1.66 V | 1.69 V | 1.67 V |
+| `stress_worst_cold` (own, ss, -40 C, 1.32 V) | at most 1.8 V | | 1.79 V | |
 | `area` (stretch) | 15,000 um² | 26,419 um², missed | | |
-| `energy` (stretch) | 4 pJ | 9.58 pJ, missed | | |
+| `energy` (stretch) | 4 pJ | 9.54 pJ, missed | | |
 | `array_dnl_low`, `_high` (own, no mismatch) | -0.1 to 0.1 LSB | -0.050 / 0.017 | | |
 | `unit_cap` (own) | 5.895 to 7.205 fF | 6.66 fF | | |
 | `msb_pull_down`, `msb_pull_up` (own) | at most 1390 Ohm | | 317 / 312 Ohm | |
@@ -71,7 +72,7 @@ rows take 40 samples at each corner, and the table gives the worst sample.
 `plumb agree` holds the measured sigma of every major carry and of the mid-scale
 INL to the prediction of the bound, scaled by the share of the extracted unit
 that carries the kit's mismatch (0.938). In the same run every ratio lies
-between 0.82 and 1.16, inside the band of 1/1.5 to 1.5.
+between 0.90 and 1.05, inside the band of 1/1.5 to 1.5.
 
 ## Faults
 
