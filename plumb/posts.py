@@ -160,7 +160,6 @@ WEIGHTS_FOLDER = "build/weights"
 
 # cases of the track bench: the input and the end of the range sampled before it
 TRACK_NAMES = ("zero_after_vref", "vref_after_zero", "half_after_vref", "half_after_zero")
-TRACK_CASES = len(TRACK_NAMES)
 
 # cases of the droop bench: the sampled input
 DROOP_NAMES = ("zero", "half", "vref")
@@ -289,33 +288,30 @@ def settle(folder):
     return {"msb_ns": max(up_ns, down_ns), "up_ns": up_ns, "down_ns": down_ns, "step_lsb": (after - before) / lsb}
 
 
-def track(folder):
-    """Largest magnitude of the sampled error over the cases, in LSB of the corner's VREF."""
-    values = read_table(os.path.join(folder, "track.txt"), ["top_read", "vin_edge", "vref_v"])
+def case_differences(folder, file, reference, read, names):
+    """Difference of read from reference in each named case, in LSB of the corner's VREF."""
+    values = read_table(os.path.join(folder, file), [reference, read, "vref_v"])
     lsb = values["vref_v"][0] / 1024
     if lsb <= 0:
         raise PostError(f"VREF of {lsb * 1024:g} V gives no LSB")
-    if len(values["top_read"]) != TRACK_CASES:
-        raise PostError(f"track.txt holds {len(values['top_read'])} cases, {TRACK_CASES} expected")
-    errors = [(top - vin) / lsb for top, vin in zip(values["top_read"], values["vin_edge"])]
+    if len(values[read]) != len(names):
+        raise PostError(f"{file} holds {len(values[read])} cases, {len(names)} expected")
+    return [(after - before) / lsb for before, after in zip(values[reference], values[read])]
+
+
+def track(folder):
+    """Largest magnitude of the sampled error over the cases, in LSB of the corner's VREF."""
+    errors = case_differences(folder, "track.txt", "vin_edge", "top_read", TRACK_NAMES)
     figures = {"error_lsb": max(abs(error) for error in errors)}
-    for name, error in zip(TRACK_NAMES, errors):
-        figures[f"error_{name}"] = error
+    figures.update((f"error_{name}", error) for name, error in zip(TRACK_NAMES, errors))
     return figures
 
 
 def droop(folder):
     """Largest magnitude of the top-plate change over the conversion, in LSB of the corner's VREF."""
-    values = read_table(os.path.join(folder, "droop.txt"), ["top_settled", "top_ended", "vref_v"])
-    lsb = values["vref_v"][0] / 1024
-    if lsb <= 0:
-        raise PostError(f"VREF of {lsb * 1024:g} V gives no LSB")
-    if len(values["top_settled"]) != len(DROOP_NAMES):
-        raise PostError(f"droop.txt holds {len(values['top_settled'])} cases, {len(DROOP_NAMES)} expected")
-    changes = [(end - start) / lsb for start, end in zip(values["top_settled"], values["top_ended"])]
+    changes = case_differences(folder, "droop.txt", "top_settled", "top_ended", DROOP_NAMES)
     figures = {"droop_lsb": max(abs(change) for change in changes)}
-    for name, change in zip(DROOP_NAMES, changes):
-        figures[f"change_{name}"] = change
+    figures.update((f"change_{name}", change) for name, change in zip(DROOP_NAMES, changes))
     return figures
 
 
@@ -453,15 +449,16 @@ def stress(folder, netlist, ports=SAMPLER_PORTS, prefix="xdut.xs."):
     if not cases:
         raise PostError(f"{folder} holds no stress_*.txt waveforms")
 
+    # An extracted block names an inner net xdut.xs_net where the schematic names it xdut.xs.net.
+    flat = {column: column.replace(prefix, prefix[:-1] + "_") for column in needed if column.startswith(f"v({prefix}")}
+
     figures = dict.fromkeys(["worst_v", *STRESS_FIGURES.values()], 0.0)
     worst = None
     for case in cases:
         path = os.path.join(folder, case)
 
         # read the case
-        # An extracted block names an inner net xdut.xs_net where the schematic names it xdut.xs.net.
         header = read_header(path)
-        flat = {column: column.replace(prefix, prefix[:-1] + "_") for column in needed if column.startswith(f"v({prefix}")}
         for net, column in columns.items():
             if column is not None and column not in header and flat.get(column) not in header:
                 raise PostError(f"{path} has no column {column} for net {net} of {subcircuit}")

@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 from .kit import KitError, corner_header, run_ngspice
-from .layout.driver import FINGER_LIMIT_UM, NFET_L_NM, PFET_L_MIN_NM, driver_devices, drawable_width
+from .layout.driver import FINGER_LIMIT_UM, NFET_L_NM, PFET_L_MIN_NM, W_MIN_NM, driver_devices, drawable_width
 
 VDS = 0.05
 MHZ = 1e6
@@ -29,8 +29,6 @@ TURN_OFF_LSB = 0.25
 # Bottom-plate wiring of each unit to VSS and to the other bottom plates. The extracted cdac10
 # puts 0.67 pF on the 512 units of D9, most of it from the met2 shield bands over the tracks.
 WIRING_FF = 1.3
-
-W_MIN_UM = 0.42
 
 # widening rounds of a driver that settles late in its own transient
 SETTLE_ROUNDS = 6
@@ -276,7 +274,8 @@ def size_drivers(kit, bits, cu_settle_ff, side_um):
         target = limits[bit][3]
         shape_n = narrowest(shapes[bit, "n"], rw_n, target, f"D{bit} nfet")
         shape_p = narrowest(shapes[bit, "p"], rw_p, target, f"D{bit} pfet")
-        asked[bit] = (max(rw_n[shape_n.finger_um] / target, W_MIN_UM), max(rw_p[shape_p.finger_um] / target, W_MIN_UM))
+        asked[bit] = (max(rw_n[shape_n.finger_um] / target, W_MIN_NM / 1000),
+                      max(rw_p[shape_p.finger_um] / target, W_MIN_NM / 1000))
 
     # The output stage spends its first nanoseconds in saturation, slower than its resistance says,
     # so widen every driver that misses half the limit in its own transient, in proportion to its lateness.
@@ -380,7 +379,7 @@ def switch_leak_deck(kit):
     return "\n".join([
         "* off sampling switch at the droop corner, TOP at each end of the range with VIN at the other",
         corner_header(kit, process, passives, temp).rstrip(),
-        f"vlow low 0 0", f"vhigh high 0 {vref}",
+        "vlow low 0 0", f"vhigh high 0 {vref}",
         f"vt1 t1 0 {vref}", f"x1 t1 0 low 0 sky130_fd_pr__nfet_01v8_lvt w={SWITCH_FINGER_UM} l={SWITCH_L_UM}",
         "vt2 t2 0 0", f"x2 t2 0 high 0 sky130_fd_pr__nfet_01v8_lvt w={SWITCH_FINGER_UM} l={SWITCH_L_UM}",
         ".control", "op", "set wr_singlescale", "set wr_vecnames", "wrdata leak.txt i(vt1) i(vt2)", ".endc", ".end",

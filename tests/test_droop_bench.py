@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from bench_runs import post_figures
+
 from plumb.kit import corner_header, run_ngspice
 from plumb.records import read_sizing, read_switch
 from plumb.switches import table
@@ -15,21 +17,13 @@ RECORD = ROOT / "build/records/cdac10.toml"
 VREF = 1.32
 
 
-def figures(folder):
-    values = {}
-    for line in (folder / "post.log").read_text().splitlines():
-        name, value = line.split("=")
-        values[name.strip()] = float(value)
-    return values
-
-
 @pytest.fixture(scope="module")
 def fast_hot():
     print("running signoff sim droop at ff and 85 C")
     result = subprocess.run(["signoff", "sim", "signoff/cdac10.toml", "droop", "--corner", "ff"], cwd=ROOT,
                             capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
-    return figures(RUNS / "ff_temp_85")
+    return post_figures(RUNS / "ff_temp_85")
 
 
 def test_droop_against_the_off_current(fast_hot):

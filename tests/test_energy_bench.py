@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from bench_runs import post_figures
+
 from plumb.energy import BITS, deck, ideal_energy, trial_codes
 from plumb.sar import SarError
 from plumb.switches import WIRING_FF
@@ -14,11 +16,7 @@ RUNS = ROOT / "build/signoff/cdac10.sim.energy+arraycap/spec"
 
 
 def figures(bench):
-    values = {}
-    for line in (RUNS / bench / "tt" / "post.log").read_text().splitlines():
-        name, value = line.split("=")
-        values[name.strip()] = float(value)
-    return values
+    return post_figures(RUNS / bench / "tt")
 
 
 def test_committed_deck_matches_the_generator():

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from bench_runs import post_figures
+
 from plumb.records import read_sizing
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,11 +16,7 @@ RECORD = ROOT / "build/records/cdac10.toml"
 
 
 def figures(bench):
-    values = {}
-    for line in (RUNS / bench / "ss" / "post.log").read_text().splitlines():
-        name, value = line.split("=")
-        values[name.strip()] = float(value)
-    return values
+    return post_figures(RUNS / bench / "ss")
 
 
 @pytest.fixture(scope="module")

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from bench_runs import post_figures
+
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build/signoff/cdac10.sim.weights+arraycap/spec"
 
@@ -14,11 +16,7 @@ SAMPLER_MID = -0.0018
 
 
 def figures(bench):
-    values = {}
-    for line in (RUNS / bench / "tt" / "post.log").read_text().splitlines():
-        name, value = line.split("=")
-        values[name.strip()] = float(value)
-    return values
+    return post_figures(RUNS / bench / "tt")
 
 
 @pytest.fixture(scope="module")

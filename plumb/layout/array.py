@@ -248,10 +248,7 @@ def array_canvas(side_um, bits, cell="cdac10_array"):
     canvas.paint("metal2", strap_x, bottom, strap_x + STRAP_WIDTH, shape.origin(0, shape.lattice - 1)[1])
     canvas.paint("metal1", strap_x, bottom, right, bottom + TAP)
     canvas.paint("via1", strap_x + 70, bottom + 110, strap_x + 70 + VIA1, bottom + 110 + VIA1)
-    canvas.paint("psubdiff", left + 200, bottom + 100, right - 200, bottom + TAP - 100)
-    canvas.paint("psc", left + 320, bottom + 155, right - 320, bottom + TAP - 155)
-    canvas.paint("locali", left + 240, bottom + 120, right - 240, bottom + TAP - 120)
-    canvas.paint("mcon", left + 320, bottom + 155, right - 320, bottom + TAP - 155)
+    canvas.tap("psubdiff", left + 200, bottom + 100, right - 200, bottom + TAP - 100)
 
     # join the core top plates by row straps and spines in the x-gaps
     core_left = shape.gap_x(RING)

@@ -2,7 +2,7 @@
 
 from .array import array_canvas
 from .driver import driver_canvas
-from .magic import GRID_NM, Canvas, LayoutError
+from .magic import GRID_NM, Canvas, LayoutError, snap
 
 # block wiring, in nm
 STRAP_GAP = 500
@@ -25,10 +25,6 @@ EDGE = 600
 SAMPLER_GAP = 1500
 TOP_RISE = 400
 VREF_RISE = 1200
-
-
-def snap(value):
-    return value // GRID_NM * GRID_NM
 
 
 def block_canvas(side_um, bits, drivers, cell="cdac10", array_cell="cdac10_array", sampler=None):

@@ -77,6 +77,14 @@ class Mos:
     def pad_x(self, x0):
         return x0 - PAD_OFFSET - self.pad_shift
 
+    def place(self, canvas, x0, y0, up):
+        """Paint the device; return its stubs into the channel as (net, x, start, up)."""
+        pad, strap, drain_x, source_pad = self.draw(canvas, x0, y0, up)
+        stubs = [(self.gate, pad.cx, pad, up), (self.drain, drain_x, strap, up)]
+        if source_pad:
+            stubs.append((self.source, source_pad.cx, source_pad, up))
+        return stubs
+
     def draw(self, canvas, x0, y0, up):
         """Paint the device; return its gate pad, drain strap, drain stub x and source pad or None."""
         diff, contact, fet = (("ndiff", "ndc", "nfet") if self.kind == "n" else ("pdiff", "pdc", "pfet"))
@@ -242,9 +250,7 @@ def driver_canvas(cell, wn_um, wp_um, finger_max_um=FINGER_LIMIT_UM, lp_um=0.35)
     stubs = []
     for x0, (nmos, pmos) in zip(places, columns):
         for mos, y0, up in ((nmos, yn, True), (pmos, yp_top - pmos.w, False)):
-            pad, strap, drain_x, _ = mos.draw(canvas, x0, y0, up)
-            stubs.append((mos.gate, pad.cx, pad, up))
-            stubs.append((mos.drain, drain_x, strap, up))
+            stubs += mos.place(canvas, x0, y0, up)
 
     # run the stubs into the channel on met2 and drop them onto met3 tracks
     spans = {}
@@ -265,10 +271,7 @@ def driver_canvas(cell, wn_um, wp_um, finger_max_um=FINGER_LIMIT_UM, lp_um=0.35)
 
     # VSS rail and substrate tap
     vss = canvas.paint("metal1", 0, 0, right, RAIL)
-    canvas.paint("psubdiff", 200, 100, right - 200, RAIL - 100)
-    canvas.paint("psc", 320, 155, right - 320, RAIL - 155)
-    canvas.paint("locali", 240, 120, right - 240, RAIL - 120)
-    canvas.paint("mcon", 320, 155, right - 320, RAIL - 155)
+    canvas.tap("psubdiff", 200, 100, right - 200, RAIL - 100)
 
     # wells, taps and rails for the VDD and VREF domains
     split = places[1] - PAD_OFFSET - 400 - NWELL_SPACING // 2
@@ -282,10 +285,7 @@ def driver_canvas(cell, wn_um, wp_um, finger_max_um=FINGER_LIMIT_UM, lp_um=0.35)
         canvas.paint("nwell", tap_x0 - NWELL_OVER_PDIFF, yp_top - wp - NWELL_OVER_PDIFF,
                      tap_x1 + NWELL_OVER_PDIFF, top - 100 + NWELL_OVER_PDIFF)
         rails[net] = canvas.paint("metal1", rail_x0, top - RAIL, rail_x1, top)
-        canvas.paint("nsubdiff", tap_x0, top - RAIL + 100, tap_x1, top - 100)
-        canvas.paint("nsc", tap_x0 + 120, top - RAIL + 155, tap_x1 - 120, top - 155)
-        canvas.paint("locali", tap_x0 + 40, top - RAIL + 120, tap_x1 - 40, top - 120)
-        canvas.paint("mcon", tap_x0 + 120, top - RAIL + 155, tap_x1 - 120, top - 155)
+        canvas.tap("nsubdiff", tap_x0, top - RAIL + 100, tap_x1, top - 100)
 
     # ports
     canvas.label("D", "metal3", track_rects["D"])

@@ -20,6 +20,11 @@ def to_nm(value, what):
     return nm
 
 
+def snap(value):
+    """The grid point at or below a value in nm."""
+    return value // GRID_NM * GRID_NM
+
+
 def um(nm):
     return f"{nm / 1000:.3f}um"
 
@@ -63,6 +68,14 @@ class Canvas:
             if value % GRID_NM:
                 raise LayoutError(f"{instance} origin {value} nm is off the grid")
         self.instances.append((cell, instance, x, y))
+
+    def tap(self, kind, x0, y0, x1, y1, contact=(120, 55), local=(40, 20)):
+        """A substrate or well tap: its diffusion, contacts, local interconnect and mcon."""
+        cut = {"psubdiff": "psc", "nsubdiff": "nsc"}[kind]
+        self.paint(kind, x0, y0, x1, y1)
+        self.paint(cut, x0 + contact[0], y0 + contact[1], x1 - contact[0], y1 - contact[1])
+        self.paint("locali", x0 + local[0], y0 + local[1], x1 - local[0], y1 - local[1])
+        self.paint("mcon", x0 + contact[0], y0 + contact[1], x1 - contact[0], y1 - contact[1])
 
     def bounds(self):
         """Lower-left and upper-right corners of every painted shape, in nm."""

@@ -5,7 +5,7 @@ from typing import NamedTuple
 from .array import CAPM_OVER_VIA, M3_OVER_CAPM, VIA3
 from .driver import (BAR_GAP, BAR_HEIGHT, NWELL_OVER_PDIFF, NWELL_SPACING, PAD_OFFSET, RAIL, STUB, TAP_GAP, TRACK,
                      TRACK_PITCH, Mos, check_stubs)
-from .magic import GRID_NM, Canvas, LayoutError
+from .magic import Canvas, LayoutError, snap
 
 RAILS = ("VSS", "VDD", "VREF")
 PORTS = ("VIN", "TOP", "SAMPLE", "SAMPLE_B")
@@ -40,10 +40,6 @@ class Cap(NamedTuple):
     count: int
     top: str
     bottom: str
-
-
-def snap(value):
-    return value // GRID_NM * GRID_NM
 
 
 def sampler_canvas(cell, columns, caps, order=("TOP", "VIN", "VREF")):
@@ -134,24 +130,15 @@ def sampler_canvas(cell, columns, caps, order=("TOP", "VIN", "VREF")):
     stubs = []
     for x0, (nmos, pmos) in zip(places, columns):
         for mos, y0, up in ((nmos, yn, True), (pmos, yp_top - (pmos.w if pmos else 0), False)):
-            if not mos:
-                continue
-            pad, strap, drain_x, source_pad = mos.draw(canvas, x0, y0, up)
-            stubs.append((mos.gate, pad.cx, pad, up))
-            stubs.append((mos.drain, drain_x, strap, up))
-            if source_pad:
-                stubs.append((mos.source, source_pad.cx, source_pad, up))
+            if mos:
+                stubs += mos.place(canvas, x0, y0, up)
 
     # draw the isolated p-well with its body tap, and tie its ring to RING_NET
     tap_end = right
     if isolated:
         tap_end = iso_x0 - 500
         for x0, nmos in zip(iso_places, isolated):
-            pad, strap, drain_x, source_pad = nmos.draw(canvas, x0, iso_y, True)
-            stubs.append((nmos.gate, pad.cx, pad, True))
-            stubs.append((nmos.drain, drain_x, strap, True))
-            if source_pad:
-                stubs.append((nmos.source, source_pad.cx, source_pad, True))
+            stubs += nmos.place(canvas, x0, iso_y, True)
         canvas.paint("dnwell", iso_x0 + RING_OUT, RAIL + 300 + RING_OUT, iso_x1 - RING_OUT, iso_top - RING_OUT)
         ring = (iso_x0, RAIL + 300, iso_x1, iso_top)
         inner = (inner_x0, inner_y0, inner_x1, inner_y1)
@@ -162,23 +149,17 @@ def sampler_canvas(cell, columns, caps, order=("TOP", "VIN", "VREF")):
 
         # body tap along the left of the well, the ring's tap along its top
         tx0, tx1 = inner_x0 + 200, inner_x0 + 200 + ISO_TAP
-        canvas.paint("psubdiff", tx0, iso_y, tx1, iso_y + iso_w)
-        canvas.paint("psc", tx0 + 120, iso_y + 120, tx1 - 120, iso_y + iso_w - 120)
-        canvas.paint("locali", tx0 + 40, iso_y + 40, tx1 - 40, iso_y + iso_w - 40)
-        canvas.paint("mcon", tx0 + 120, iso_y + 120, tx1 - 120, iso_y + iso_w - 120)
-        body_x = (tx0 + tx1) // 2 // GRID_NM * GRID_NM
+        canvas.tap("psubdiff", tx0, iso_y, tx1, iso_y + iso_w, contact=(120, 120), local=(40, 40))
+        body_x = snap((tx0 + tx1) // 2)
         canvas.paint("metal1", body_x - 160, iso_y, body_x + 160, iso_y + iso_w)
         canvas.paint("via1", body_x - 130, iso_y + iso_w // 2 - 130, body_x + 130, iso_y + iso_w // 2 + 130)
         stubs.append((isolated[0].body, body_x,
                       canvas.paint("metal2", body_x - 160, iso_y + iso_w // 2 - 160, body_x + 160,
                                    iso_y + iso_w // 2 + 160), True))
         rx0, rx1 = inner_x1 + 300, inner_x1 + 800
-        canvas.paint("nsubdiff", rx0, inner_y0, rx1, inner_y1)
-        canvas.paint("nsc", rx0 + 120, inner_y0 + 120, rx1 - 120, inner_y1 - 120)
-        canvas.paint("locali", rx0 + 40, inner_y0 + 40, rx1 - 40, inner_y1 - 40)
-        canvas.paint("mcon", rx0 + 120, inner_y0 + 120, rx1 - 120, inner_y1 - 120)
+        canvas.tap("nsubdiff", rx0, inner_y0, rx1, inner_y1, contact=(120, 120), local=(40, 40))
         ring_x = snap((rx0 + rx1) // 2)
-        ring_y = (inner_y0 + inner_y1) // 2 // GRID_NM * GRID_NM
+        ring_y = snap((inner_y0 + inner_y1) // 2)
         canvas.paint("metal1", ring_x - 160, inner_y0, ring_x + 160, inner_y1)
         canvas.paint("via1", ring_x - 130, ring_y - 130, ring_x + 130, ring_y + 130)
         stubs.append((RING_NET, ring_x, canvas.paint("metal2", ring_x - 160, ring_y - 160, ring_x + 160,
@@ -186,10 +167,7 @@ def sampler_canvas(cell, columns, caps, order=("TOP", "VIN", "VREF")):
 
     # VSS rail and substrate tap
     vss = canvas.paint("metal1", 0, 0, right, RAIL)
-    canvas.paint("psubdiff", 200, 100, tap_end - 200, RAIL - 100)
-    canvas.paint("psc", 320, 155, tap_end - 320, RAIL - 155)
-    canvas.paint("locali", 240, 120, tap_end - 240, RAIL - 120)
-    canvas.paint("mcon", 320, 155, tap_end - 320, RAIL - 155)
+    canvas.tap("psubdiff", 200, 100, tap_end - 200, RAIL - 100)
 
     # a well, tap and rail for each pfet body, and a stub from the rail of a signal body to its track
     rails = {}
@@ -204,10 +182,7 @@ def sampler_canvas(cell, columns, caps, order=("TOP", "VIN", "VREF")):
         canvas.paint("nwell", tap_x0 - NWELL_OVER_PDIFF, yp_top - wp_max - NWELL_OVER_PDIFF,
                      tap_x1 + NWELL_OVER_PDIFF, top - 100 + NWELL_OVER_PDIFF)
         rail = canvas.paint("metal1", rail_x0, top - RAIL, rail_x1, top)
-        canvas.paint("nsubdiff", tap_x0, top - RAIL + 100, tap_x1, top - 100)
-        canvas.paint("nsc", tap_x0 + 120, top - RAIL + 155, tap_x1 - 120, top - 155)
-        canvas.paint("locali", tap_x0 + 40, top - RAIL + 120, tap_x1 - 40, top - 120)
-        canvas.paint("mcon", tap_x0 + 120, top - RAIL + 155, tap_x1 - 120, top - 155)
+        canvas.tap("nsubdiff", tap_x0, top - RAIL + 100, tap_x1, top - 100)
         if net in RAILS:
             if net in rails:
                 raise LayoutError(f"the pfets on {net} must stand side by side in one well")
