@@ -29,27 +29,39 @@ vin vin 0 pwl(0 {vref} 280n {vref} 281n 0 580n 0 581n {vref} 880n {vref} 881n {v
 .control
 tran 0.5n 1.8u 0 0.5n
 
-* read TOP 50 ns after each case's sample ends, and VIN at the falling edge, on a 0.5 ns grid
-linearize v(top) v(vin) v(vref)
+* read TOP and the switch gate as SAMPLE falls, TOP 50 ns later, and VIN at the falling edge, on a 0.5 ns grid
+linearize v(top) v(vin) v(vref) v(xdut.xs.gate)
 let top_v = vector(4)
+let before_v = vector(4)
 let vin_v = vector(4)
+let gate_v = vector(4)
 let top_v[0] = v(top)[1 * 600 + 500]
+let before_v[0] = v(top)[1 * 600 + 400]
 let vin_v[0] = v(vin)[1 * 600 + 400]
+let gate_v[0] = v(xdut.xs.gate)[1 * 600 + 400]
 let top_v[1] = v(top)[2 * 600 + 500]
+let before_v[1] = v(top)[2 * 600 + 400]
 let vin_v[1] = v(vin)[2 * 600 + 400]
+let gate_v[1] = v(xdut.xs.gate)[2 * 600 + 400]
 let top_v[2] = v(top)[3 * 600 + 500]
+let before_v[2] = v(top)[3 * 600 + 400]
 let vin_v[2] = v(vin)[3 * 600 + 400]
+let gate_v[2] = v(xdut.xs.gate)[3 * 600 + 400]
 let top_v[3] = v(top)[5 * 600 + 500]
+let before_v[3] = v(top)[5 * 600 + 400]
 let vin_v[3] = v(vin)[5 * 600 + 400]
+let gate_v[3] = v(xdut.xs.gate)[5 * 600 + 400]
 let reference = v(vref)[10]
 set grid = $curplot
 setplot new
 let case = vector(4)
 let top_read = {$grid}.top_v
+let top_before = {$grid}.before_v
 let vin_edge = {$grid}.vin_v
+let gate_edge = {$grid}.gate_v
 let vref_v = 0 * case + {$grid}.reference
 set wr_singlescale
 set wr_vecnames
-wrdata track.txt top_read vin_edge vref_v
+wrdata track.txt top_read top_before vin_edge gate_edge vref_v
 .endc
 .end

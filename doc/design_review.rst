@@ -7,7 +7,10 @@ and of budgets. The second (S1 to S4) read four cases of the sampler and the
 split supplies, and the third (T1 to T4) read the revised sampler. A fourth
 round (U1 to U5, and three smaller findings listed as U6 to U8) read the block,
 the weights and the plans for the sampler, the agreement and the crossings
-before the block was assembled. This table
+before the block was assembled. The fifth (V1 to V5) and sixth (W1 to W3)
+rounds read the comparator, the front end, the views and the records of release
+0.3 before any of them was drawn. The review of release 0.2 (X1 to X6) ran the
+finished block and found the repairs that come before release 0.3. This table
 gives each finding with the case that fails, its severity, what was done about
 it, and the test or run that covers it now. Where the part is not built yet, the
 covering entry is the row of ``signoff/pending`` that holds it. Every CI run
@@ -36,23 +39,24 @@ table, and "the sizing run" is ``plumb size`` with no arguments, which wrote
        VIN = VREF an off pfet_01v8_lvt of L 0.35 um leaks about 190 nA per um,
        against 2.2 nA for the whole node.
      - High
-     - The sampler ``cdac_sampler`` is a bootstrapped nfet_01v8_lvt of 2 x
+     - The sampler ``cdac_sampler`` is a bootstrapped nfet_01v8_lvt of 3 x
        0.75 um with a half-width dummy, and no pfet touches TOP. The off switch
-       leaks 0.134 nA at ff and 85 C with TOP at VREF/2 and VIN at 0.
-     - Locked row ``droop`` (at most 0.017 LSB at 85 C in the full run);
-       ``tests/test_droop_bench.py`` (0.0153 LSB by hand against 0.0160 LSB).
+       leaks 0.201 nA at ff and 85 C.
+     - Locked row ``droop`` (at most 0.024 LSB at 85 C in the full run);
+       ``tests/test_droop_bench.py`` (0.0229 LSB by hand against 0.0239 LSB).
    * - R2
      - Nothing checked that the block samples at all. A switch shrunk until
        droop passes leaves 75% of a step on TOP after 200 ns at ss and -40 C.
      - High
      - The ``track`` bench samples 0, VREF and VREF/2, each after the other end
        of the range, on the extracted block, and reads TOP 50 ns after SAMPLE
-       falls against VIN at the falling edge. The row holds at 0.23, 0.48 and
-       0.29 LSB at tt, ss and ff, after the attempts that ``doc/cells.md``
-       lists. It misses at ss, -40 C and 1.08 V in the crossings.
-     - Locked row ``track``; ``tests/test_track_bench.py`` (the settling tail at
-       ss against the switch's resistance and the block's capacitance);
-       pending ``plumb:crossings``.
+       falls against VIN at the falling edge. The row holds at 0.237, 0.209
+       and 0.286 LSB at tt, ss and ff, and the locked row ``track_cold`` at
+       0.186 LSB at ss, -40 C and 1.08 V, after the attempts that
+       ``doc/cells.md`` lists (see X1).
+     - Locked rows ``track`` and ``track_cold``; ``tests/test_track_bench.py``
+       (the settling tail at ss against the switch's resistance and the
+       block's capacitance).
    * - R3
      - The droop bench tested the wrong inputs over the wrong time (1.1 VREF,
        0.1 VREF, a signed droop, a 1 us hold, the sample-to-hold step).
@@ -185,9 +189,9 @@ table, and "the sizing run" is ``plumb size`` with no arguments, which wrote
      - The gate is driven to VREF until a timer of a long nfet into a MIM
        releases the bootstrap's bottom plate (about 20 ns at ss), and the boost
        then ramps in from a bootstrap charged to VREF. The ``stress`` bench judges every device with 10 ps steps.
-     - Own rows ``stress_worst`` (at most 1.69 V at 1.32 V in the full run) and
-       ``stress_worst_cold`` (1.79 V at ss, -40 C and 1.32 V, the switch's Vgs at
-       the start of the boost); ``tests/test_stress.py``.
+     - Own rows ``stress_worst`` (at most 1.553 V at 1.32 V in the full run)
+       and ``stress_worst_cold`` (1.603 V at ss, -40 C and 1.32 V, the switch's
+       Vgs at the start of the boost); ``tests/test_stress.py``.
    * - S2
      - With VREF above VDD the output pfets do not turn off (VREF 1.32 V, VDD
        1.08 V leaves 0.24 V of gate drive on the MSB pfet).
@@ -204,13 +208,15 @@ table, and "the sizing run" is ``plumb size`` with no arguments, which wrote
        2.33 LSB low at tt, while the track row read TOP before the switch
        opened.
      - High
-     - The track bench reads TOP 50 ns after SAMPLE falls, against VIN at the
-       falling edge. ``plumb size`` holds the switch to the 1.37 fC turn-off
-       budget (0.787 fC per um, at most 1.74 um). The first layout coupled
-       1.6 fF from the switch gate's wiring to TOP and left TOP 0.44 LSB low at
-       tt. With the gate pads 3.5 um off the TOP stubs the error at VIN = VREF
-       is -0.23 LSB at tt and -0.29 LSB at ff.
-     - Locked row ``track``.
+     - The track bench reads TOP as SAMPLE falls and 50 ns later, against VIN
+       at the falling edge, and prints the turn-off step apart. ``plumb size``
+       holds the switch and its half-width dummy to the 1.37 fC turn-off budget
+       (0.470 fC per um, at most 2.92 um). The first layout coupled 1.6 fF from
+       the switch gate's wiring to TOP and left TOP 0.44 LSB low at tt. With the
+       gate pads 3.5 um off the TOP stubs and three fingers, the turn-off step
+       at VIN = VREF is -0.237 LSB at tt and -0.286 LSB at ff.
+     - Locked row ``track``; the figures ``turn_off_lsb`` and ``turn_off_*``;
+       ``tests/test_posts.py::test_track_splits_the_error_at_the_falling_edge``.
    * - S4
      - The device-voltage check left out drain-to-source voltage. The upper
        nfet of a two-device gate pull-down reached 2.14 to 2.41 V for 120 to
@@ -251,7 +257,7 @@ table, and "the sizing run" is ``plumb size`` with no arguments, which wrote
      - High
      - The bootstrap runs from VREF. ``plumb size`` sets the turn-off budget at
        VREF 1.08 V (1.37 fC in the sizing run). The track bench runs at both
-       split pairs as own rows, which hold at 0.29 and 0.48 LSB.
+       split pairs as own rows, which hold at 0.286 and 0.277 LSB.
      - ``tests/test_sizing.py::test_sampler_budgets``; own rows
        ``track_vref_high`` and ``track_vref_low``.
    * - U1
@@ -286,9 +292,10 @@ table, and "the sizing run" is ``plumb size`` with no arguments, which wrote
    * - U4
      - A signed track error breaks the lone maximum of the track row.
      - Medium
-     - The track bench is to print the largest magnitude of its three errors.
-       Not built yet.
-     - Pending ``cdac10:spec:track``.
+     - The track post prints the largest magnitude of the errors of its four
+       cases as ``error_lsb``, and each signed error under ``as_printed``.
+     - ``tests/test_posts.py::test_track_takes_the_largest_magnitude`` (both
+       signs, and cases just under and just over 0.5 LSB).
    * - U5
      - The input range of 0 to VREF is not reachable, because 228 fF from TOP
        to VSS shrinks the span of TOP.
@@ -310,9 +317,9 @@ table, and "the sizing run" is ``plumb size`` with no arguments, which wrote
      - The crossings run no weights, although the code-low offset of D9 at ff
        and 85 C needs them.
      - Medium
-     - The crossings study is to run the weights at ff, 85 C and 1.32 V with 40
-       samples. Not built yet.
-     - Pending ``plumb:crossings``.
+     - ``make crossings`` runs 40 weights samples at ff, 85 C and 1.32 V beside
+       the settle, track, droop and stress benches at the four crossings.
+     - ``doc/crossings.md``; ``tests/test_crossings.py``.
    * - U8
      - ``plumb size`` with other options overwrote the committed default record,
        so a user trying another resolution broke the rebuilt check.
@@ -322,6 +329,133 @@ table, and "the sizing run" is ``plumb size`` with no arguments, which wrote
        ``build/records/`` named for its options, such as
        ``build/records/cdac12-margin1.toml``.
      - ``tests/test_sizing.py::test_only_the_default_configuration_writes_the_committed_record``.
+   * - V1
+     - The offset-sized input pair on TOP bends the sampled charge. A 250 um²
+       pair adds 330 to 520 fF that moves with TOP, and the sampled charge is
+       nonlinear by 1.8 to 2.7 LSB.
+     - High
+     - The plan caps the pair's gate area by a top-plate budget (the charge off
+       its line at most 0.4 LSB, about 75 um² at 10 bits), resets its
+       common-source node, and judges the front end by its conversion. The
+       comparator is not built yet.
+     - Pending ``plumb:comparator`` and ``plumb:sar_frontend``.
+   * - V2
+     - Kickback onto the floating TOP gives the converter an offset that no row
+       measured (+25.3 LSB at tt with a bare 250 um² pair).
+     - High
+     - The plan resets the common-source node, sizes the pair at the least area
+       that meets the offset aim, and adds the kickback row and the front end's
+       offset_systematic rows. Not built yet.
+     - Pending ``plumb:comparator`` and ``plumb:sar_frontend``.
+   * - V3
+     - The offset aim was set in mV at 1.2 V while the rows are judged in each
+       corner's LSB, so a design at the aim fails offset_3sigma about one time
+       in ten at ss.
+     - Medium
+     - The plan has the sizer work at ss and aim the mean plus three sigma at
+       0.8 of the budget there. Not built yet.
+     - Pending ``plumb:comparator``.
+   * - V4
+     - The Verilog-A models could not be built as planned, because OpenVAF here
+       refuses $fopen and $rdist_normal, ignores @(cross), drops the delay of
+       transition() and crashes ngspice in absdelay().
+     - Medium
+     - The plan writes continuous-time modules whose values Plumb gives as
+       instance parameters. Not built yet.
+     - Pending ``plumb:verilog_a``.
+   * - V5
+     - The noise check was circular, because the hand sigma and the trrandom
+       amplitude both come from S_in.
+     - Medium
+     - The plan holds S_in at one operating point within a factor of 1.5 of
+       the hand figure from that point's gm. Not built yet.
+     - Pending ``plumb:comparator``.
+   * - W1
+     - Join and hold switches have no gate drive at VCM (23.9 MOhm at 0.54 V at
+       ss, -40 C and 1.08 V).
+     - High
+     - None needed. The plan has no join or hold switch.
+     - No longer applies.
+   * - W2
+     - Diode loads give a preamplifier too little gain and pull the latch's
+       common mode down.
+     - High
+     - None needed. The plan has no preamplifier.
+     - No longer applies.
+   * - W3
+     - A preamplifier recovers far too slowly after a large input (237 ns
+       against a 20 ns window).
+     - High
+     - The plan has no preamplifier, and its decision bench places each
+       0.5 LSB input directly after a 0.49 VREF input of the other sign. Not
+       built yet.
+     - Pending ``plumb:comparator`` (row ``wrong_decisions``).
+   * - X1
+     - The crossings of release 0.2 measured 15.5 LSB of tracking error at ss,
+       -40 C and 1.08 V, and the row ``track`` stood at 0.48 LSB at ss. The pfet
+       that joins the switch gate to the bootstrap was a regular-threshold
+       device, and at -40 C the gate reached VIN + VREF only about 110 ns into
+       the phase.
+     - High
+     - The joining pfet is a pfet_01v8_lvt, and the switch has a third finger.
+       ``track_cold`` is met at 0.186 LSB and ``track`` at ss at 0.209 LSB, and
+       the worst device voltage at ss, -40 C and 1.32 V fell from 1.786 V to
+       1.603 V. ``doc/cells.md`` records the five attempts.
+     - Locked row ``track_cold``; locked row ``track``; own row
+       ``stress_worst_cold``; ``doc/crossings.md``.
+   * - X2
+     - The sizer assumed a boost of 0.985 VREF from the cell before layout,
+       where the extracted block reaches about 0.93, so it sized the switch on
+       an on-resistance that the block does not have.
+     - Medium
+     - The ``track`` bench prints the least boost of its cases as
+       ``boost_share``, and ``plumb size`` takes 0.915, under the 0.917 that the
+       extracted block gives at ss and -40 C. The window follows (at least
+       1.92 um) and the switch is drawn in three fingers.
+     - Own rows ``boost_share`` and ``boost_share_cold``;
+       ``tests/test_posts.py::test_track_boost_against_the_sizer_row`` and
+       ``test_track_takes_the_least_boost``.
+   * - X3
+     - Leaving the half-width dummy out moved ``track`` at ss only from 0.480
+       to 0.485 LSB, so it seemed to take back nothing while it adds
+       capacitance and leakage on TOP.
+     - Low
+     - The row at ss was set by the tracking error, which no dummy can touch.
+       The track post now prints the turn-off step of each case apart, and the
+       dummy, now half of three fingers, takes back 56% of the step at VIN = 0
+       and 25% at VIN = VREF at ff. It is kept, and the sizer's charge deck
+       includes it.
+     - The figures ``turn_off_*`` of the ``track`` bench; ``doc/cells.md``
+       (the dummy switch).
+   * - X4
+     - ``plumb size --bits 12`` stopped with "the switch budgets leave no width"
+       and printed nothing else, so the bound was lost for every
+       configuration whose sampler cannot be sized.
+     - Medium
+     - The command prints the bound, the carries and the drivers first, then
+       both limits of the switch and the sampling phase that opens the window
+       (``--sample-ns``), writes the record with the sampler unsized, and exits
+       with status 3. At 12 bits the window opens at 492.7 ns (773.6 kS/s).
+     - ``tests/test_sizing.py::test_twelve_bits_print_the_bound_and_write_a_partial_record``,
+       ``test_fourteen_bits_at_margin_one_print_the_bound_and_write_a_partial_record``,
+       ``test_documents_margin_two_example``,
+       ``test_phase_just_over_the_opening_sizes_the_switch`` and
+       ``test_phase_just_under_the_opening_leaves_it_unsized``.
+   * - X5
+     - The fault ``drop_sqrt_mc`` had not run since its build failed on widths
+       kept to 6 digits.
+     - High
+     - DROPSQRT_FIX
+     - DROPSQRT_COVER
+   * - X6
+     - The settle hand figure (gate delay plus 6.93 R.C) missed ``msb_ns`` by
+       27%, because the output stage starts the step in saturation.
+     - Low
+     - The hand figure takes the gate delay, a slew at the saturation current
+       of the drawn fingers down to the knee, and the R.C tail from there. It
+       gives 8.13 ns up and 8.71 ns down against 9.56 ns in the bench.
+     - ``tests/test_settle_bench.py::test_msb_settling_against_gate_slew_and_tail``
+       and ``test_each_edge_against_its_own_hand_figure``.
 
 Probe runs of the second round
 ------------------------------

@@ -15,7 +15,7 @@ from .layout.magic import LayoutError
 from .layout.unit import unit_tcl
 from .records import RecordError, read_sizing, read_switch, write_record
 from .schematic import array_schematic, block_schematic, block_symbols, driver_schematic, unit_schematic
-from .switches import SizeError
+from .switches import GATE_RISE_NS, SAMPLE_NS, SizeError
 
 RECORD = "records/cdac10.toml"
 FIT_RECORD = "records/mim_fit.toml"
@@ -76,16 +76,28 @@ def size_command(args, argv):
     fit = args.fit
     if fit is None and Path(FIT_RECORD).is_file():
         fit = FIT_RECORD
-    record, parameters, report = size(kit=args.kit, bits=args.bits, margin=args.margin, dnl=args.dnl, k=args.k,
-                                      coefficient=args.coefficient, density=args.density, dw=args.dw,
-                                      side_min=args.side_min, grid=args.grid, fit=fit,
-                                      arguments=given_arguments(argv, ("-o", "--output")))
-    sys.stdout.write(report)
+    record, parameters, _, sized = size(kit=args.kit, bits=args.bits, margin=args.margin, dnl=args.dnl, k=args.k,
+                                        coefficient=args.coefficient, density=args.density, dw=args.dw,
+                                        side_min=args.side_min, grid=args.grid, fit=fit, sample_ns=args.sample_ns,
+                                        arguments=given_arguments(argv, ("-o", "--output")), show=show)
     output = args.output or default_output(args, argv)
     spice = Path(output).with_suffix(".spice")
     write_record(output, record)
     write_record(spice, parameters)
     print(f"plumb: wrote {output} and {spice}")
+
+    # a partial record has its own status, so that a script can tell it from a complete one
+    if not sized:
+        sys.stdout.flush()
+        print(f"plumb: {output} holds the sampler unsized, because its budgets leave no width", file=sys.stderr)
+        return 3
+    return 0
+
+
+def show(text):
+    """One part of a report, printed before the slower parts run."""
+    sys.stdout.write(text)
+    sys.stdout.flush()
 
 
 def default_output(args, argv):
@@ -167,6 +179,8 @@ def main(argv=None):
     size.add_argument("--side-min", type=float, default=1.0, help="capm minimum width in um")
     size.add_argument("--grid", type=float, default=0.005, help="drawing grid in um")
     size.add_argument("--fit", help=f"fit record of the coefficient (default: {FIT_RECORD} if it exists)")
+    size.add_argument("--sample-ns", type=float, default=SAMPLE_NS,
+                      help=f"sampling phase in ns, of which the first {GATE_RISE_NS:g} ns raise the gate")
     size.add_argument("-o", "--output", help=f"record to write (default: {RECORD} for the default configuration, "
                                                "else a file under build/records/ named for the options)")
 
@@ -240,7 +254,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.command == "size":
-            size_command(args, argv)
+            return size_command(args, argv)
         elif args.command == "fit":
             fit_command(args, argv)
         elif args.command == "documents":

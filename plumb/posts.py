@@ -300,11 +300,33 @@ def case_differences(folder, file, reference, read, names):
 
 
 def track(folder):
-    """Largest magnitude of the sampled error over the cases, in LSB of the corner's VREF."""
+    """Largest magnitude of the sampled error over the cases, and its two parts, in LSB of the corner's VREF.
+
+    The part left as SAMPLE falls is the tracking error, and the rest, up to the read once the gate
+    is low, is the turn-off step.
+    """
     errors = case_differences(folder, "track.txt", "vin_edge", "top_read", TRACK_NAMES)
-    figures = {"error_lsb": max(abs(error) for error in errors)}
+    settled = case_differences(folder, "track.txt", "vin_edge", "top_before", TRACK_NAMES)
+    steps = [error - left for error, left in zip(errors, settled)]
+    figures = {"error_lsb": max(abs(error) for error in errors),
+               "tracking_lsb": max(abs(left) for left in settled),
+               "turn_off_lsb": max(abs(step) for step in steps),
+               "boost_share": min(boost_shares(folder))}
     figures.update((f"error_{name}", error) for name, error in zip(TRACK_NAMES, errors))
+    figures.update((f"tracking_{name}", left) for name, left in zip(TRACK_NAMES, settled))
+    figures.update((f"turn_off_{name}", step) for name, step in zip(TRACK_NAMES, steps))
     return figures
+
+
+def boost_shares(folder):
+    """Switch gate above VIN as SAMPLE falls, over VREF, in each case of the track bench."""
+    values = read_table(os.path.join(folder, "track.txt"), ["gate_edge", "vin_edge", "vref_v"])
+    if len(values["gate_edge"]) != len(TRACK_NAMES):
+        raise PostError(f"track.txt holds {len(values['gate_edge'])} cases, {len(TRACK_NAMES)} expected")
+    vref = values["vref_v"][0]
+    if vref <= 0:
+        raise PostError(f"VREF of {vref:g} V gives no boost share")
+    return [(gate - vin) / vref for gate, vin in zip(values["gate_edge"], values["vin_edge"])]
 
 
 def droop(folder):

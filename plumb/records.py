@@ -109,7 +109,15 @@ def read_switch(record, path):
     switch = record.get("switch")
     if not isinstance(switch, dict):
         raise RecordError(f"{path} has no [switch] table")
-    fingers, finger = need(switch, "fingers", int, f"{path} [switch]"), need(switch, "finger_um", float, f"{path} [switch]")
+    where = f"{path} [switch]"
+    if not need(switch, "sized", bool, where):
+        low = need(switch, "window_low_um", float, where)
+        high = min(need(switch, "window_high_leak_um", float, where), need(switch, "window_high_charge_um", float, where))
+        opening = need(switch, "opening_sample_ns", float, where)
+        raise RecordError(f"{path} holds the sampling switch unsized, because its on-resistance needs at least "
+                          f"{low:.2f} um where leakage and turn-off charge allow at most {high:.2f} um; "
+                          f"size it again with --sample-ns {math.ceil(opening * 10) / 10:.1f} or more")
+    fingers, finger = need(switch, "fingers", int, where), need(switch, "finger_um", float, where)
     if fingers < 1 or finger <= 0:
         raise RecordError(f"{path}: the switch has no width")
     return fingers, round(finger * 1000)

@@ -18,7 +18,10 @@ RW_SPREAD = 1.1
 BIT_NS = 20.0
 SETTLE_SHARE = 0.5
 CONVERSION_NS = 800.0
-TRACK_NS = 160.0
+SAMPLE_NS = 200.0
+
+# the bootstrapped gate takes this long to rise, so the sampling phase tracks for the rest
+GATE_RISE_NS = 40.0
 
 # error shares in LSB
 SETTLE_LSB = 0.5
@@ -315,8 +318,26 @@ def size_drivers(kit, bits, cu_settle_ff, side_um):
     return drivers
 
 
-def sampler_budgets(bits, cu):
-    """Budgets of the sampler, each at its own corner."""
+def tracking_time(sample_ns):
+    """Time left to track in a sampling phase once the gate has risen, ns."""
+    try:
+        sample_ns = float(sample_ns)
+    except (TypeError, ValueError):
+        raise SizeError(f"the sampling phase must be a number of ns, not {sample_ns!r}") from None
+    if not math.isfinite(sample_ns) or sample_ns <= GATE_RISE_NS:
+        raise SizeError(f"the sampling phase must be longer than the {GATE_RISE_NS:g} ns gate rise, "
+                        f"not {sample_ns:g} ns")
+    return sample_ns - GATE_RISE_NS
+
+
+def sample_rate_ksps(sample_ns):
+    """Conversions per ms with the given sampling phase and the fixed conversion."""
+    return 1e6 / (sample_ns + CONVERSION_NS)
+
+
+def sampler_budgets(bits, cu, sample_ns=SAMPLE_NS):
+    """Budgets of the sampler, each at its own corner, for a sampling phase in ns."""
+    track_ns = tracking_time(sample_ns)
     units = 2 ** bits
     settle_total = units * cu["settle"] * 1e-15
     droop_total = units * cu["droop"] * 1e-15
@@ -325,7 +346,8 @@ def sampler_budgets(bits, cu):
     turn_off_lsb = CORNERS["turn_off"][3] / units
     steps = math.log(TRACK_STEP_LSB / TRACK_LSB)
     return {
-        "switch_ohm": TRACK_NS * 1e-9 / (steps * settle_total),
+        "sample_ns": float(sample_ns),
+        "switch_ohm": track_ns * 1e-9 / (steps * settle_total),
         "track_time_constants": steps,
         "leak_na": DROOP_LSB * droop_lsb * droop_total / (CONVERSION_NS * 1e-9) * 1e9,
         "turn_off_fc": TURN_OFF_LSB * turn_off_lsb * turn_off_total * 1e15,
@@ -348,11 +370,16 @@ SWITCH_FINGER_UM = 0.75
 SWITCH_L_UM = 0.15
 SWITCH_MARGIN = 1.15
 
-# The bootstrap leaves the gate at VIN plus this share of VREF, from the cell's own transient.
-BOOST_SHARE = 0.985
+# The bootstrap leaves the gate at VIN plus this share of VREF. The track bench measures it on the
+# extracted block (track.boost_share), and the own rows boost_share and boost_share_cold hold it at
+# ss, where R.W is measured. The cell before layout reached 0.985, and the drawn plates' parasitics
+# and the gates on the node bring it to 0.917 at ss and -40 C.
+BOOST_SHARE = 0.915
 
-# The turn-off charge is read on a fixed load, large beside the finger and small enough to resolve.
+# The turn-off charge is read on a fixed load, large beside the fingers and small enough to resolve.
+# Two fingers give the dummy a drawable width of half the switch.
 CHARGE_LOAD_PF = 5.0
+CHARGE_FINGERS = 2
 
 TRACK_CORNERS = {"track_hot": ("ss", "high", 85, 1.08), "track_cold": ("ss", "high", -40, 1.08)}
 INPUT_STEPS = 11
@@ -387,14 +414,18 @@ def switch_leak_deck(kit):
 
 
 def switch_charge_deck(kit, total_pf):
+    """Two fingers turning off at VIN = VREF, with the cell's dummy of half their width turning on after."""
     process, passives, temp, vref = CORNERS["turn_off"]
     high = vref + BOOST_SHARE * vref
     return "\n".join([
-        "* turn-off charge of one finger into the top plate at VIN = VREF",
+        "* turn-off charge of two fingers and their dummy into the top plate at VIN = VREF",
         corner_header(kit, process, passives, temp).rstrip(),
         f"vin vin 0 {vref}",
         f"vg g 0 pwl(0 {high:.4f} 10n {high:.4f} 11n 0)",
-        f"x1 vin g top 0 sky130_fd_pr__nfet_01v8_lvt w={SWITCH_FINGER_UM} l={SWITCH_L_UM}",
+        f"vd d 0 pwl(0 0 12n 0 13n {vref})",
+        *(f"x{index} vin g top 0 sky130_fd_pr__nfet_01v8_lvt w={SWITCH_FINGER_UM} l={SWITCH_L_UM}"
+          for index in range(CHARGE_FINGERS)),
+        f"xdummy top d top 0 sky130_fd_pr__nfet_01v8_lvt w={SWITCH_FINGER_UM * CHARGE_FINGERS / 2:g} l={SWITCH_L_UM}",
         f"ctop top 0 {total_pf}p",
         ".control", "tran 0.01n 40n",
         "meas tran before find v(top) at = 9n", "meas tran after find v(top) at = 40n",
@@ -405,7 +436,7 @@ def switch_charge_deck(kit, total_pf):
 
 
 def size_switch(kit, sampler):
-    """Fingers of the sampling switch and the width window that its three budgets leave, in um."""
+    """The sampling switch in whole fingers, or marked unsized where its three budgets leave no width."""
     worst_rw = 0.0
     for corner in TRACK_CORNERS:
         deck, names = switch_rw_deck(kit, corner)
@@ -418,24 +449,34 @@ def size_switch(kit, sampler):
     leak = table(run_ngspice(switch_leak_deck(kit), ["leak.txt"])["leak.txt"], ["i(vt1)", "i(vt2)"])
     leak_na_um = max(abs(value) for value in leak.values()) * 1e9 / SWITCH_FINGER_UM
     charge = table(run_ngspice(switch_charge_deck(kit, CHARGE_LOAD_PF), ["charge.txt"])["charge.txt"], ["charge_fc"])
-    charge_fc_um = charge["charge_fc"] / SWITCH_FINGER_UM
-    if leak_na_um <= 0 or charge_fc_um <= 0:
-        raise SizeError(f"the switch finger leaks {leak_na_um:g} nA/um and injects {charge_fc_um:g} fC/um, "
-                        "where both must be above zero")
+    charge_fc_um = charge["charge_fc"] / (CHARGE_FINGERS * SWITCH_FINGER_UM)
+    return switch_window(sampler, worst_rw, leak_na_um, charge_fc_um)
 
-    # open the window between the resistance and the two charge budgets
-    low = worst_rw / sampler["switch_ohm"]
+
+def switch_window(sampler, rw_ohm_um, leak_na_um, charge_fc_um):
+    """Fingers of the switch in the width window between its resistance and its two charge budgets."""
+    if rw_ohm_um <= 0 or leak_na_um <= 0 or charge_fc_um <= 0:
+        raise SizeError(f"the switch finger has {rw_ohm_um:g} ohm um, leaks {leak_na_um:g} nA/um and injects "
+                        f"{charge_fc_um:g} fC/um, where all three must be above zero")
+    low = rw_ohm_um / sampler["switch_ohm"]
     high_leak = sampler["leak_na"] / leak_na_um
     high_charge = sampler["turn_off_fc"] / charge_fc_um
     high = min(high_leak, high_charge)
+    measured = {"rw_ohm_um": rw_ohm_um, "leak_na_per_um": leak_na_um, "charge_fc_per_um": charge_fc_um,
+                "window_low_um": low, "window_high_leak_um": high_leak, "window_high_charge_um": high_charge}
+
+    # The least width falls as the tracking time grows and the most width does not depend on it,
+    # so the phase that just opens the window scales the tracking time by their ratio.
     if low > high:
-        raise SizeError(f"the switch budgets leave no width: at least {low:.2f} um for {sampler['switch_ohm']:.0f} ohm, "
-                        f"at most {high:.2f} um for leakage and turn-off charge")
+        opening_ns = GATE_RISE_NS + tracking_time(sampler["sample_ns"]) * low / high
+        return {"sized": False, "finger_um": SWITCH_FINGER_UM, "l_um": SWITCH_L_UM, "boost_share": BOOST_SHARE,
+                **measured, "opening_sample_ns": opening_ns, "opening_rate_ksps": sample_rate_ksps(opening_ns)}
+
     fingers = max(1, math.ceil(low * SWITCH_MARGIN / SWITCH_FINGER_UM))
     if fingers * SWITCH_FINGER_UM > high:
         fingers = math.ceil(low / SWITCH_FINGER_UM)
-    return {"finger_um": SWITCH_FINGER_UM, "fingers": fingers, "width_um": fingers * SWITCH_FINGER_UM,
-            "l_um": SWITCH_L_UM, "boost_share": BOOST_SHARE, "rw_ohm_um": worst_rw,
-            "r_ohm": worst_rw / (fingers * SWITCH_FINGER_UM), "leak_na_per_um": leak_na_um,
-            "charge_fc_per_um": charge_fc_um, "window_low_um": low, "window_high_leak_um": high_leak,
-            "window_high_charge_um": high_charge}
+    width = fingers * SWITCH_FINGER_UM
+    return {"sized": True, "finger_um": SWITCH_FINGER_UM, "fingers": fingers, "width_um": width,
+            "l_um": SWITCH_L_UM, "boost_share": BOOST_SHARE, "rw_ohm_um": rw_ohm_um, "r_ohm": rw_ohm_um / width,
+            "leak_na_per_um": leak_na_um, "charge_fc_per_um": charge_fc_um, "window_low_um": low,
+            "window_high_leak_um": high_leak, "window_high_charge_um": high_charge}

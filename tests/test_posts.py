@@ -1224,15 +1224,79 @@ def write_case_rows(folder, name, columns, rows):
     (folder / name).write_text(text)
 
 
+TRACK_COLUMNS = ["case", "top_read", "top_before", "vin_edge", "gate_edge", "vref_v"]
+
+
+def write_track(folder, errors, tracking=(0.0, 0.0, 0.0, 0.0), boosts=(0.93, 0.93, 0.93, 0.93), vref=1.2):
+    lsb = vref / 1024
+    inputs = (0.0, vref, vref / 2, vref / 2)
+    rows = [(index, vin + error * lsb, vin + left * lsb, vin, vin + boost * vref, vref)
+            for index, (vin, error, left, boost) in enumerate(zip(inputs, errors, tracking, boosts))]
+    write_case_rows(folder, "track.txt", TRACK_COLUMNS, rows)
+
+
 @pytest.mark.parametrize("errors, worst", [((0.1, -0.3, 0.2, 0.0), 0.3), ((-0.1, 0.3, -0.2, 0.0), 0.3),
                                            ((0.49, 0.0, 0.0, 0.0), 0.49), ((0.0, 0.0, 0.0, -0.51), 0.51)])
 def test_track_takes_the_largest_magnitude(tmp_path, errors, worst):
-    lsb = 1.2 / 1024
-    rows = [(0.6 + error * lsb, 0.6, 1.2) for error in errors]
-    write_case_rows(tmp_path, "track.txt", ["case", "top_read", "vin_edge", "vref_v"], [(i, *row) for i, row in enumerate(rows)])
+    write_track(tmp_path, errors)
     figures = posts.track(tmp_path)
     print(f"errors {errors}: error_lsb {figures['error_lsb']:.4f}")
     assert figures["error_lsb"] == pytest.approx(worst, abs=1e-9)
+
+
+@pytest.mark.parametrize("tracking, steps", [((0.02, -0.3, 0.1, 0.0), (-0.1, -0.2, -0.15, -0.12)),
+                                             ((0.0, 0.1, -0.3, 0.02), (-0.12, -0.15, -0.2, -0.1))])
+def test_track_splits_the_error_at_the_falling_edge(tmp_path, tracking, steps):
+    # the part left as SAMPLE falls, and the turn-off step after it, each with its worst in either order
+    errors = [left + step for left, step in zip(tracking, steps)]
+    write_track(tmp_path, errors, tracking)
+    figures = posts.track(tmp_path)
+    print(f"tracking {tracking}, steps {steps}: tracking_lsb {figures['tracking_lsb']:.4f}, "
+          f"turn_off_lsb {figures['turn_off_lsb']:.4f}, error_lsb {figures['error_lsb']:.4f}")
+    assert figures["tracking_lsb"] == pytest.approx(0.3, abs=1e-9)
+    assert figures["turn_off_lsb"] == pytest.approx(0.2, abs=1e-9)
+    for name, left, step in zip(posts.TRACK_NAMES, tracking, steps):
+        assert figures[f"tracking_{name}"] == pytest.approx(left, abs=1e-9)
+        assert figures[f"turn_off_{name}"] == pytest.approx(step, abs=1e-9)
+        assert figures[f"error_{name}"] == pytest.approx(left + step, abs=1e-9)
+
+
+def test_track_turn_off_keeps_its_sign(tmp_path):
+    # TOP pulled down by the switch's channel charge is a negative step, up a positive one
+    write_track(tmp_path, (-0.2, 0.1, 0.0, 0.0), (0.0, 0.2, 0.0, 0.0))
+    figures = posts.track(tmp_path)
+    print(f"turn-off steps {[round(figures['turn_off_' + name], 3) for name in posts.TRACK_NAMES]}")
+    assert figures["turn_off_zero_after_vref"] == pytest.approx(-0.2, abs=1e-9)
+    assert figures["turn_off_vref_after_zero"] == pytest.approx(-0.1, abs=1e-9)
+
+
+@pytest.mark.parametrize("boosts", [(0.95, 0.914, 0.93, 0.94), (0.94, 0.93, 0.914, 0.95)])
+def test_track_takes_the_least_boost(tmp_path, boosts):
+    write_track(tmp_path, (0.0, 0.0, 0.0, 0.0), boosts=boosts, vref=1.08)
+    figures = posts.track(tmp_path)
+    print(f"boosts {boosts}: boost_share {figures['boost_share']:.4f}")
+    assert figures["boost_share"] == pytest.approx(0.914, abs=1e-9)
+
+
+def test_track_boost_against_the_sizer_row(tmp_path):
+    # just under the boost that plumb size assumes, the own row must miss, and just over it pass
+    from plumb.switches import BOOST_SHARE
+    rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff/cdac10.toml").read_text())["spec"]}
+    for name in ("boost_share", "boost_share_cold"):
+        assert rows[name]["min"] == BOOST_SHARE and rows[name]["figure"] == "track.boost_share"
+    for boost, met in ((BOOST_SHARE - 0.001, False), (BOOST_SHARE + 0.001, True)):
+        write_track(tmp_path, (0.0, 0.0, 0.0, 0.0), boosts=(0.95, boost, 0.95, 0.95), vref=1.08)
+        share = posts.track(tmp_path)["boost_share"]
+        print(f"gate at VIN + {boost:.3f} VREF: boost_share {share:.4f}, row met: {share >= BOOST_SHARE}")
+        assert (share >= BOOST_SHARE) is met
+
+
+def test_track_refuses_a_missing_gate_column(tmp_path):
+    write_case_rows(tmp_path, "track.txt", ["case", "top_read", "top_before", "vin_edge", "vref_v"],
+                    [(index, 0.6, 0.6, 0.6, 1.2) for index in range(4)])
+    with pytest.raises(PostError, match="gate_edge"):
+        posts.track(tmp_path)
+    print("track.txt without gate_edge refused")
 
 
 @pytest.mark.parametrize("changes, worst", [((0.01, -0.2, 0.1), 0.2), ((-0.01, 0.2, -0.1), 0.2),
@@ -1247,7 +1311,7 @@ def test_droop_takes_the_largest_magnitude(tmp_path, changes, worst):
 
 
 @pytest.mark.parametrize("post, name, columns", [
-    ("track", "track.txt", ["case", "top_read", "vin_edge", "vref_v"]),
+    ("track", "track.txt", TRACK_COLUMNS),
     ("droop", "droop.txt", ["case", "top_settled", "top_ended", "vref_v"])])
 def test_track_and_droop_refuse_bad_files(tmp_path, post, name, columns):
     function = getattr(posts, post)
@@ -1256,13 +1320,14 @@ def test_track_and_droop_refuse_bad_files(tmp_path, post, name, columns):
     (tmp_path / name).write_text("")
     with pytest.raises(PostError):
         function(tmp_path)
-    write_case_rows(tmp_path, name, columns, [(0, 0.6, 0.6, 1.2)])
+    voltages = (0.6,) * (len(columns) - 2)
+    write_case_rows(tmp_path, name, columns, [(0, *voltages, 1.2)])
     with pytest.raises(PostError, match="cases"):
         function(tmp_path)
-    (tmp_path / name).write_text(" ".join(columns) + "\n0 0.6 x 1.2\n")
+    (tmp_path / name).write_text(" ".join(columns) + "\n0 " + " ".join(["x"] * (len(columns) - 2)) + " 1.2\n")
     with pytest.raises(PostError, match="not a number"):
         function(tmp_path)
-    write_case_rows(tmp_path, name, columns, [(index, 0.6, 0.6, 0.0) for index in range(4 if post == "track" else 3)])
+    write_case_rows(tmp_path, name, columns, [(index, *voltages, 0.0) for index in range(4 if post == "track" else 3)])
     with pytest.raises(PostError, match="no LSB"):
         function(tmp_path)
     print(f"{post}: missing, empty, short, garbled and zero-VREF files refused")

@@ -2,15 +2,22 @@
 
 import dataclasses
 import math
+import re
 import shutil
+import subprocess
+import sys
+import time
+import tomllib
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 from plumb.cli import main
 from plumb.layout.driver import drawable_width
-from plumb.records import read_sizing
-from plumb.switches import Driver, driver_limits, measure_rw, measure_unit, sampler_budgets
+from plumb.records import RecordError, read_sizing, read_switch
+from plumb.switches import (Driver, SizeError, driver_limits, measure_rw, measure_unit, sampler_budgets,
+                            switch_window, tracking_time)
 
 ROOT = Path(__file__).parent.parent
 RECORD = ROOT / "records" / "cdac10.toml"
@@ -214,3 +221,223 @@ def test_only_the_default_configuration_writes_the_committed_record(argv, bits, 
     path = default_output(SimpleNamespace(bits=bits), argv)
     print(f"{' '.join(argv)}: {path}")
     assert path == expected
+
+
+# size the sampler at other sampling phases
+
+def test_sampler_budgets_follow_the_sampling_phase():
+    short, long = sampler_budgets(10, CU), sampler_budgets(10, CU, sample_ns=400)
+
+    # the resistance limit grows with the tracking time, 360 ns against 160 ns
+    assert long["switch_ohm"] == pytest.approx(short["switch_ohm"] * 360 / 160, rel=1e-9)
+    assert (long["leak_na"], long["turn_off_fc"]) == (short["leak_na"], short["turn_off_fc"])
+    assert (short["sample_ns"], long["sample_ns"]) == (200.0, 400.0)
+    print(f"switch under {short['switch_ohm']:.1f} ohm at 200 ns, {long['switch_ohm']:.1f} ohm at 400 ns")
+
+
+@pytest.mark.parametrize("phase", [40.0, 39.0, float("nan"), float("inf"), "soon"])
+def test_sampling_phase_must_outlast_the_gate_rise(phase):
+    with pytest.raises(SizeError, match="sampling phase must be"):
+        tracking_time(phase)
+    print(f"{phase!r}: refused")
+
+
+def test_sampling_phase_just_past_the_gate_rise():
+    assert tracking_time(40.5) == pytest.approx(0.5)
+    print("40.5 ns: 0.5 ns of tracking")
+
+
+def test_size_refuses_a_phase_without_tracking(tmp_path, capsys):
+    output = tmp_path / "short.toml"
+    code, error = run(["size", "--sample-ns", "40", "-o", str(output)], capsys)
+    assert code == 2
+    assert "longer than the 40 ns gate rise" in error
+    assert not output.exists()
+    print(f"size --sample-ns 40: {error}")
+
+
+SAMPLER = {"sample_ns": 200.0, "switch_ohm": 1000.0, "leak_na": 2.0, "turn_off_fc": 3.0}
+
+
+@pytest.mark.parametrize("leak, charge, binding", [(1.0, 2.0, "charge"), (2.0, 1.0, "leak")])
+def test_switch_window_takes_the_lower_limit(leak, charge, binding):
+    # 2 nA and 3 fC allow 2 and 1.5 um in one order, 1 and 3 um in the other, from at least 0.75 um
+    window = switch_window(SAMPLER, 750.0, leak, charge)
+    highs = {"leak": window["window_high_leak_um"], "charge": window["window_high_charge_um"]}
+    assert highs == pytest.approx({"leak": 2.0 / leak, "charge": 3.0 / charge})
+    assert min(highs, key=highs.get) == binding
+    assert window["sized"] and window["width_um"] <= highs[binding]
+    print(f"{binding} binds at {highs[binding]:g} um, drawn {window['width_um']:g} um")
+
+
+@pytest.mark.parametrize("share, sized", [(1 - 1e-9, True), (1 + 1e-9, False)])
+def test_switch_window_just_past_its_limit(share, sized):
+    # 0.75 um at the least against a 0.75 um most width from the charge
+    window = switch_window(SAMPLER, 750.0 * share, 1.0, 4.0)
+    assert window["sized"] is sized
+    if sized:
+        assert window["fingers"] == 1
+    else:
+        assert "fingers" not in window and "width_um" not in window
+        assert window["opening_sample_ns"] == pytest.approx(40 + 160 * share, rel=1e-12)
+        assert window["opening_rate_ksps"] == pytest.approx(1e6 / (window["opening_sample_ns"] + 800), rel=1e-12)
+    print(f"least width {window['window_low_um']:.9f} um against 0.75 um: sized {window['sized']}")
+
+
+@pytest.mark.parametrize("rw, leak, charge", [(0.0, 1.0, 1.0), (750.0, 0.0, 1.0), (750.0, 1.0, -1.0)])
+def test_switch_window_refuses_an_unmeasured_finger(rw, leak, charge):
+    with pytest.raises(SizeError, match="must be above zero"):
+        switch_window(SAMPLER, rw, leak, charge)
+    print(f"R.W {rw}, {leak} nA/um, {charge} fC/um: refused")
+
+
+@pytest.mark.parametrize("switch, message", [
+    ({"finger_um": 0.75, "fingers": 2}, "has no sized"),
+    ({"sized": "yes", "finger_um": 0.75, "fingers": 2}, "is not a bool"),
+    ({"sized": False, "finger_um": 0.75, "window_low_um": 20.0}, "has no window_high_leak_um"),
+    ({"sized": False, "finger_um": 0.75, "window_low_um": 20.0, "window_high_leak_um": 30.0,
+      "window_high_charge_um": 7.0, "opening_sample_ns": 500.04}, "--sample-ns 500.1 or more"),
+], ids=["missing", "garbled", "unsized without limits", "unsized"])
+def test_read_switch_refuses(switch, message):
+    with pytest.raises(RecordError) as caught:
+        read_switch({"switch": switch}, "given.toml")
+    assert message in str(caught.value)
+    print(f"{message}: {caught.value}")
+
+
+def test_read_switch_takes_a_sized_switch():
+    assert read_switch({"switch": {"sized": True, "finger_um": 0.75, "fingers": 2}}, "given.toml") == (2, 750)
+    print("sized: 2 fingers of 750 nm")
+
+
+# size whole configurations once each
+
+PHASE = re.compile(r"a sampling phase of ([0-9.]+) ns or more opens the window")
+
+
+def size_run(tmp_path_factory, name, options):
+    output = tmp_path_factory.mktemp(name) / "record.toml"
+    argv = [sys.executable, "-m", "plumb", "size", *options, "-o", str(output)]
+    start = time.monotonic()
+    done = subprocess.run(argv, cwd=ROOT, capture_output=True, text=True, timeout=600)
+    seconds = time.monotonic() - start
+    print(f"plumb size {' '.join(options)}: status {done.returncode} in {seconds:.0f} s")
+    record = tomllib.loads(output.read_text()) if output.exists() else None
+    return SimpleNamespace(code=done.returncode, out=done.stdout, err=done.stderr, path=output, record=record)
+
+
+def opening_phase(result):
+    found = PHASE.findall(result.out)
+    assert len(found) == 1, result.out
+    return float(found[0])
+
+
+@pytest.fixture(scope="module")
+def twelve(tmp_path_factory):
+    return size_run(tmp_path_factory, "twelve", ["--bits", "12"])
+
+
+@pytest.fixture(scope="module")
+def fourteen(tmp_path_factory):
+    return size_run(tmp_path_factory, "fourteen", ["--bits", "14", "--margin", "1"])
+
+
+@pytest.fixture(scope="module")
+def documents_example(tmp_path_factory):
+    return size_run(tmp_path_factory, "documents", ["--bits", "12", "--margin", "2", "--coefficient", "1",
+                                                   "--density", "2"])
+
+
+@pytest.fixture(scope="module")
+def just_over(tmp_path_factory, twelve):
+    return size_run(tmp_path_factory, "over", ["--bits", "12", "--sample-ns", f"{opening_phase(twelve) + 1:.1f}"])
+
+
+@pytest.fixture(scope="module")
+def just_under(tmp_path_factory, twelve):
+    return size_run(tmp_path_factory, "under", ["--bits", "12", "--sample-ns", f"{opening_phase(twelve) - 1:.1f}"])
+
+
+def check_partial(result, bits):
+    """The bound, the carries and the drivers ahead of an unsized sampler, in a record that the sizer wrote."""
+    assert result.code == 3, result.err
+    marks = [f"Unit capacitor, {bits} bit", "Major carries", "Bottom-plate drivers", f"D{bits - 1} ",
+             "Sampling switch", "unsized: the on-resistance needs at least"]
+    places = [result.out.find(mark) for mark in marks]
+    assert -1 not in places and places == sorted(places), list(zip(marks, places))
+    assert "holds the sampler unsized" in result.err
+
+    # keep the drivers and the two limits in the record, and the switch unsized
+    switch = result.record["switch"]
+    assert switch["sized"] is False and "fingers" not in switch
+    assert switch["window_low_um"] > min(switch["window_high_leak_um"], switch["window_high_charge_um"])
+    assert sorted(read_sizing(result.path)["drivers"]) == list(range(bits))
+    print(f"{bits} bit: at least {switch['window_low_um']:.2f} um, at most {switch['window_high_leak_um']:.2f} um "
+          f"for leakage and {switch['window_high_charge_um']:.2f} um for turn-off charge, "
+          f"opened by {switch['opening_sample_ns']:.1f} ns")
+
+
+def test_twelve_bits_print_the_bound_and_write_a_partial_record(twelve):
+    check_partial(twelve, 12)
+
+
+def test_fourteen_bits_at_margin_one_print_the_bound_and_write_a_partial_record(fourteen):
+    check_partial(fourteen, 14)
+
+    # the largest drivers miss their aim, which the report notes without stopping the record
+    assert "note: D13 settles in" in fourteen.out
+    print(next(line for line in fourteen.out.splitlines() if "note: D13" in line))
+
+
+def test_documents_margin_two_example(documents_example):
+    out = documents_example.out
+    pair = float(re.search(r"pair sigma\s+([0-9.]+) %", out).group(1))
+    cu = float(re.search(r"Cu\s+([0-9.]+) fF", out).group(1))
+    assert round(pair, 3) == 0.184 and round(cu) == 59
+    check_partial(documents_example, 12)
+    print(f"--bits 12 --margin 2 --coefficient 1 --density 2: pair sigma {pair} %, Cu {cu} fF")
+
+
+def test_opening_phase_by_hand(twelve):
+    sampler, switch = twelve.record["sampler"], twelve.record["switch"]
+
+    # scale the 160 ns of tracking by the least width over the most
+    high = min(switch["window_high_leak_um"], switch["window_high_charge_um"])
+    phase = 40 + (sampler["sample_ns"] - 40) * switch["window_low_um"] / high
+    # the record keeps 9 significant digits
+    assert switch["opening_sample_ns"] == pytest.approx(phase, rel=1e-7)
+    assert switch["opening_rate_ksps"] == pytest.approx(1e6 / (phase + 800), rel=1e-7)
+    assert opening_phase(twelve) == math.ceil(phase * 10) / 10
+    print(f"opening phase {phase:.2f} ns by hand, {opening_phase(twelve)} ns printed, {1e6 / (phase + 800):.1f} kS/s")
+
+
+def test_phase_just_over_the_opening_sizes_the_switch(twelve, just_over):
+    assert just_over.code == 0, just_over.err
+    switch = just_over.record["switch"]
+    assert switch["sized"] is True
+    assert read_switch(just_over.record, just_over.path) == (switch["fingers"], 750)
+    assert switch["width_um"] >= switch["window_low_um"]
+
+    # the least width falls with the longer tracking time, and nothing else moves
+    phase = just_over.record["sampler"]["sample_ns"]
+    assert switch["window_low_um"] == pytest.approx(twelve.record["switch"]["window_low_um"] * 160 / (phase - 40),
+                                                    rel=1e-7)
+    assert switch["window_high_charge_um"] == twelve.record["switch"]["window_high_charge_um"]
+    print(f"{phase} ns: at least {switch['window_low_um']:.3f} um, at most {switch['window_high_charge_um']:.3f} um, "
+          f"drawn {switch['fingers']} x 0.75 um")
+
+
+def test_phase_just_under_the_opening_leaves_it_unsized(just_under):
+    check_partial(just_under, 12)
+    print(f"{just_under.record['sampler']['sample_ns']} ns: still unsized")
+
+
+def test_generators_refuse_an_unsized_switch(twelve, tmp_path, capsys):
+    for command in ("sampler", "sampler-sch", "cdac10"):
+        code, error = run([command, "--record", str(twelve.path), "-o", str(tmp_path / "out")], capsys)
+        assert code == 2
+        assert "holds the sampling switch unsized" in error and "--sample-ns" in error
+        print(f"{command}: {error}")
+
+    # the unit and the drivers do not need the switch
+    assert run(["unit", "--record", str(twelve.path), "-o", str(tmp_path / "unit.tcl")], capsys) == (0, "")

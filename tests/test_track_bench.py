@@ -18,7 +18,7 @@ RECORD = ROOT / "build/records/cdac10.toml"
 VREF = 1.08
 
 # the case of VREF after 0 samples from 600 ns to 800 ns
-EARLY_NS, LATE_NS = 750, 799
+EARLY_NS, LATE_NS = 700, 750
 
 
 @pytest.fixture(scope="module")

@@ -4,7 +4,7 @@ from typing import NamedTuple
 
 from .array import CAPM_OVER_VIA, M3_OVER_CAPM, VIA3
 from .driver import (BAR_GAP, BAR_HEIGHT, NWELL_OVER_PDIFF, NWELL_SPACING, PAD_OFFSET, RAIL, STUB, TAP_GAP, TRACK,
-                     TRACK_PITCH, Mos, check_stubs)
+                     TRACK_PITCH, W_MIN_NM, Mos, check_stubs)
 from .magic import Canvas, LayoutError, snap
 
 RAILS = ("VSS", "VDD", "VREF")
@@ -343,7 +343,7 @@ DEVICES = [
 
     # bootstrap the gate, with the discharge device in its own p-well on the bottom plate
     ("MCHG", "p", "cap_top", "gate", "VREF", "cap_top", 840, 350, False),
-    ("MLIFT", "p", "gate", "pass", "cap_top", "cap_top", 840, 350, False),
+    ("MLIFT", "p", "gate", "pass", "cap_top", "cap_top", 840, 350, True),
     ("MFOLN", "n", "pass", "keep", "cap_bottom", "VSS", 420, 150, False),
     ("MFOLP", "p", "pass", "keep_b", "cap_bottom", "VREF", 420, 150, False),
     ("MPRE", "p", "pass", "keep", "VREF", "VREF", 1000, 150, False),
@@ -353,12 +353,11 @@ DEVICES = [
     # charge the bottom plate slowly from VIN, the gate about VREF above the source all the way
     ("MRAMP", "n", "VIN", "gate", "cap_bottom", "VSS", 420, 850, True),
 
-    # take back the switch's channel charge with a dummy of half its width, on as the switch turns off
-    ("MDUM", "n", "TOP", "keep_b", "TOP", "VSS", 750, 150, True),
 ]
 CAPS = [Cap("CB", 10000, 4, "cap_top", "cap_bottom"), Cap("CT", 3000, 1, "timer", "VSS"),
         Cap("CR", 5000, 1, "cap_bottom", "VSS")]
 SWITCH = ("MSW", "VIN", "gate", "TOP")
+DUMMY = ("MDUM", "TOP", "keep_b", "TOP")
 SAMPLER_PORTS = (("VIN", "ipin"), ("TOP", "iopin"), ("SAMPLE", "ipin"), ("SAMPLE_B", "ipin"), ("VREF", "iopin"),
                  ("VSS", "iopin"))
 
@@ -370,6 +369,11 @@ def sampler_design(switch_fingers, finger_nm):
     name, drain, gate, source = SWITCH
     devices += [device(f"{name}{index + 1}", "n", finger_nm, 150, gate, drain, source, "VSS", True,
                        pad_shift=SWITCH_PAD_SHIFT) for index in range(switch_fingers)]
+
+    # take back the switch's channel charge with a dummy of half its width, turned on once the switch is off
+    name, drain, gate, source = DUMMY
+    dummy_nm = max(W_MIN_NM, snap(switch_fingers * finger_nm // 2))
+    devices.append(device(name, "n", dummy_nm, 150, gate, drain, source, "VSS", True))
     return columns_of([mos for mos in devices if mos.kind == "n"], [mos for mos in devices if mos.kind == "p"]), CAPS
 
 

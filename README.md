@@ -66,18 +66,36 @@ falls under the capm minimum of 1.0 um.
 
 Every input of the bound is an option (`--bits`, `--margin`, `--dnl`, `--k`,
 `--coefficient`, `--density`, `--dw`), and `--fit` names another fit record. The command prints the unit, the
-predicted step sigma at every major carry, the unit at each budget corner, the
-sampler budgets and a table of the ten bottom-plate drivers, and writes the
-record and a `.param` view of it for testbenches. Each driver is sized for half
-of its bit's 20 ns settling limit at ss, 1.08 V and 85 C with cap high. The
+predicted step sigma at every major carry, the unit at each budget corner and a
+table of the bottom-plate drivers as each is known, then the sampler budgets and
+the sampling switch. It writes the record and a `.param` view of it for
+testbenches. Each driver is sized for half of its bit's 20 ns settling limit at
+ss, 1.08 V and 85 C with cap high. The
 sizer first takes the narrowest devices whose R.W, measured by ngspice at that
 corner, meets half the limit. It then runs each driver into its plates in a
 transient and widens it until it settles 1.5 ns ahead of 10 ns, which the
 extracted block needs for its layout. The table gives each width as asked and
 as drawn, because a width is rounded up until equal fingers of at most 4 um
 fall on the grid, and the settling time and gate delay of each driver's run. The
-sampling switch is sized from its R.W at the tracking corner against the three
-sampler budgets, and the command prints the width window that they leave.
+sampling switch is sized from its R.W at the tracking corner, with the gate at
+VIN plus the boost that the `track` bench measures on the extracted block, against
+the three sampler budgets, and the command prints the width window that they
+leave.
+
+The sampling phase is 200 ns by default, so that with the 800 ns conversion the
+converter runs at 1 MS/s. The bootstrapped gate takes the first 40 ns of the
+phase to rise, and the switch tracks for the rest. The on-resistance sets the
+least width of the switch, and a longer phase (`--sample-ns`) lowers it. The
+leakage and turn-off charge budgets set the most width, which the phase does not
+change. Large arrays leave no window at 200 ns, for example at 12 bits. In that
+case the command prints both limits and the sampling phase that just opens the
+window, with the sample rate that follows. It writes the record with
+`sized = false` in its `[switch]` table and exits with status 3, where a
+complete sizing exits with 0. The unit and driver generators take such a
+record, but the sampler and block generators refuse it.
+
+    .venv/bin/python -m plumb size --bits 12                    # prints the phase that opens the window
+    .venv/bin/python -m plumb size --bits 12 --sample-ns 500    # a longer sampling phase
 
 `plumb documents` holds the bound against the reference documents. It prints
 the table of "SAR ADC capacitor DAC: how monotonicity bounds the minimum unit
@@ -111,7 +129,11 @@ a missing code, with a DNL of -1 LSB.
 The `track`, `droop` and `stress` benches run the extracted block with its
 sampler. `track` samples 0, VREF and VREF/2, each after the other end of the
 range, and prints the largest magnitude of TOP against VIN once the gate is low.
-`droop` applies the converged code after each sample and prints the largest TOP
+It also prints the part of that error left as SAMPLE falls (`tracking_lsb`), the
+step from there to the read (`turn_off_lsb`), and the least boost of the switch
+gate above VIN as a share of VREF (`boost_share`), which the own rows
+`boost_share` and `boost_share_cold` hold to the boost that `plumb size`
+assumes. `droop` applies the converged code after each sample and prints the largest TOP
 change over the 800 ns conversion. `stress` prints the largest device voltage of
 the sampler over both SAMPLE edges with 10 ps steps. The `weights` and `settle`
 benches start from a real 200 ns sample of VREF/2.

@@ -200,11 +200,30 @@ TOP floating, and times each edge from the 50% point of the input until TOP stay
 within 0.5 LSB of its final value. The `drvsettle` bench drives the kit's MIM
 model of the two array halves without the wiring. The fault `eighth_switch` draws
 the D9 output devices at one eighth of their width and moves `msb_settle` to
-78.1 ns. By the hand figure of the sizer's 1.10 ns gate delay and 6.93 time
-constants of 317 Ohm on 2.683 pF, D9 would settle in 7.0 ns, 27% short of the
-bench, because that figure leaves out the saturation at the start of the step.
-The test of this hand figure fails its 20% and stands in `signoff/pending` as
-`plumb:settle:hand_check`, and a test of a factor of 2 stands beside it.
+78.1 ns.
+
+The hand figure of `plumb/settling.py` takes each edge in three parts. The gate
+delay is read from the block's own run. The output device then carries its
+saturation current, from an operating point of the drawn fingers at ss, into the
+extracted load until its drain reaches the knee, where that current meets the
+triode line (V = I.R). The tail is R.C from the knee to 0.5 LSB at TOP, with R
+from the `drive` bench and the 0.5 LSB carried back to the bottom plate through
+the share of the step that reaches TOP (0.487). The load is the D9 plates in
+series with the rest of TOP (4,251 fF and 4,478 fF) plus 680 fF of wiring to
+other nets, 2.860 pF, all read from the extracted netlist.
+
+| Edge | Gate delay | Saturation current | Knee | Slew | Tail | By hand | Bench |
+|---|---|---|---|---|---|---|---|
+| up (pfet) | 1.44 ns | 1.370 mA | 0.427 V | 1.36 ns | 5.33 ns | 8.13 ns | 9.56 ns |
+| down (nfet) | 1.15 ns | 0.909 mA | 0.288 V | 2.49 ns | 5.06 ns | 8.71 ns | 9.56 ns |
+
+Each edge meets its bench figure within 20% (`tests/test_settle_bench.py`), and
+`msb_ns` is 1.10 times the slower hand edge. The bench reaches the knee within
+0.3 ns of the hand figure on both edges, and the rest of the difference is in
+the tail. There the block settles with a time constant of about 1.4 ns against
+R.C of 0.9 ns, because the drivers of the other bits also have about 1 ns of R.C
+and do not hold TOP still. The earlier figure of gate delay plus 6.93 R.C gave
+7.0 ns, 27% short, because it left out the saturation at the start of the step.
 
 Note that at ff and 85 C the off pfet of the output stage leaks, so a code-low
 bottom plate of D9 sits 1.10 mV (0.85 LSB at 1.32 V, the figure `low_lsb_d9` of
@@ -276,15 +295,16 @@ sample takes 3.3 s of one ngspice thread and 0.15 s of post script.
 `cdac_sampler` is a bootstrapped nfet_01v8_lvt switch from VIN to TOP, and no
 pfet touches TOP. SAMPLE and SAMPLE_B drive a level shifter into the VREF domain.
 While SAMPLE is high the switch gate first sits at VREF, because the bootstrap's
-bottom plate is held at VSS. A timer, a long nfet discharging a 3 um MIM
-capacitor, releases the plate after about 20 ns at ss, and a 0.85 um nfet then
-charges the plate from VIN, so that the gate ramps to about VIN + VREF while TOP
-follows it. The bootstrap is four 10 um plates. When SAMPLE falls, the plate drops
-to VSS and carries the gate down to VREF. Only once the plate is low does one
-nfet, in its own p-well over deep n-well with its body on the plate, take the
-gate to VSS. So no device sees more than VREF plus a margin across any pair of
-terminals. A dummy nfet of half the switch width on TOP turns on as the switch
-turns off.
+bottom plate is held at VSS and a low-threshold pfet joins the gate to the
+bootstrap's top plate. A timer, a long nfet discharging a 3 um MIM capacitor,
+releases the plate after about 20 ns at ss, and a 0.85 um nfet then charges the
+plate from VIN, so that the gate ramps to about VIN + VREF while TOP follows it.
+The bootstrap is four 10 um plates. When SAMPLE falls, the plate drops to VSS
+and carries the gate down to VREF. Only once the plate is low does one nfet, in
+its own p-well over deep n-well with its body on the plate, take the gate to
+VSS. So no device sees more than VREF plus a margin across any pair of
+terminals. A dummy nfet of half the switch width, with its drain and source on
+TOP, turns on as the gate is taken to VSS.
 
 | Port | Layer | Description |
 |---|---|---|
@@ -295,60 +315,120 @@ turns off.
 | VSS | met1 | ground and substrate |
 
 `plumb size` measures R.W of a 0.75 um finger at ss and 1.08 V, at 85 C and -40 C,
-with the gate at VIN + 0.985 VREF over the input range, the off current per um at
+with the gate at VIN + 0.915 VREF over the input range, the off current per um at
 ff, 85 C and 1.32 V, and the turn-off charge per um at ff, cap low and VREF
-1.08 V on a 5 pF load. It prints the window that the three budgets leave and
-draws the switch in the fewest fingers that meet the resistance with 15% to
-spare. The 0.985 comes from the cell's transient before layout. The extracted
-block reaches about 0.93 with three plates.
+1.08 V on a 5 pF load. The charge deck turns off two fingers and then turns on
+their half-width dummy, as the cell does. The sizer prints the window that the
+three budgets leave and draws the switch in the fewest fingers that meet the
+resistance with 15% to spare.
+
+The boost of 0.915 VREF is measured on the extracted block. The `track` bench
+reads the switch gate as SAMPLE falls and prints the least of (gate - VIN) / VREF
+over its cases as `boost_share`. The own rows `boost_share` and
+`boost_share_cold` hold it at ss, at 85 C and -40 C, to at least the value that
+the sizer assumes, so a layout that loses boost fails them. The cell before
+layout reached 0.985. The extracted block gives 0.933 at ss and 85 C and 0.917
+at ss and -40 C, because the plates' wiring and the gates and junctions on the
+gate node share the bootstrap's charge.
 
 | Budget | Limit | Per um | Width |
 |---|---|---|---|
-| on-resistance | 2600 Ohm | 3570 Ohm um | at least 1.37 um |
+| on-resistance | 2600 Ohm | 4989 Ohm um | at least 1.92 um |
 | leakage into TOP | 2.10 nA | 0.186 nA/um | at most 11.25 um |
-| turn-off charge | 1.37 fC | 0.787 fC/um | at most 1.74 um |
+| turn-off charge with the dummy | 1.37 fC | 0.470 fC/um | at most 2.92 um |
 
-The switch is drawn as 2 x 0.75 um, 2380 Ohm by the sizer. Its gate pads stand
-3.5 um off its TOP stubs, because the first layout put them side by side over a
-rise of several um and coupled 1.6 fF from the gate to TOP. The cell passes the
-kit's DRC, LVS and pex "c" alone and inside the block, and measures 1,996 um².
+The switch is drawn as 3 x 0.75 um, 2217 Ohm by the sizer. Without the dummy in
+the charge deck the switch injects 0.740 fC/um, the most width is 1.85 um, and
+the window is empty at the measured boost. Its gate pads stand 3.5 um off its
+TOP stubs, because the first layout put them side by side over a rise of several
+um and coupled 1.6 fF from the gate to TOP. The cell passes the kit's DRC, LVS
+and pex "c" alone and inside the block, and measures 2,166 um².
 
-| Row | tt | ss | ff | Limit |
+The `track` bench reads TOP as SAMPLE falls and again 50 ns later, once the gate
+is low. It prints the largest magnitude of the whole error (`error_lsb`), of the
+part left as SAMPLE falls (`tracking_lsb`) and of the step from there to the
+second read (`turn_off_lsb`), and each of them signed for every case. The
+figures below come from `signoff sim signoff/cdac10.toml track stress droop` on
+the built block of this release.
+
+| Row | tt | ss | ff | ss at -40 C | Limit |
+|---|---|---|---|---|---|
+| `track`, `track_cold` | 0.237 LSB | 0.209 LSB | 0.286 LSB | 0.186 LSB | 0.5 LSB |
+| part left as SAMPLE falls | 0.0000 LSB | 0.016 LSB | 0.0000 LSB | 0.009 LSB | |
+| turn-off step | -0.237 LSB | -0.193 LSB | -0.286 LSB | -0.178 LSB | |
+| `track_vref_high` (VDD 1.08 V, VREF 1.32 V) | 0.240 LSB | 0.200 LSB | 0.286 LSB | | 0.5 LSB |
+| `track_vref_low` (VDD 1.32 V, VREF 1.08 V) | 0.234 LSB | 0.209 LSB | 0.277 LSB | | 0.5 LSB |
+| `boost_share`, `boost_share_cold` | | 0.933 | | 0.917 | at least 0.915 |
+| `stress_worst` at 1.32 V | 1.540 V | 1.536 V | 1.553 V | | 1.8 V |
+| `stress_worst_cold`, ss at -40 C and 1.32 V | | | | 1.603 V | 1.8 V |
+
+The turn-off step holds every row. It is largest at VIN = VREF, where the gate
+falls from about 2 VREF to VREF as the plate drops and the switch turns off
+quickly. The part left as SAMPLE falls is under 0.02 LSB at every corner, so a
+wider switch would buy nothing there and add turn-off charge.
+
+### Attempts at ss, -40 C and 1.08 V
+
+The crossings of release 0.2 measured 15.5 LSB of tracking error at ss, -40 C and
+1.08 V, which is now the locked row `track_cold`. There the pfet that joins the
+gate to the bootstrap's top plate was a regular-threshold device with its
+threshold close to VREF. The gate stayed near VSS for the first 20 ns and
+reached VIN + VREF only about 110 ns into the phase, so TOP was still falling
+when SAMPLE fell (19.0 LSB high in the case of VREF/2 after VREF). The first
+four attempts edited the sampler's devices in the extracted netlist of the
+block and ran the `track` deck (without `signoff`). The last was drawn, built
+and extracted. Figures are `error_lsb` in LSB.
+
+| Attempt | tt | ss | ff | ss at -40 C | Worst stress, ss at -40 C |
+|---|---|---|---|---|---|
+| release 0.2, 2 x 0.75 um switch | 0.232 | 0.482 | 0.287 | 15.47 | 1.786 V |
+| 1. low-threshold joining pfet, 0.84 um | 0.232 | 0.476 | | 0.314 | |
+| 2. the same at 2 um | 0.231 | 0.492 | 0.286 | 0.324 | |
+| 3. attempt 2 with a third finger, 0.75 um dummy | 0.298 | 0.253 | 0.371 | 0.231 | |
+| 4. attempt 1 with a third finger, 1.125 um dummy | 0.272 | 0.231 | 0.337 | 0.210 | 1.611 V |
+| 5. attempt 4 drawn, built and extracted (kept) | 0.237 | 0.209 | 0.286 | 0.186 | 1.603 V |
+
+Attempt 1 cured the cold corner, and the gate now reaches 0.9 VREF 9.4 ns after
+SAMPLE rises at -40 C (6.8 ns at 85 C). The wider pfet of attempt 2 added
+capacitance to the gate node and cost boost. At ss and 85 C two fingers still
+left 0.33 LSB when SAMPLE fell, which a third finger removes. The wider switch
+also needs less overdrive to follow the ramp, so the worst device voltage at
+ss, -40 C and 1.32 V fell from 1.786 V to 1.603 V.
+
+### The dummy switch
+
+The dummy's gate is the sampler's `keep_b`, which rises once the bootstrap's
+plate is low. At tt with VIN = VREF/2, SAMPLE falls at 1100.15 ns, `keep_b`
+passes 0.9 V at 1103.7 ns, and the switch gate, held at VREF by the dropped
+plate until then, falls through 0.1 V at 1105.4 ns. So the dummy turns on about
+1 ns before the last fall of the switch gate, while the switch still conducts
+weakly, and part of its channel charge comes from VIN. Its gate swings only to
+VREF, so near VIN = VREF it forms almost no channel and takes back only its
+overlap charge. The dummy is kept at half the switch width. Removed from the
+extracted netlist of attempt 5, the turn-off step grows in every case.
+
+| Turn-off step | With the dummy, ff | Without, ff | With, ss at -40 C | Without, ss at -40 C |
 |---|---|---|---|---|
-| `track` | 0.23 LSB | 0.48 LSB | 0.29 LSB | 0.5 LSB |
-| `track_vref_high` (VDD 1.08 V, VREF 1.32 V) | 0.24 LSB | 0.19 LSB | 0.29 LSB | 0.5 LSB |
-| `track_vref_low` (VDD 1.32 V, VREF 1.08 V) | 0.23 LSB | 0.48 LSB | 0.28 LSB | 0.5 LSB |
-| `stress_worst` at 1.32 V | 1.66 V | 1.69 V | 1.67 V | 1.8 V |
-| `stress_worst_cold`, ss at -40 C and 1.32 V | | 1.79 V | | 1.8 V |
+| VIN = 0 after VREF | -0.109 LSB | -0.250 LSB | -0.090 LSB | -0.143 LSB |
+| VIN = VREF after 0 | -0.286 LSB | -0.384 LSB | -0.178 LSB | -0.239 LSB |
+| VIN = VREF/2 | -0.179 LSB | -0.295 LSB | -0.112 LSB | -0.180 LSB |
+| `error_lsb` at tt and ss | 0.237 and 0.209 LSB | 0.314 and 0.270 LSB | | |
 
-The margins are thin. At ss, 85 C and 1.08 V the switch is still settling when
-SAMPLE falls, and at ss, -40 C and 1.32 V the gate's ramp reaches 1.79 V from gate
-to source at the start of the boost. A faster ramp helps the first and hurts the
-second. The tracking error was 0.44, 1.19 and 0.54 LSB in the first layout, and
-the attempts that brought it under the limit are listed below.
+The dummy takes back 56% of the turn-off step at VIN = 0 and 25% at VIN = VREF
+at ff. The release 0.2 review saw no change at ss, because the row there was
+set by the tracking error, which the dummy does not touch.
 
-| Attempt | tt | ss | ff | Worst stress |
-|---|---|---|---|---|
-| first layout, two bootstrap plates | 0.43 | 8.32 | 0.53 | |
-| three plates, TOP beside VIN and VREF | 0.45 | 2.94 | 0.56 | |
-| faster timer and ramp, half-width dummy | 0.44 | 1.19 | 0.54 | 1.61 V |
-| TOP on the highest track (undone) | 0.83 | 1.64 | 1.01 | |
-| gate pads 3.5 um off the TOP stubs | 0.23 | 1.06 | 0.28 | |
-| 4 um timer cap, 1 um ramp | 0.23 | 0.70 | 0.28 | |
-| 3 um timer cap, 0.7 um ramp | 0.23 | 0.55 | 0.28 | 1.82 V (missed) |
-| four plates, 0.85 um ramp (kept) | 0.23 | 0.48 | 0.29 | 1.79 V |
-
-The droop row holds with margin. By hand, the off current of the two fingers at
-ff and 85 C gives 0.0153 LSB over 800 ns on the array, against 0.0160 LSB in the
-bench (the run that added the sampler). The sampler adds about 8 fF to TOP, which
-moved the nominal mid step from -0.0477 to -0.0495 LSB and the span from 991.48
-to 990.29 LSB at tt.
+The droop row holds with margin. By hand, the off current of the three fingers
+at ff and 85 C, 0.201 nA, gives 0.0229 LSB over 800 ns on 5.44 pF, against
+0.0239 LSB in the bench (`tests/test_droop_bench.py`). The sampler adds about
+8 fF to TOP, which moved the nominal mid step from -0.0477 to -0.0495 LSB and the
+span from 991.48 to 990.29 LSB at tt in the run that added it.
 
 ## Area
 
 The stretch row asks for 15,000 um² for the whole block. The block measures
 26,419 um² with the sampler, and the array alone 14,752 um² with its buses. The
-cells alone add up to 18,199 um² (the array, 1,451 um² of drivers and the 1,996
+cells alone add up to 18,369 um² (the array, 1,451 um² of drivers and the 2,166
 um² sampler), and even at the least pitch that separate plates allow the array
 would keep about 13,600 um² with its buses, so the figure cannot be met with
 separate bottom plates at this unit. One attempt moved the drivers from 1 um to

@@ -17,23 +17,23 @@ Every figure comes from one run of `signoff sim signoff/crossings.toml settle tr
 
 | Row | Corner | Figure | Limit | Verdict |
 |---|---|---|---|---|
-| msb_settle | ss_cold | 9.485 ns | at most 20 ns | met |
+| msb_settle | ss_cold | 9.438 ns | at most 20 ns | met |
 | msb_settle | ff_hot_low | 5.599 ns | at most 20 ns | met |
 | msb_settle | ss_low_passives | 7.469 ns | at most 20 ns | met |
 | msb_settle | ff_high_passives | 4.413 ns | at most 20 ns | met |
-| track | ss_cold | 15.51 LSB | at most 0.5 LSB | missed |
-| track | ff_hot_low | 0.2895 LSB | at most 0.5 LSB | met |
-| track | ss_low_passives | 0.2912 LSB | at most 0.5 LSB | met |
-| track | ff_high_passives | 0.1957 LSB | at most 0.5 LSB | met |
-| droop | ss_cold | 0.07724 LSB | at most 0.25 LSB | met |
-| droop | ff_hot_low | 0.01607 LSB | at most 0.25 LSB | met |
-| droop | ss_low_passives | 0.01645 LSB | at most 0.25 LSB | met |
-| droop | ff_high_passives | 0.007313 LSB | at most 0.25 LSB | met |
-| stress_worst | ss_cold vdd=1.32 | 1.786 V | at most 1.8 V | met |
-| stress_worst | ff_hot_low vdd=1.32 | 1.55 V | at most 1.8 V | met |
-| stress_worst | ss_low_passives vdd=1.32 | 1.581 V | at most 1.8 V | met |
-| stress_worst | ff_high_passives vdd=1.32 | 1.785 V | at most 1.8 V | met |
-| dnl_low | ff_hot, worst of 40 samples | -0.2627 LSB | at least -0.5 LSB | met |
-| dnl_high | ff_hot, worst of 40 samples | 0.1963 LSB | at most 0.5 LSB | met |
+| track | ss_cold | 0.1864 LSB | at most 0.5 LSB | met |
+| track | ff_hot_low | 0.2954 LSB | at most 0.5 LSB | met |
+| track | ss_low_passives | 0.2822 LSB | at most 0.5 LSB | met |
+| track | ff_high_passives | 0.1993 LSB | at most 0.5 LSB | met |
+| droop | ss_cold | 0.05161 LSB | at most 0.25 LSB | met |
+| droop | ff_hot_low | 0.02444 LSB | at most 0.25 LSB | met |
+| droop | ss_low_passives | 0.01672 LSB | at most 0.25 LSB | met |
+| droop | ff_high_passives | 0.008121 LSB | at most 0.25 LSB | met |
+| stress_worst | ss_cold vdd=1.32 | 1.603 V | at most 1.8 V | met |
+| stress_worst | ff_hot_low vdd=1.32 | 1.502 V | at most 1.8 V | met |
+| stress_worst | ss_low_passives vdd=1.32 | 1.532 V | at most 1.8 V | met |
+| stress_worst | ff_high_passives vdd=1.32 | 1.59 V | at most 1.8 V | met |
+| dnl_low | ff_hot, worst of 40 samples | -0.2051 LSB | at least -0.5 LSB | met |
+| dnl_high | ff_hot, worst of 40 samples | 0.09083 LSB | at most 0.5 LSB | met |
 
-The crossings that miss stand in `signoff/pending`: track at ss_cold.
+Every crossing meets its limit.
