@@ -20,10 +20,10 @@ Severity is high where the block would miss its specification or where sign-off
 could not notice a fault, medium where a figure would be measured wrongly, and
 low where only a stretch figure or a report is affected.
 
-The figures below name the run that made them. "The full run" is ``make
-signoff`` (``signoff run signoff/cdac10.toml``) on the commit that added this
-table, and "the sizing run" is ``plumb size`` with no arguments, which wrote
-``records/cdac10.toml``.
+The figures below name the run that made them. "The full run" is ``bash
+.ci/run`` on a clean clone of commit 25ae776, which ends in ``signoff run
+signoff/cdac10.toml``, and "the sizing run" is ``plumb size`` with no arguments,
+which wrote ``records/cdac10.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -124,11 +124,11 @@ table, and "the sizing run" is ``plumb size`` with no arguments, which wrote
        budget corner and sets every budget there. The sizing run on the fitted
        coefficient gives Cu of 6.372 fF at tt, 7.882 fF at ss with cap high
        and 5.084 fF at ff with cap low (1.635 um side). The D9 limit is then
-       1430 Ohm on 2.018 pF, and the driver is sized for 715 Ohm. The sampler
-       budgets are a switch under 2600 Ohm, 2.10 nA into TOP and 1.37 fC at
-       turn-off. In the full run the D9 driver measures 715 Ohm down and
-       714 Ohm up at ss, and no driver passes half of its own limit
-       (``driver_budget`` 0.50).
+       1075 Ohm on 2.683 pF with its wiring, and the driver is widened until it
+       settles in 8.5 ns in its own transient. The sampler budgets are a switch
+       under 2600 Ohm, 2.10 nA into TOP and 1.37 fC at turn-off. In the full
+       run the D9 driver measures 317 Ohm down and 312 Ohm up at ss, and no
+       driver passes 0.31 of its own limit (``driver_budget``).
      - ``tests/test_sizing.py`` (each budget and each corner's unit against a
        hand value); own rows ``msb_pull_down``, ``msb_pull_up``,
        ``driver_budget``, ``sizer_low`` and ``sizer_high``.
@@ -154,7 +154,8 @@ table, and "the sizing run" is ``plumb size`` with no arguments, which wrote
        36 x 36 field is 13,746 um² at a pitch of 3.115 um by 3.405 um, against
        12,575 um² at 3.115 um both ways, and the drawn ``cdac10_array`` with its
        buses is 14,752 um² in the full run. The block ``cdac10`` with the
-       drivers in one row under the array measures 20,077 um² in the full run.
+       drivers in one row under the array and the sampler above it measures
+       26,419 um² in the full run.
      - ``tests/test_array.py::test_pitch_follows_the_capm_rules``; stretch row
        ``area``, printed as missed in every run; pending ``plumb:stretch:area``.
    * - R11
@@ -170,7 +171,7 @@ table, and "the sizing run" is ``plumb size`` with no arguments, which wrote
      - ``tests/test_posts.py::test_weights_drift_cancels_in_the_bits``;
        ``tests/test_weights_bench.py``; locked rows ``dnl_low``, ``dnl_high``,
        ``inl_low``, ``inl_high``, ``carry_sign`` and ``mid_sigma`` (mid-step
-       sigma 0.075 LSB at tt in the full run).
+       sigma 0.060 LSB at tt in the full run).
    * - R12
      - A slow driver would be clipped, not measured (45 to 55 ns under the
        fault eighth_switch).

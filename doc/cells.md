@@ -8,7 +8,7 @@ rows for area and energy are missed and stand in `signoff/pending`.
 Every cell is written by Plumb at the sizes of the sizing record that `plumb size`
 writes, built from source by `make cells`, and judged after extraction by
 `signoff run signoff/cdac10.toml`. Unless a figure names another run, it comes from
-`bash .ci/run` on a clean clone of commit 1527281, as printed in
+`bash .ci/run` on a clean clone of commit 25ae776, as printed in
 `build/signoff/cdac10/spec/table.md`. Run it again to see the figures of your checkout.
 
 ## Unit capacitor
@@ -231,8 +231,8 @@ the split bench) above VSS, and D9 and D0 together draw 3.8 uA from VREF (the
 figure `vref_pair_ua`). D0 sits at 0.74 mV. The difference of 0.35 mV moves the
 weight of D9 against the rest, by arithmetic about 0.14 LSB on the mid-code step
 if D1 to D8 sit as D0 does. The weights bench at ff runs at -40 C, where the
-leakage is small, so this effect will appear only in the crossings study, which
-stands in `signoff/pending`.
+leakage is small. `make crossings` runs 40 weights samples at ff, 85 C and
+1.32 V, and they give a DNL from -0.205 to 0.091 LSB (`doc/crossings.md`).
 
 ## Block
 
@@ -263,11 +263,11 @@ carried up the left edge, and its VREF rail by a met4 rise from the left end of
 the VREF strap.
 
 The block passes the kit's DRC, LVS and pex "c" in the full run, and `make
-check-layout` passes on the array inside it. The extracted block has 221.6 fF
-from TOP to VSS. In the `weights` runs TOP moves over 990.3 LSB of VREF/1024 from
-code 0 to code 1023 at tt, 996.0 at ss and 983.0 at ff (the means of 40 samples
-with the sampler), so the converter reaches VREF/2 for an input within VREF/2
-plus or minus 0.480 VREF at every corner.
+check-layout` passes on the array inside it. The extracted block has 224.1 fF
+of wiring from TOP to VSS beside the terminating unit. In the `weights` runs TOP
+moves over 989.9 LSB of VREF/1024 from code 0 to code 1023 at tt, 995.7 at ss and
+982.6 at ff (the means of 40 samples), so the converter reaches VREF/2 for an
+input within VREF/2 plus or minus 0.480 VREF at every corner.
 
 The rows of the `weights` bench hold 40 samples at each corner. The figures
 below are the extremes over the samples of the full run with the sampler, and
@@ -275,19 +275,22 @@ the mid step is the DNL of the carry into 512.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| DNL, least and greatest | -0.263 / 0.209 LSB | -0.249 / 0.194 LSB | -0.278 / 0.225 LSB | -0.5 to 0.5 LSB |
-| INL, least and greatest | -0.169 / 0.161 LSB | -0.158 / 0.149 LSB | -0.184 / 0.173 LSB | -1 to 1 LSB |
+| DNL, least and greatest | -0.161 / 0.102 LSB | -0.159 / 0.094 LSB | -0.158 / 0.114 LSB | -0.5 to 0.5 LSB |
+| INL, least and greatest | -0.118 / 0.107 LSB | -0.114 / 0.104 LSB | -0.129 / 0.117 LSB | -1 to 1 LSB |
 | carry steps of wrong sign | 0 | 0 | 0 | 0 |
-| least carry step | 0.720 LSB | 0.739 LSB | 0.698 LSB | |
-| mid step, mean and sigma | -0.063, 0.075 LSB | -0.053, 0.073 LSB | -0.075, 0.079 LSB | sigma 0.0556 to 0.125 LSB at tt |
-| span | 990.3 | 996.0 | 983.0 | |
+| least carry step | 0.832 LSB | 0.834 LSB | 0.820 LSB | |
+| mid step, mean and sigma | -0.053, 0.060 LSB | -0.043, 0.057 LSB | -0.065, 0.062 LSB | sigma 0.0556 to 0.125 LSB at tt |
+| span | 989.9 | 995.7 | 982.6 | |
 
 Without mismatch at tt the mid step is -0.048 LSB by charge sharing and -0.050
 LSB from the AC capacitances of the array (`tests/test_weights_bench.py`). The
 seeds draw each device's mismatch in netlist order, so a change of the drivers'
-fingers moves the draws of the array: the mid-step sigma at tt was 0.079 LSB
-before the drivers were widened, 0.066 LSB after, and 0.075 LSB with the final
-sampler, each within the band around the predicted 0.078 LSB. `plumb agree` prints every carry of the run. One
+fingers moves the draws of the array. The mid-step sigma at tt was 0.079 LSB
+before the drivers were widened, 0.066 LSB after, 0.075 LSB with the sampler of
+release 0.2, and 0.060 LSB with the third switch finger. Each lies within the
+band around the predicted 0.078 LSB, the last 7% above its lower edge, about two
+standard errors of a 40-sample sigma below the prediction. `plumb agree` prints
+every carry of the run, with ratios from 0.76 to 1.15 in this run. One
 sample takes 3.3 s of one ngspice thread and 0.15 s of post script.
 
 ## Sampler
@@ -347,9 +350,7 @@ and pex "c" alone and inside the block, and measures 2,166 um².
 The `track` bench reads TOP as SAMPLE falls and again 50 ns later, once the gate
 is low. It prints the largest magnitude of the whole error (`error_lsb`), of the
 part left as SAMPLE falls (`tracking_lsb`) and of the step from there to the
-second read (`turn_off_lsb`), and each of them signed for every case. The
-figures below come from `signoff sim signoff/cdac10.toml track stress droop` on
-the built block of this release.
+second read (`turn_off_lsb`), and each of them signed for every case.
 
 | Row | tt | ss | ff | ss at -40 C | Limit |
 |---|---|---|---|---|---|
