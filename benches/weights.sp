@@ -45,6 +45,9 @@ ve0 e0 0 pulse(0 {vdd} {carries} {edge} {edge} {step - edge} {2 * step})
 .option reltol = 1e-4 vntol = 1e-9 abstol = 1e-14
 
 .control
+
+* keep only the two nets that are read, which saves memory on a large array
+save top vref
 tran 1n 5.83u 0 20n
 
 * read the top plate 105 ns after every edge on a 1 ns grid, from the end of the sample

@@ -16,8 +16,8 @@ import pytest
 from plumb.cli import main
 from plumb.layout.driver import drawable_width
 from plumb.records import RecordError, read_sizing, read_switch
-from plumb.switches import (Driver, SizeError, driver_limits, measure_rw, measure_unit, sampler_budgets,
-                            switch_window, tracking_time)
+from plumb.switches import (BIT_NS, LAYOUT_NS, SETTLE_SHARE, Driver, SizeError, driver_limits, measure_rw,
+                            measure_unit, sampler_budgets, switch_window, tracking_time)
 
 ROOT = Path(__file__).parent.parent
 RECORD = ROOT / "records" / "cdac10.toml"
@@ -384,9 +384,12 @@ def test_twelve_bits_print_the_bound_and_write_a_partial_record(twelve):
 def test_fourteen_bits_at_margin_one_print_the_bound_and_write_a_partial_record(fourteen):
     check_partial(fourteen, 14)
 
-    # the largest drivers miss their aim, which the report notes without stopping the record
-    assert "note: D13 settles in" in fourteen.out
-    print(next(line for line in fourteen.out.splitlines() if "note: D13" in line))
+    # the largest drivers, tapered through buffer stages, settle within their aim
+    aim = BIT_NS * SETTLE_SHARE - LAYOUT_NS
+    settle = {row["bit"]: row["settle_ns"] for row in fourteen.record["driver"]}
+    assert "note: D" not in fourteen.out
+    assert 0 < settle[13] <= aim and 0 < settle[12] <= aim
+    print(f"14 bit: D13 settles in {settle[13]} ns and D12 in {settle[12]} ns, against the {aim:g} ns aim")
 
 
 def test_documents_margin_two_example(documents_example):

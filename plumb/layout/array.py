@@ -3,6 +3,7 @@
 from collections import Counter
 
 from .magic import GRID_NM, Canvas, LayoutError, to_nm
+from .unit import top_contact
 
 # capm rules of the kit, in nm
 M3_OVER_CAPM = 140
@@ -37,6 +38,10 @@ SPINE = 300
 METAL4_SPACE = 300
 RING = 2
 MAX_NETS = 4
+
+# Met4 wider than 3 um keeps 0.4 um from other met4 (met4.5b), which a top plate is from a side of 3.005 um.
+WIDE_METAL = 3000
+METAL4_WIDE_SPACE = 400
 
 
 def spread(names):
@@ -169,11 +174,12 @@ def array_canvas(side_um, bits, cell="cdac10_array"):
     columns = column_nets(grid, width)
     canvas = Canvas(cell)
     rows_top = shape.lattice - 1
+    contact = top_contact(side)
 
     def plates(x, y):
         canvas.paint("metal3", x - M3_OVER_CAPM, y - M3_OVER_CAPM, x + side + M3_OVER_CAPM, y + side + M3_OVER_CAPM)
         canvas.paint("mimcap", x, y, x + side, y + side)
-        canvas.paint("mimcc", x + CAPM_OVER_VIA, y + CAPM_OVER_VIA, x + side - CAPM_OVER_VIA, y + side - CAPM_OVER_VIA)
+        canvas.paint("mimcc", x + contact[0], y + contact[0], x + contact[1], y + contact[1])
         canvas.paint("metal4", x, y, x + side, y + side)
 
     def tab(centre, y):
@@ -273,7 +279,7 @@ def array_canvas(side_um, bits, cell="cdac10_array"):
     # join the dummy top plates into one VSS mesh, clear of every TOP spine
     outer_left = shape.gap_x(0) - SPINE // 2
     outer_right = shape.gap_x(shape.lattice) + SPINE // 2
-    keep = SPINE // 2 + METAL4_SPACE
+    keep = SPINE // 2 + (METAL4_WIDE_SPACE if side > WIDE_METAL else METAL4_SPACE)
     for j in range(shape.lattice):
         y = shape.origin(0, j)[1] + middle
         if RING <= j < RING + width:

@@ -13,6 +13,24 @@ FINGER_MAX_NM = 50000
 FINGER_LIMIT_UM = 4.0
 BUFFER_RATIO = 4
 
+# A device that would take more fingers than this at the finger limit is drawn in fingers of
+# twice the limit, and so on up to 50 um, so that the drivers of a very large array stay within a
+# few thousand devices. Above the limit every finger is drawn at its step's full width, which keeps
+# the finger widths that the sizer measures to a few.
+FINGER_COUNT = 16
+
+# Every diffusion must lie within 15 um of a tap (LU.2 and LU.3). A device of longer fingers than
+# TAP_REACH_NM is too far from the rail's tap, so it is drawn in groups of fingers no wider than
+# GROUP_SPAN_NM with a tap column on each side of every group.
+TAP_REACH_NM = 14000
+GROUP_SPAN_NM = 28000
+TAP_COLUMN = 410
+TAP_SPACE = 270
+
+# The shifter's latch drives at most this much buffer gate, n and p together. A wider buffer is
+# driven through more stages of the same ratio.
+LATCH_LOAD_NM = 16000
+
 END_SD = 270
 MID_SD = 280
 CONTACT = 170
@@ -33,8 +51,6 @@ NWELL_OVER_PDIFF = 180
 NWELL_SPACING = 1270
 MET2_SPACING = 140
 
-NETS = ("D", "DN", "A", "B", "G", "BOT")
-
 
 class Mos:
     """One lvt device of nf equal fingers, gates vertical.
@@ -52,27 +68,55 @@ class Mos:
         self.pad_shift = pad_shift
         self.lvt = lvt
         self.source_track = source_track
+        if source_track and w > TAP_REACH_NM:
+            raise LayoutError(f"{name} takes its source to a track, so its finger cannot pass "
+                              f"{TAP_REACH_NM / 1000:g} um, where it needs taps of its own")
+        self.groups = finger_groups(nf, l) if self.tapped else [nf]
+
+    @property
+    def tapped(self):
+        return self.w > TAP_REACH_NM
 
     @property
     def width(self):
-        return 2 * END_SD + self.nf * self.l + (self.nf - 1) * MID_SD
+        spans = sum(group_span(count, self.l) for count in self.groups)
+        if not self.tapped:
+            return spans
+        return spans + (len(self.groups) + 1) * TAP_COLUMN + 2 * len(self.groups) * TAP_SPACE
+
+    def starts(self, x0):
+        """Left edges of the groups' diffusions and of the tap columns."""
+        if not self.tapped:
+            return [x0], []
+        groups, taps = [], [x0]
+        x = x0 + TAP_COLUMN + TAP_SPACE
+        for count in self.groups:
+            groups.append(x)
+            x += group_span(count, self.l) + TAP_SPACE
+            taps.append(x)
+            x += TAP_COLUMN + TAP_SPACE
+        return groups, taps
 
     def columns(self, x0):
-        """Centres of the source and drain contact columns, left to right."""
-        centres = [x0 + END_SD - CONTACT_TO_GATE - CONTACT // 2]
-        x = x0 + END_SD
-        for _ in range(self.nf - 1):
-            x += self.l
-            centres.append(x + MID_SD // 2)
-            x += MID_SD
-        centres.append(x + self.l + CONTACT_TO_GATE + CONTACT // 2)
-        return centres
+        """Centres of the source and drain contact columns, left to right, and whether each is a drain."""
+        centres, drains = [], []
+        for gx, count in zip(self.starts(x0)[0], self.groups):
+            centres.append(gx + END_SD - CONTACT_TO_GATE - CONTACT // 2)
+            x = gx + END_SD
+            for _ in range(count - 1):
+                x += self.l
+                centres.append(x + MID_SD // 2)
+                x += MID_SD
+            centres.append(x + self.l + CONTACT_TO_GATE + CONTACT // 2)
+            drains += [index % 2 == 1 for index in range(count + 1)]
+        return centres, drains
 
     def gate_x(self, x0):
-        x = x0 + END_SD
-        for _ in range(self.nf):
-            yield x
-            x += self.l + MID_SD
+        for gx, count in zip(self.starts(x0)[0], self.groups):
+            x = gx + END_SD
+            for _ in range(count):
+                yield x
+                x += self.l + MID_SD
 
     def pad_x(self, x0):
         return x0 - PAD_OFFSET - self.pad_shift
@@ -98,7 +142,9 @@ class Mos:
             return canvas.paint(layer, xa, y0 + w - yb, xb, y0 + w - ya)
 
         # diffusion and gates
-        box(diff, x0, 0, x0 + self.width, w)
+        groups, taps = self.starts(x0)
+        for gx, count in zip(groups, self.groups):
+            box(diff, gx, 0, gx + group_span(count, self.l), w)
         gates = list(self.gate_x(x0))
         for gx in gates:
             box(fet, gx, 0, gx + self.l, w)
@@ -117,16 +163,26 @@ class Mos:
         pad = box("metal2", px - 75, w + 135, px + 245, w + 455)
 
         # source and drain columns
-        columns = self.columns(x0)
-        drains = columns[1::2]
-        for index, cx in enumerate(columns):
+        columns, is_drain = self.columns(x0)
+        drains = [cx for cx, drain in zip(columns, is_drain) if drain]
+        for cx, drain in zip(columns, is_drain):
             box(contact, cx - 85, CONTACT_INSET_Y, cx + 85, w - CONTACT_INSET_Y)
             box("locali", cx - 85, CONTACT_INSET_Y - 80, cx + 85, w - CONTACT_INSET_Y + 80)
             box("mcon", cx - 85, CONTACT_INSET_Y, cx + 85, w - CONTACT_INSET_Y)
-            if index % 2:
+            if drain:
                 box("metal1", cx - 160, 0, cx + 160, w)
             elif not self.source_track:
                 box("metal1", cx - 115, -TAP_GAP - 100, cx + 115, w)
+
+        # tap columns beside the groups, tied to the rail like the sources
+        tap, cut = ("psubdiff", "psc") if self.kind == "n" else ("nsubdiff", "nsc")
+        for tx in taps:
+            cx = tx + TAP_COLUMN // 2
+            box(tap, tx, 0, tx + TAP_COLUMN, w)
+            box(cut, cx - 85, CONTACT_INSET_Y, cx + 85, w - CONTACT_INSET_Y)
+            box("locali", cx - 85, CONTACT_INSET_Y - 80, cx + 85, w - CONTACT_INSET_Y + 80)
+            box("mcon", cx - 85, CONTACT_INSET_Y, cx + 85, w - CONTACT_INSET_Y)
+            box("metal1", cx - 115, -TAP_GAP - 100, cx + 115, w)
 
         # take a source off its rail over the gate bar, jogged away from the drain stub
         source_pad = None
@@ -147,9 +203,29 @@ class Mos:
         return pad, strap, drains[-1], source_pad
 
 
+def group_span(count, l):
+    """Width of the diffusion of count fingers of gate length l, nm."""
+    return 2 * END_SD + count * l + (count - 1) * MID_SD
+
+
+def finger_groups(nf, l):
+    """Finger counts of the fewest groups no wider than GROUP_SPAN_NM, as equal as they come."""
+    most = max(1, (GROUP_SPAN_NM - 2 * END_SD + MID_SD) // (l + MID_SD))
+    count = math.ceil(nf / most)
+    return [nf // count + (1 if index < nf % count else 0) for index in range(count)]
+
+
+def finger_step(width_nm, finger_max_nm):
+    """The finger limit of a device, doubled up to 50 um while the device would take more than FINGER_COUNT fingers."""
+    step = finger_max_nm
+    while math.ceil(width_nm / step) > FINGER_COUNT and step < FINGER_MAX_NM:
+        step = min(2 * step, FINGER_MAX_NM)
+    return step
+
+
 def exact_split(width_nm, finger_max_nm):
     """Equal fingers on the grid that make up the width exactly, the fewest that the limit allows."""
-    least = max(1, math.ceil(width_nm / finger_max_nm))
+    least = max(1, math.ceil(width_nm / finger_step(width_nm, finger_max_nm)))
     for count in range(least, 2 * least + 1):
         finger = width_nm // count
         if width_nm % count == 0 and finger % GRID_NM == 0 and finger >= W_MIN_NM:
@@ -176,8 +252,9 @@ def drawable_width(asked_um, finger_max_um=FINGER_LIMIT_UM):
     """The asked width rounded up so that the fewest fingers under the limit split it on the grid."""
     finger_max = to_nm(finger_max_um, "finger limit")
     asked = max(W_MIN_NM, math.ceil(float(asked_um) * 1000 / GRID_NM - 1e-9) * GRID_NM)
-    count = max(1, math.ceil(asked / finger_max))
-    finger = math.ceil(asked / count / GRID_NM) * GRID_NM
+    step = finger_step(asked, finger_max)
+    count = max(1, math.ceil(asked / step))
+    finger = math.ceil(asked / count / GRID_NM) * GRID_NM if step == finger_max else step
     return Shape(finger * count / 1000, finger / 1000, count)
 
 
@@ -198,10 +275,19 @@ def driver_devices(wn_um, wp_um, finger_max_um=FINGER_LIMIT_UM, lp_um=0.35):
         raise LayoutError(f"pfet length {lp_um} um is under 0.35 um")
     fn, nfn = fingers(wn, finger_max, "output nfet width")
     fp, nfp = fingers(wp, finger_max, "output pfet width")
-    buffer_n = to_nm(drawable_width(wn / BUFFER_RATIO / 1000, finger_max_um).width_um, "buffer nfet width")
-    buffer_p = to_nm(drawable_width(wp / BUFFER_RATIO / 1000, finger_max_um).width_um, "buffer pfet width")
-    bn, nbn = fingers(buffer_n, finger_max, "buffer nfet width")
-    bp, nbp = fingers(buffer_p, finger_max, "buffer pfet width")
+
+    # Take an even count of buffer stages from the latch's other side, so that a 1 still drives VREF.
+    stages = buffer_stages(wn, wp, finger_max_um)
+    buffers = []
+    net = "B" if len(stages) % 2 else "A"
+    for index, (stage_n, stage_p) in enumerate(stages, start=1):
+        last = index == len(stages)
+        name, out = ("B", "G") if last else (f"T{index}", f"T{index}")
+        bn, nbn = fingers(stage_n, finger_max, "buffer nfet width")
+        bp, nbp = fingers(stage_p, finger_max, "buffer pfet width")
+        buffers.append((Mos(f"MN{name}", "n", bn, NFET_L_NM, nbn, net, out, "VSS"),
+                        Mos(f"MP{name}", "p", bp, lp, nbp, net, out, "VREF")))
+        net = out
     return [
         # input inverter, VDD domain
         (Mos("MNI", "n", 420, NFET_L_NM, 1, "D", "DN", "VSS"),
@@ -211,17 +297,37 @@ def driver_devices(wn_um, wp_um, finger_max_um=FINGER_LIMIT_UM, lp_um=0.35):
          Mos("MP1", "p", 840, lp, 1, "B", "A", "VREF", pad_shift=700)),
         (Mos("MN2", "n", 1000, NFET_L_NM, 1, "DN", "B", "VSS"),
          Mos("MP2", "p", 840, lp, 1, "A", "B", "VREF", pad_shift=700)),
-        # buffer from the shifter's other side, so that the latch carries no output gate
-        (Mos("MNB", "n", bn, NFET_L_NM, nbn, "B", "G", "VSS"),
-         Mos("MPB", "p", bp, lp, nbp, "B", "G", "VREF")),
+        # buffer from the shifter, so that the latch carries no output gate
+        *buffers,
         # output stage
         (Mos("MNO", "n", fn, NFET_L_NM, nfn, "G", "BOT", "VSS"),
          Mos("MPO", "p", fp, lp, nfp, "G", "BOT", "VREF")),
     ]
 
 
+def buffer_stages(wn, wp, finger_max_um):
+    """Buffer widths in nm, n and p, from the latch to the output, each a quarter of the next."""
+    stages = []
+    while True:
+        wn = to_nm(drawable_width(wn / BUFFER_RATIO / 1000, finger_max_um).width_um, "buffer nfet width")
+        wp = to_nm(drawable_width(wp / BUFFER_RATIO / 1000, finger_max_um).width_um, "buffer pfet width")
+        stages.append((wn, wp))
+        if wn + wp <= LATCH_LOAD_NM:
+            return stages[::-1]
+
+
+def driver_nets(columns):
+    """The nets of the devices in the order of their tracks, input side first."""
+    nets = []
+    for pair in columns:
+        for mos in pair:
+            nets += [net for net in (mos.gate, mos.drain) if net not in nets]
+    return nets
+
+
 def driver_canvas(cell, wn_um, wp_um, finger_max_um=FINGER_LIMIT_UM, lp_um=0.35):
     columns = driver_devices(wn_um, wp_um, finger_max_um, lp_um)
+    nets = driver_nets(columns)
     canvas = Canvas(cell)
 
     # place the columns
@@ -241,8 +347,8 @@ def driver_canvas(cell, wn_um, wp_um, finger_max_um=FINGER_LIMIT_UM, lp_um=0.35)
     wn_max = max(nmos.w for nmos, _ in columns)
     wp_max = max(pmos.w for _, pmos in columns)
     channel_y0 = yn + wn_max + BAR_GAP + BAR_HEIGHT + 300
-    tracks = {net: channel_y0 + TRACK // 2 + index * TRACK_PITCH for index, net in enumerate(NETS)}
-    channel_y1 = channel_y0 + len(NETS) * TRACK_PITCH
+    tracks = {net: channel_y0 + TRACK // 2 + index * TRACK_PITCH for index, net in enumerate(nets)}
+    channel_y1 = channel_y0 + len(nets) * TRACK_PITCH
     yp_top = channel_y1 + 300 + BAR_GAP + BAR_HEIGHT + wp_max
     top = yp_top + TAP_GAP + RAIL
 

@@ -4,7 +4,7 @@ from typing import NamedTuple
 
 from .array import CAPM_OVER_VIA, M3_OVER_CAPM, VIA3
 from .driver import (BAR_GAP, BAR_HEIGHT, NWELL_OVER_PDIFF, NWELL_SPACING, PAD_OFFSET, RAIL, STUB, TAP_GAP, TRACK,
-                     TRACK_PITCH, W_MIN_NM, Mos, check_stubs)
+                     TAP_REACH_NM, TRACK_PITCH, W_MIN_NM, Mos, check_stubs)
 from .magic import Canvas, LayoutError, snap
 
 RAILS = ("VSS", "VDD", "VREF")
@@ -370,10 +370,14 @@ def sampler_design(switch_fingers, finger_nm):
     devices += [device(f"{name}{index + 1}", "n", finger_nm, 150, gate, drain, source, "VSS", True,
                        pad_shift=SWITCH_PAD_SHIFT) for index in range(switch_fingers)]
 
-    # take back the switch's channel charge with a dummy of half its width, turned on once the switch is off
+    # take back the switch's channel charge with a dummy of half its width, turned on once the switch is off,
+    # in as few equal fingers as keep its source track within reach of the rail's tap
     name, drain, gate, source = DUMMY
     dummy_nm = max(W_MIN_NM, snap(switch_fingers * finger_nm // 2))
-    devices.append(device(name, "n", dummy_nm, 150, gate, drain, source, "VSS", True))
+    count = -(-dummy_nm // TAP_REACH_NM)
+    names = [name] if count == 1 else [f"{name}{index + 1}" for index in range(count)]
+    devices += [device(each, "n", max(W_MIN_NM, snap(dummy_nm // count)), 150, gate, drain, source, "VSS", True)
+                for each in names]
     return columns_of([mos for mos in devices if mos.kind == "n"], [mos for mos in devices if mos.kind == "p"]), CAPS
 
 
