@@ -76,10 +76,11 @@ which wrote ``records/cdac10.toml``.
        ``[[rebuilt]]`` to the copies that this run writes. The fault
        ``drop_sqrt`` patches the lost square root into the bound, and the
        rebuilt record then differs. Driver devices are drawn in fingers of at
-       most 4 um, and the generator refuses a finger limit over 50 um.
-       The weights-bench catch ``drop_sqrt_mc`` rebuilds the block from the
-       patched bound and runs only with ``--release``. Its one run failed in
-       the build, as ``signoff/pending`` says.
+       most 4 um while a device takes at most 16 of them, and past that in
+       fingers twice as wide, up to 50 um. The generator refuses a finger
+       limit over 50 um. The weights-bench catch ``drop_sqrt_mc`` rebuilds
+       the block from the patched bound and runs only with ``--release``.
+       Row X5 gives what its runs saw.
      - Fault ``drop_sqrt`` (passes in the full run);
        ``tests/test_bound.py::test_two_more_bits_give_four_times_the_area``;
        fault ``drop_sqrt_mc`` with ``--release``, pending as
@@ -446,8 +447,24 @@ which wrote ``records/cdac10.toml``.
      - The fault ``drop_sqrt_mc`` had not run since its build failed on widths
        kept to 6 digits.
      - High
-     - DROPSQRT_FIX
-     - DROPSQRT_COVER
+     - The record keeps widths to 9 digits, and the generators now draw the
+       patched block. Past 16 fingers a driver's fingers double up to 50 um,
+       taps stand between finger groups, a buffer of more than 16 um of gate is
+       tapered, large plates keep the wide-metal spacing, and the dummy switch
+       is drawn in fingers within reach of its tap. The settle deck reads each
+       edge from its own input edge, because a dip of BOT before the edge had
+       been read as settling. Under the patch the block builds in 3 minutes
+       (units of 56.9 um on a side, a D9 of 5,700 um nfet and 28,400 um pfet)
+       and passes LVS and extraction (its DRC run was stopped unfinished after
+       about 40 minutes), and the sizer finds D9 to D7 settled in 8.4 ns. The
+       ``--release`` run on 2 cores (4,575 s) stopped the fault at the
+       60-minute time-out of signoff after 2 of its 40 samples. The fault's own
+       command with 5 jobs gave ``mid_sigma`` 0.00264 LSB, far below 0.0556,
+       against 0.00261 LSB that Plumb predicts for the patched unit.
+     - Fault ``drop_sqrt_mc`` with ``--release``, pending as
+       ``plumb:fault:drop_sqrt_mc``; the 5-job run in ``doc/ci_times.md``;
+       ``tests/test_wide_block.py``;
+       ``tests/test_sizing.py::test_fourteen_bits_at_margin_one_print_the_bound_and_write_a_partial_record``.
    * - X6
      - The settle hand figure (gate delay plus 6.93 R.C) missed ``msb_ns`` by
        27%, because the output stage starts the step in saturation.

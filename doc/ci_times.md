@@ -28,6 +28,25 @@ and drive benches and the settle deck again to time the gate. signoff runs a
 fault's rows with one job, so the 120 samples of `msb_short` take 10 to 14
 minutes on any number of cores, and they set the time of the fault step.
 
-The 2-core run took 1,855 s, inside the 60 minutes. The `--release` run, which
-also runs `drop_sqrt_mc`, is given in `signoff/pending` and in the design review
-table under X5.
+The 2-core run took 1,855 s, inside the 60 minutes.
+
+## The release run
+
+`signoff run signoff/cdac10.toml --release` ran on 2 cores (`taskset -c 6,7`,
+commit 9d2a75f, an empty `HOME`) after a 66 s build. It passed drc, lvs, pex and
+the 33 spec rows, caught the six faults of the full run, and ended in SIGNOFF
+FAIL after 4,575 s, because `drop_sqrt_mc` reached the 60-minute time-out that
+signoff gives a fault. Within that hour the patched block was built in 3
+minutes and extracted in 19 minutes, and its `weights` samples at tt took 19 to
+20 minutes and 3.1 GB each, so only 2 of the 40 samples of `mid_sigma` were
+done. A third, started 80 s before the time-out, ran on to its end 18 minutes
+later. With the one job that signoff gives a fault, the 40 samples need about
+13 hours.
+
+The fault's own command (`signoff run signoff/cdac10.toml --only =spec
+--items=mid_sigma --seed 0`) was then run by hand on a copy with the patch
+applied and built, with 5 jobs on 5 cores. It took 9,989 s, of which the
+extraction took 19 minutes, and failed `mid_sigma` at 0.00264 LSB against the
+lower edge of 0.0556 LSB. Its first samples gave the same `weights.txt` as the
+release run's. `signoff/pending` keeps the fault open until a `--release` run
+ends with it caught.
