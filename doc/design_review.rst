@@ -457,10 +457,10 @@ which wrote ``records/cdac10.toml``.
        (units of 56.9 um on a side, a D9 of 5,700 um nfet and 28,400 um pfet)
        and passes LVS and extraction (its DRC run was stopped unfinished after
        about 40 minutes), and the sizer finds D9 to D7 settled in 8.4 ns. The
-       ``--release`` run on 2 cores (4,575 s) stopped the fault at the
-       60-minute time-out of signoff after 2 of its 40 samples. The fault's own
-       command with 5 jobs gave ``mid_sigma`` 0.00264 LSB, far below 0.0556,
-       against 0.00261 LSB that Plumb predicts for the patched unit.
+       ``--release`` run stopped the fault at the time-out of signoff, as
+       ``doc/ci_times.md`` gives. The fault's own command with 5 jobs gave
+       ``mid_sigma`` 0.00264 LSB, far below 0.0556, against 0.00261 LSB that
+       Plumb predicts for the patched unit.
      - Fault ``drop_sqrt_mc`` with ``--release``, pending as
        ``plumb:fault:drop_sqrt_mc``; the 5-job run in ``doc/ci_times.md``;
        ``tests/test_wide_block.py``;

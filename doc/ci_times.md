@@ -47,6 +47,6 @@ The fault's own command (`signoff run signoff/cdac10.toml --only =spec
 --items=mid_sigma --seed 0`) was then run by hand on a copy with the patch
 applied and built, with 5 jobs on 5 cores. It took 9,989 s, of which the
 extraction took 19 minutes, and failed `mid_sigma` at 0.00264 LSB against the
-lower edge of 0.0556 LSB. Its first samples gave the same `weights.txt` as the
-release run's. `signoff/pending` keeps the fault open until a `--release` run
-ends with it caught.
+lower edge of 0.0556 LSB. Its samples 1 to 3 gave the same `weights.txt`, byte
+for byte, as the release run's. `signoff/pending` keeps the fault open until a
+`--release` run ends with it caught.
