@@ -10,7 +10,11 @@ PYTHON := $(VENV)/bin/python
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
 RECORD := build/records/cdac10.toml
+COMPARATOR_RECORD := build/records/sar_comparator.toml
+CONFIGURATIONS := cdac10 sar_comparator
 FIT_RECORD := records/mim_fit.toml
+NFET_FIT := records/nfet_lvt_fit.toml
+PFET_FIT := records/pfet_lvt_fit.toml
 SIZER := $(addprefix plumb/,bound.py kit.py records.py sizing.py switches.py layout/driver.py layout/magic.py)
 BITS := 9 8 7 6 5 4 3 2 1 0
 DRIVERS := $(BITS:%=cdac_drv_d%)
@@ -21,7 +25,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SCHEMATICS := $(CELLS:%=build/xschem/%.sch)
 
-.PHONY: all venv fit fit-short check-fit size cells schematics check-layout picture test signoff agree crossings clean
+.PHONY: all venv fit fit-short check-fit fit-nfet fit-pfet check-devfit size cells schematics check-layout picture test signoff agree crossings clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -35,9 +39,9 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-cells: $(GDS) $(NETLISTS)
+cells: $(GDS) $(NETLISTS) build/gds/sar_comparator.gds build/netlist/sar_comparator.spice
 
-schematics: $(SCHEMATICS)
+schematics: $(SCHEMATICS) build/xschem/sar_comparator.sch
 
 # fit the MIM mismatch coefficient, only when its record is missing
 fit: $(FIT_RECORD)
@@ -53,12 +57,33 @@ fit-short: | venv
 check-fit: | venv
 	$(PYTHON) -m plumb fit --from-table tests/cases/fit/pairs.csv -o build/fit/check.toml
 
+# fit A_VT of the comparator's input devices, only when their records are missing
+fit-nfet: $(NFET_FIT)
+
+fit-pfet: $(PFET_FIT)
+
+$(NFET_FIT): | venv
+	$(PYTHON) -m plumb fit --device nfet_01v8_lvt -o $@
+
+$(PFET_FIT): | venv
+	$(PYTHON) -m plumb fit --device pfet_01v8_lvt -o $@
+
+# refit the committed pairs of short device fits, with no ngspice run
+check-devfit: | venv
+	$(PYTHON) -m plumb fit --device nfet_01v8_lvt --from-table tests/cases/devfit/nfet_pairs.csv -o build/fit/nfet_check.toml
+	$(PYTHON) -m plumb fit --device pfet_01v8_lvt --from-table tests/cases/devfit/pfet_pairs.csv -o build/fit/pfet_check.toml
+
 # size the default configuration; the committed records/cdac10.toml is held to this copy
 size: $(RECORD)
 
 $(RECORD) $(RECORD:.toml=.spice) &: $(SIZER) $(FIT_RECORD) | venv
 	@mkdir -p $(@D)
 	$(PYTHON) -m plumb size -o $@
+
+# size the comparator's input pair on the top plate of that record; records/sar_comparator.toml is held to this copy
+$(COMPARATOR_RECORD): $(RECORD) plumb/comparator.py plumb/comparator_size.py $(NFET_FIT) $(PFET_FIT) | venv
+	@mkdir -p $(@D)
+	$(PYTHON) -m plumb size --comparator -o $@
 
 # Magic Tcl from the generators, at the sizes of the record
 build/tcl/cdac_unit.tcl: $(RECORD) plumb/cli.py $(wildcard plumb/layout/*.py) | venv
@@ -80,6 +105,10 @@ build/tcl/cdac_sampler.tcl: $(RECORD) plumb/cli.py $(wildcard plumb/layout/*.py)
 build/tcl/cdac_drv_d%.tcl: $(RECORD) plumb/cli.py $(wildcard plumb/layout/*.py) | venv
 	@mkdir -p $(@D)
 	$(PYTHON) -m plumb driver --cell cdac_drv_d$* --record $(RECORD) --bit $* -o $@
+
+build/tcl/sar_comparator.tcl: $(COMPARATOR_RECORD) plumb/cli.py plumb/comparator.py $(wildcard plumb/layout/*.py) | venv
+	@mkdir -p $(@D)
+	$(PYTHON) -m plumb comparator --record $(COMPARATOR_RECORD) -o $@
 
 # GDS from Magic, which refuses a cell with DRC errors or a rejected command
 build/gds/%.gds: build/tcl/%.tcl plumb/layout/write_gds.tcl plumb/layout/build_cell.sh
@@ -107,6 +136,11 @@ build/xschem/cdac_sampler.sch: $(RECORD) plumb/schematic.py plumb/layout/sampler
 	@mkdir -p $(@D)
 	$(PYTHON) -m plumb sampler-sch --record $(RECORD) -o $@
 
+# the comparator's symbol is written beside its schematic
+build/xschem/sar_comparator.sch: $(COMPARATOR_RECORD) plumb/schematic.py plumb/comparator.py plumb/layout/comparator.py | venv
+	@mkdir -p $(@D)
+	$(PYTHON) -m plumb comparator-sch --record $(COMPARATOR_RECORD) -o $@
+
 build/xschem/cdac_unit.sch: $(RECORD) plumb/schematic.py | venv
 	@mkdir -p $(@D)
 	$(PYTHON) -m plumb unit-sch --record $(RECORD) -o $@
@@ -123,17 +157,26 @@ check-layout: build/gds/cdac10_array.gds build/gds/cdac10.gds | venv
 	$(PYTHON) -m plumb.layout.checks build/gds/cdac10_array.gds --cell cdac10_array --bits 10
 	$(PYTHON) -m plumb.layout.checks build/gds/cdac10.gds --cell cdac10 --bits 10 --inside cdac10_array
 
-# placement picture of the array for doc/cells.md, coloured by bit
-picture: build/gds/cdac10_array.gds | venv
+# placement picture of the array for doc/cells.md, coloured by bit, and the comparator's drawing
+picture: build/gds/cdac10_array.gds doc/sar_comparator.png | venv
 	$(PYTHON) -m plumb.layout.picture $< --cell cdac10_array -o doc/cdac10_array.png
 
-test: cells | venv
+doc/sar_comparator.png: build/gds/sar_comparator.gds plumb/layout/comparator.py | venv
+	$(PYTHON) -m plumb.layout.comparator $< --cell sar_comparator -o $@
+
+# the extracted comparator for the hand checks of its decision time
+build/extracted/sar_comparator.spice: build/gds/sar_comparator.gds build/netlist/sar_comparator.spice | venv
+	. $(VENV)/bin/activate && signoff extract signoff/sar_comparator.toml sar_comparator
+
+test: cells build/extracted/sar_comparator.spice | venv
 	$(PYTHON) -m pytest -v tests
 
-# clear the weights of earlier runs, which plumb agree reads after this one
+# Sign off every configuration, and fail when any fails. The weights of earlier runs are cleared
+# first, because plumb agree reads those of this one.
 signoff: cells | venv
 	rm -rf build/weights
-	. $(VENV)/bin/activate && signoff run signoff/cdac10.toml
+	. $(VENV)/bin/activate && status=0 && \
+	for config in $(CONFIGURATIONS); do signoff run signoff/$$config.toml || status=1; done && exit $$status
 
 # compare the bound's predicted sigmas with the Monte Carlo of the last signoff run
 # the crossings outside CI, once per release, into doc/crossings.md
@@ -142,6 +185,7 @@ crossings: cells | venv
 
 agree: | venv
 	$(PYTHON) -m plumb agree
+	$(PYTHON) -m plumb agree --comparator
 
 clean:
 	rm -rf build

@@ -23,7 +23,10 @@ low where only a stretch figure or a report is affected.
 The figures below name the run that made them. "The full run" is ``bash
 .ci/run`` on a clean clone of commit 25ae776, which ends in ``signoff run
 signoff/cdac10.toml``, and "the sizing run" is ``plumb size`` with no arguments,
-which wrote ``records/cdac10.toml``.
+which wrote ``records/cdac10.toml``. For V1 to V3 and W3, "the sizing run" is
+``plumb size --comparator``, which wrote ``records/sar_comparator.toml``, and
+"the comparator run" is ``signoff run signoff/sar_comparator.toml`` in ``bash
+.ci/run`` on a clean clone of the commit that added the comparator.
 
 .. list-table::
    :header-rows: 1
@@ -336,27 +339,38 @@ which wrote ``records/cdac10.toml``.
        pair adds 330 to 520 fF that moves with TOP, and the sampled charge is
        nonlinear by 1.8 to 2.7 LSB.
      - High
-     - The plan caps the pair's gate area by a top-plate budget (the charge off
-       its line at most 0.4 LSB, about 75 um² at 10 bits), resets its
-       common-source node, and judges the front end by its conversion. The
-       comparator is not built yet.
-     - Pending ``plumb:comparator`` and ``plumb:sar_frontend``.
+     - ``plumb size --comparator`` caps the pair's gate area where the reset
+       gate charge leaves its least-squares line by 0.4 LSB of the corner's
+       charge. The cap is 34.3 um² a device, set at ff, where the array is
+       smallest (47.5 um² at tt). The sizing run put the pair at the floor of
+       31.1 um², whose charge is 0.36 LSB off its line at ff. The pair's
+       common-source node is reset to VDD with its drains. The front end is
+       not built yet.
+     - ``tests/test_comparator_size.py`` (the window refuses a budget just
+       under the one that opens it, and the ramp's charge against the gate
+       capacitance of ``.op``), and pending ``plumb:sar_frontend``.
    * - V2
      - Kickback onto the floating TOP gives the converter an offset that no row
        measured (+25.3 LSB at tt with a bare 250 um² pair).
      - High
-     - The plan resets the common-source node, sizes the pair at the least area
-       that meets the offset aim, and adds the kickback row and the front end's
-       offset_systematic rows. Not built yet.
-     - Pending ``plumb:comparator`` and ``plumb:sar_frontend``.
+     - The common-source node is reset, and the pair is sized at the floor.
+       The kickback row holds the change of a floating INP between the starts
+       of decisions, 4.7e-5 LSB at worst in the comparator run. The sizing
+       run still measured 93 fC (11.6 LSB of charge) drawn from INP at tt
+       during the high phase, which the front end's offset_systematic rows
+       must judge.
+     - Row ``kickback``, and pending ``plumb:sar_frontend`` and
+       ``plumb:kickback_edge``.
    * - V3
      - The offset aim was set in mV at 1.2 V while the rows are judged in each
        corner's LSB, so a design at the aim fails offset_3sigma about one time
        in ten at ss.
      - Medium
-     - The plan has the sizer work at ss and aim the mean plus three sigma at
-       0.8 of the budget there. Not built yet.
-     - Pending ``plumb:comparator``.
+     - The sizer works at ss and aims the mean plus three sigma at 0.8 of the
+       budget there (3.99 LSB in the sizing run). The comparator run measured
+       -4.14 to 3.98 LSB at ss, and ``plumb agree --comparator`` put the tt
+       sigma at 1.009 times the prediction.
+     - Row ``offset_3sigma`` and ``make agree`` in CI.
    * - V4
      - The Verilog-A models could not be built as planned, because OpenVAF here
        refuses $fopen and $rdist_normal, ignores @(cross), drops the delay of
@@ -370,28 +384,28 @@ which wrote ``records/cdac10.toml``.
        amplitude both come from S_in.
      - Medium
      - The plan holds S_in at one operating point within a factor of 1.5 of
-       the hand figure from that point's gm. Not built yet.
-     - Pending ``plumb:comparator``.
+       the hand figure from that point's gm. The noise bench is not built yet.
+     - Pending ``sar_comparator:spec:noise``.
    * - W1
      - Join and hold switches have no gate drive at VCM (23.9 MOhm at 0.54 V at
        ss, -40 C and 1.08 V).
      - High
-     - None needed. The plan has no join or hold switch.
+     - None needed. The comparator has no join or hold switch.
      - No longer applies.
    * - W2
      - Diode loads give a preamplifier too little gain and pull the latch's
        common mode down.
      - High
-     - None needed. The plan has no preamplifier.
+     - None needed. The comparator has no preamplifier.
      - No longer applies.
    * - W3
      - A preamplifier recovers far too slowly after a large input (237 ns
        against a 20 ns window).
      - High
-     - The plan has no preamplifier, and its decision bench places each
-       0.5 LSB input directly after a 0.49 VREF input of the other sign. Not
-       built yet.
-     - Pending ``plumb:comparator`` (row ``wrong_decisions``).
+     - The comparator has no preamplifier, and its decision bench places each
+       0.5 LSB input directly after a 0.49 VREF input of the other sign. The
+       comparator run counted no wrong decision at tt, ss or ff.
+     - Row ``wrong_decisions``.
    * - X1
      - The crossings of release 0.2 measured 15.5 LSB of tracking error at ss,
        -40 C and 1.08 V, and the row ``track`` stood at 0.48 LSB at ss. The pfet

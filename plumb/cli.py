@@ -70,6 +70,37 @@ def given_arguments(argv, outputs):
 
 
 def size_command(args, argv):
+    comparator_options = ("--offset-budget", "--cdac", "--fit-n", "--fit-p", "--a-vt-n", "--a-vt-p")
+    cdac_options = ("--bits", "--margin", "--dnl", "--k", "--coefficient", "--density", "--dw", "--side-min",
+                    "--grid", "--fit", "--sample-ns")
+    given = [word.partition("=")[0] for word in argv]
+    if args.comparator:
+        import math
+
+        from .comparator_size import BUDGET_LSB, CDAC_RECORD, FIT_N, FIT_P, size_pair
+
+        # refuse the CDAC's own options, which the pair's sizer would drop
+        taken = [word for word in given if word in cdac_options]
+        if taken:
+            raise RecordError(f"--comparator takes none of {', '.join(taken)}")
+        budget = BUDGET_LSB if args.offset_budget is None else args.offset_budget
+        record, _, opening = size_pair(kit=args.kit, budget_lsb=budget, cdac=args.cdac or CDAC_RECORD,
+                                       fit_n=args.fit_n or FIT_N, fit_p=args.fit_p or FIT_P, a_vt_n=args.a_vt_n,
+                                       a_vt_p=args.a_vt_p, arguments=given_arguments(argv, ("-o", "--output")),
+                                       show=show)
+        if record is None:
+            sys.stdout.flush()
+            print(f"plumb: the input pair's window is empty at {budget:g} LSB, and a budget of "
+                  f"{math.ceil(opening * 100) / 100:.2f} LSB or more opens it; no record was written", file=sys.stderr)
+            return 3
+        output = args.output or "build/records/sar_comparator.toml"
+        write_record(output, record)
+        print(f"plumb: wrote {output}")
+        return 0
+    taken = [word for word in given if word in comparator_options]
+    if taken:
+        raise RecordError(f"{', '.join(taken)} belong to --comparator")
+
     from .sizing import size
 
     # take the fit record if there is one; a path given with --fit must exist
@@ -121,17 +152,37 @@ def fit_command(args, argv):
     from .fit import fit, plot, refit, table_text
 
     given = given_arguments(argv, ("-o", "--output", "--plot", "--table"))
-    if args.from_table:
+    output = args.output
+    if args.device:
+        from . import devfit
+        kind = devfit.device_kind(args.device)
+        if any(word == "--sides" or word.startswith("--sides=") for word in argv):
+            raise RecordError(f"a fit of {kind.name} draws its own shapes and takes no --sides")
+
+        # a device fit never writes over the MIM record; it writes its own unless -o names another path
+        if output == FIT_RECORD:
+            output = kind.record
+        if args.from_table:
+            record, result, report, table = devfit.refit(args.from_table, kind.name, kit=args.kit, arguments=given)
+        else:
+            record, result, report, table = devfit.fit(kind.name, kit=args.kit, section=args.section,
+                                                       pairs=args.pairs, samples=args.samples,
+                                                       first_seed=args.first_seed, workers=args.workers,
+                                                       arguments=given)
+    elif args.from_table:
         record, result, report, table = refit(args.from_table, kit=args.kit, arguments=given)
     else:
         record, result, report, table = fit(kit=args.kit, section=args.section, sides=parse_sides(args.sides),
                                             pairs=args.pairs, samples=args.samples, first_seed=args.first_seed,
                                             workers=args.workers, arguments=given)
     sys.stdout.write(report)
-    write_record(args.output, record)
-    picture = args.plot or str(Path(args.output).with_suffix(".png"))
-    plot(result, picture, tomllib.loads(record)["fit"]["stated_pct_um"])
-    written = [args.output, picture]
+    write_record(output, record)
+    picture = args.plot or str(Path(output).with_suffix(".png"))
+    if args.device:
+        devfit.plot(result, picture)
+    else:
+        plot(result, picture, tomllib.loads(record)["fit"]["stated_pct_um"])
+    written = [output, picture]
     if args.table:
         write_record(args.table, table_text(record, table))
         written.append(args.table)
@@ -182,10 +233,23 @@ def main(argv=None):
     size.add_argument("--sample-ns", type=float, default=SAMPLE_NS,
                       help=f"sampling phase in ns, of which the first {GATE_RISE_NS:g} ns raise the gate")
     size.add_argument("-o", "--output", help=f"record to write (default: {RECORD} for the default configuration, "
-                                               "else a file under build/records/ named for the options)")
+                                               "else a file under build/records/ named for the options; "
+                                               "build/records/sar_comparator.toml with --comparator)")
+    size.add_argument("--comparator", action="store_true",
+                      help="size the comparator's input pair between its offset floor and its top-plate cap")
+    size.add_argument("--offset-budget", type=float,
+                      help="comparator offset budget in LSB at three sigma (default: 5)")
+    size.add_argument("--cdac", help="CDAC sizing record whose top plate the pair sits on "
+                                     "(default: build/records/cdac10.toml)")
+    size.add_argument("--fit-n", help="nfet_01v8_lvt fit record of A_VT (default: records/nfet_lvt_fit.toml)")
+    size.add_argument("--fit-p", help="pfet_01v8_lvt fit record of A_VT (default: records/pfet_lvt_fit.toml)")
+    size.add_argument("--a-vt-n", type=float, help="nfet_01v8_lvt pair A_VT in mV.um, in place of --fit-n")
+    size.add_argument("--a-vt-p", type=float, help="pfet_01v8_lvt pair A_VT in mV.um, in place of --fit-p")
 
     fitting = commands.add_parser("fit", help="fit the MIM pair mismatch coefficient from seeded Monte Carlo")
     fitting.add_argument("--kit", default=DEFAULT_KIT)
+    fitting.add_argument("--device", help="fit A_VT of this comparator device, nfet_01v8_lvt or pfet_01v8_lvt, "
+                                          "into records/<device>_fit.toml unless -o names another path")
     fitting.add_argument("--section", default="tt_mm", help="section of the combined library")
     fitting.add_argument("--sides", default="1,2,4,8", help="drawn sides in um")
     fitting.add_argument("--pairs", type=int, default=100, help="pairs at each side in every sample")
@@ -214,6 +278,11 @@ def main(argv=None):
     agreement.add_argument("--corner", default="tt")
     agreement.add_argument("--samples", type=int, default=40, help="weight files expected, one for each seed")
     agreement.add_argument("--plot", default="build/agree/agree.png", help="PNG of measured against predicted")
+    agreement.add_argument("--comparator", action="store_true",
+                           help="the comparator's offset sigma against the sizer's, from the offset bench")
+    agreement.add_argument("--offsets", default="build/signoff/sar_comparator/spec/offset",
+                           help="folder of the offset bench's sample runs, with --comparator")
+    agreement.add_argument("--comparator-record", default="build/records/sar_comparator.toml")
 
     unit = commands.add_parser("unit", help="Magic Tcl of the unit capacitor")
     unit.add_argument("--side", help="drawn capm side in um")
@@ -251,6 +320,13 @@ def main(argv=None):
         command.add_argument("--finger-max", default="4", help="widest finger in um, 50 at most")
         command.add_argument("-o", "--output", default="-")
 
+    for name, text in (("comparator", "Magic Tcl of the StrongARM comparator"),
+                       ("comparator-sch", "xschem schematic of the comparator, and its symbol beside it")):
+        command = commands.add_parser(name, help=text)
+        command.add_argument("--record", required=True, help="take the devices from this comparator record")
+        command.add_argument("--cell", default="sar_comparator")
+        command.add_argument("-o", "--output", default="-")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "size":
@@ -268,6 +344,14 @@ def main(argv=None):
             write(args.output, deck())
         elif args.command == "sar":
             sar_command(args)
+        elif args.command == "agree" and args.comparator:
+            from .agree import AgreeError
+            from .comparator_agree import agree
+            try:
+                if not agree(args.offsets, args.comparator_record, args.corner, args.samples):
+                    return 1
+            except AgreeError as error:
+                raise RecordError(str(error)) from None
         elif args.command == "agree":
             from .agree import AgreeError, agree
             try:
@@ -319,6 +403,17 @@ def main(argv=None):
         elif args.command == "unit-sch":
             side = read_sizing(args.record)["unit"]["side_um"]
             write(args.output, unit_schematic(args.cell, side))
+        elif args.command in ("comparator", "comparator-sch"):
+            from .comparator import read_comparator
+            devices = read_comparator(args.record)["devices"]
+            if args.command == "comparator":
+                from .layout.comparator import comparator_tcl
+                write(args.output, comparator_tcl(devices, args.cell))
+            else:
+                from .schematic import comparator_schematic, comparator_symbol
+                write(args.output, comparator_schematic(devices, args.cell))
+                if args.output != "-":
+                    write(str(Path(args.output).with_name(f"{args.cell}.sym")), comparator_symbol(args.cell))
         elif args.command == "driver":
             wn, wp = sized_driver(args)
             write(args.output, driver_tcl(args.cell, wn, wp, args.finger_max))

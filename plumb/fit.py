@@ -140,30 +140,36 @@ def run_limit(sides, pairs, parse_seconds=PARSE_SECONDS, device_seconds=DEVICE_S
 
 
 def run_sample(kit, section, seed, sides, pairs, parse_seconds=PARSE_SECONDS, device_seconds=DEVICE_SECONDS):
-    """One ngspice process in a folder of its own, with one thread."""
+    """The pairs of one seed, from an ngspice run of their deck."""
+    timeout = run_limit(sides, pairs, parse_seconds, device_seconds)
+    return simulate(kit, fit_deck(kit, section, seed, sides, pairs), seed, timeout,
+                    f"{2 * pairs * len(sides)} capacitors", lambda raw: read_pairs(raw, seed, sides, pairs, kit))
+
+
+def simulate(kit, deck, seed, timeout, devices, read):
+    """One ngspice process in a folder of its own, with one thread, and what read takes from its raw file."""
     if not KitNgspice.is_available() or shutil.which("ngspice") is None:
         raise FitError("ngspice is not on PATH")
     folder = Path(tempfile.mkdtemp(prefix=f"plumb-fit-{seed}-"))
     try:
         netlist = folder / "run.sp"
-        netlist.write_text(fit_deck(kit, section, seed, sides, pairs))
+        netlist.write_text(deck)
 
         # take the kit's ngspice settings, as a .spiceinit beside the deck
         spinit = kits.combined(kit) / "spinit"
         if spinit.is_file():
             shutil.copyfile(spinit, folder / ".spiceinit")
-        timeout = run_limit(sides, pairs, parse_seconds, device_seconds)
         try:
             code = KitNgspice.run(netlist, timeout=timeout, cwd=folder, stdout=subprocess.DEVNULL,
                                   stderr=subprocess.DEVNULL)
         except subprocess.TimeoutExpired:
             raise FitError(f"ngspice did not finish seed {seed} within the {timeout:.3g} s allowed to "
-                           f"{2 * pairs * len(sides)} capacitors") from None
+                           f"{devices}") from None
         log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").is_file() else ""
         errors = [line.strip() for line in log.splitlines() if "error" in line.lower()]
         if code != 0 or errors:
             raise FitError(f"ngspice failed on seed {seed}: {'; '.join(errors[:3]) or f'exit {code}'}")
-        return read_pairs(folder / "run.raw", seed, sides, pairs, kit)
+        return read(folder / "run.raw")
     finally:
         shutil.rmtree(folder, ignore_errors=True)
 
@@ -175,18 +181,19 @@ def differences(table):
     return table
 
 
-def check_mismatch(table):
-    """Refuse a section whose pairs show no difference at all."""
-    if (table["d"].abs() < 1e-12).all():
-        raise FitError(f"{DEVICE} shows no mismatch: every pair difference is zero, "
+def check_mismatch(table, device=DEVICE, floor=1e-12):
+    """Refuse a section whose pairs show no difference above the floor."""
+    if (table["d"].abs() < floor).all():
+        raise FitError(f"{device} shows no mismatch: no pair differs beyond the solver's rounding, "
                        "so the section carries no mismatch term")
 
 
-def check_draws(table, repeat, seeds):
+def check_draws(table, repeat, seeds, halves=("c_a_ff", "c_b_ff"), device=DEVICE, floor=1e-12):
     """Refuse a kit with no mismatch, a seed that does not repeat, and seeds that draw alike."""
-    check_mismatch(table)
+    check_mismatch(table, device, floor)
+
     def draws(frame):
-        return frame[["c_a_ff", "c_b_ff"]].to_numpy()
+        return frame[list(halves)].to_numpy()
 
     first = draws(table[table["seed"] == seeds[0]])
     if not np.array_equal(first, draws(repeat)):
@@ -218,21 +225,31 @@ def fit_table(table, dw_um, residual_limit=RESIDUAL_LIMIT):
         sigmas = np.stack([np.std(sample, ddof=1, axis=axis) for sample in samples], axis=-1)
         return sigmas @ x / (x @ x)
 
+    sigmas, coefficient, low, high = bootstrap_line(groups, x, slope)
+    areas = [Area(side_um=float(side), area_eff_um2=(side + dw_um) ** 2, pairs=len(group),
+                  sigma_pct=float(sigma) * 100, line_pct=coefficient * value * 100)
+             for side, group, sigma, value in zip(sides, groups, sigmas, x)]
+    result = Fit(coefficient_pct_um=coefficient * 100, low_pct_um=low * 100, high_pct_um=high * 100, areas=areas)
+    check_residuals(areas, residual_limit, lambda area: f"the {area.side_um:g} um side")
+    return result
+
+
+def bootstrap_line(groups, x, slope):
+    """Sigma of each group, their slope through the origin against x, and its bootstrap interval."""
     sigmas = np.array([np.std(group, ddof=1) for group in groups])
     coefficient = slope_through_origin(x, sigmas)
     interval = stats.bootstrap(tuple(groups), slope, n_resamples=BOOTSTRAP_DRAWS, confidence_level=CONFIDENCE,
                                method="percentile", vectorized=True,
                                random_state=np.random.default_rng(BOOTSTRAP_SEED)).confidence_interval
-    areas = [Area(side_um=float(side), area_eff_um2=(side + dw_um) ** 2, pairs=len(group),
-                  sigma_pct=float(sigma) * 100, line_pct=coefficient * value * 100)
-             for side, group, sigma, value in zip(sides, groups, sigmas, x)]
-    result = Fit(coefficient_pct_um=coefficient * 100, low_pct_um=float(interval.low) * 100,
-                 high_pct_um=float(interval.high) * 100, areas=areas)
+    return sigmas, coefficient, float(interval.low), float(interval.high)
+
+
+def check_residuals(areas, limit, place):
+    """Refuse a line that misses its worst point by more than the limit."""
     worst = max(areas, key=lambda area: abs(area.residual))
-    if abs(worst.residual) > residual_limit:
-        raise FitError(f"the residual at the {worst.side_um:g} um side is {worst.residual:+.1%}, "
-                       f"beyond {residual_limit:.0%}, so the model is not of Pelgrom form")
-    return result
+    if abs(worst.residual) > limit:
+        raise FitError(f"the residual at {place(worst)} is {worst.residual:+.1%}, "
+                       f"beyond {limit:.0%}, so the model is not of Pelgrom form")
 
 
 def hold_to_stated(coefficient, stated, limit=STATED_LIMIT):
@@ -245,28 +262,34 @@ def hold_to_stated(coefficient, stated, limit=STATED_LIMIT):
 
 
 def plot(result, path, stated=None):
+    x = [1 / math.sqrt(area.area_eff_um2) for area in result.areas]
+    draw_line(x, [area.sigma_pct for area in result.areas], [area.pairs for area in result.areas],
+              result.coefficient_pct_um, f"fit, A_C = {result.coefficient_pct_um:.3f} %um", path,
+              "1 / sqrt(A_eff)  (1/um)", "sigma(dC/C) of a pair  (%)",
+              None if stated is None else (stated, f"stated term, {stated:.3f} %um"))
+
+
+def draw_line(x, sigmas, pairs, coefficient, label, path, x_label, y_label, stated=None):
+    """The measured sigmas against x with the fitted line, and a stated line of (slope, label) if given."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    x = [1 / math.sqrt(area.area_eff_um2) for area in result.areas]
-    y = [area.sigma_pct for area in result.areas]
-
     # draw each point with its chi-square interval of the standard deviation
     errors = []
-    for area in result.areas:
-        degrees = area.pairs - 1
-        low = area.sigma_pct * math.sqrt(degrees / stats.chi2.ppf(0.975, degrees))
-        high = area.sigma_pct * math.sqrt(degrees / stats.chi2.ppf(0.025, degrees))
-        errors.append((area.sigma_pct - low, high - area.sigma_pct))
+    for sigma, count in zip(sigmas, pairs):
+        degrees = count - 1
+        low = sigma * math.sqrt(degrees / stats.chi2.ppf(0.975, degrees))
+        high = sigma * math.sqrt(degrees / stats.chi2.ppf(0.025, degrees))
+        errors.append((sigma - low, high - sigma))
     figure, axes = plt.subplots(figsize=(5, 3.6), dpi=100)
-    axes.errorbar(x, y, yerr=np.array(errors).T, fmt="o", capsize=3, label="measured, 95% interval")
+    axes.errorbar(x, sigmas, yerr=np.array(errors).T, fmt="o", capsize=3, label="measured, 95% interval")
     line = np.linspace(0, max(x) * 1.05, 50)
-    axes.plot(line, result.coefficient_pct_um * line, label=f"fit, A_C = {result.coefficient_pct_um:.3f} %um")
+    axes.plot(line, coefficient * line, label=label)
     if stated is not None:
-        axes.plot(line, stated * line, linestyle="--", color="gray", label=f"stated term, {stated:.3f} %um")
-    axes.set_xlabel("1 / sqrt(A_eff)  (1/um)")
-    axes.set_ylabel("sigma(dC/C) of a pair  (%)")
+        axes.plot(line, stated[0] * line, linestyle="--", color="gray", label=stated[1])
+    axes.set_xlabel(x_label)
+    axes.set_ylabel(y_label)
     axes.set_xlim(left=0)
     axes.set_ylim(bottom=0)
     axes.grid(True, alpha=0.3)
@@ -288,6 +311,15 @@ def run_fit(kit=kits.DEFAULT_KIT, section=SECTION, sides=SIDES_UM, pairs=PAIRS, 
         raise FitError(f"the fit needs at least three different positive sides, not {list(sides)}")
     library_path(kit)
     seeds = list(range(first_seed, first_seed + samples))
+    results, repeat = run_seeds(kit, section, seeds, sides, pairs, workers, runner, progress)
+    table = differences(pd.concat(results, ignore_index=True))
+    repeat = differences(repeat)
+    check_draws(table, repeat, seeds)
+    return table, seeds
+
+
+def run_seeds(kit, section, seeds, sizes, pairs, workers, runner, progress):
+    """The runner's table of every seed and of a repeat of the first, run side by side."""
     runs = seeds + [seeds[0]]
 
     # hold every ngspice process to one thread; the workers share the cores
@@ -296,7 +328,7 @@ def run_fit(kit=kits.DEFAULT_KIT, section=SECTION, sides=SIDES_UM, pairs=PAIRS, 
     started = time.monotonic()
     results = [None] * len(runs)
     with ThreadPoolExecutor(max_workers=min(workers, len(runs))) as pool:
-        futures = {pool.submit(runner, kit, section, seed, sides, pairs): index
+        futures = {pool.submit(runner, kit, section, seed, sizes, pairs): index
                    for index, seed in enumerate(runs)}
         done = 0
         for future in as_completed(futures):
@@ -306,10 +338,7 @@ def run_fit(kit=kits.DEFAULT_KIT, section=SECTION, sides=SIDES_UM, pairs=PAIRS, 
             label = "repeat of seed" if index == len(runs) - 1 else "seed"
             progress(f"fit: {done} of {len(runs)} runs done ({label} {runs[index]}, "
                      f"{time.monotonic() - started:.0f} s)")
-    table = differences(pd.concat(results[:-1], ignore_index=True))
-    repeat = differences(results[-1])
-    check_draws(table, repeat, seeds)
-    return table, seeds
+    return results[:-1], results[-1]
 
 
 def fit_record(arguments, kit, section, sides, pairs, seeds, result, stated, ratio, dw, table=None):
@@ -355,24 +384,29 @@ def table_text(record, table):
 
 def read_table(path):
     """The pairs of an earlier fit, from the CSV that plumb fit --table writes."""
+    return differences(read_pairs_table(path, TABLE_COLUMNS, ("c_a_ff", "c_b_ff"), "capacitance"))
+
+
+def read_pairs_table(path, columns, halves, quantity):
+    """A pairs table of one section, refused when a column is missing or a value is not a positive number."""
     try:
         table = pd.read_csv(path, comment="#")
     except FileNotFoundError:
         raise FitError(f"there is no pairs table at {path}") from None
     except (OSError, ValueError) as error:
         raise FitError(f"cannot read the pairs table {path}: {error}") from None
-    missing = [column for column in TABLE_COLUMNS if column not in table.columns]
+    missing = [column for column in columns if column not in table.columns]
     if missing:
         raise FitError(f"{path} has no column {', '.join(missing)}")
-    numbers = table[["seed", "side_um", "pair", "c_a_ff", "c_b_ff"]]
+    numbers = table[[column for column in columns if column not in ("section", "device")]]
     if table.empty or not all(pd.api.types.is_numeric_dtype(numbers[column]) for column in numbers):
         raise FitError(f"{path} holds a row that is not a pair of numbers")
-    if not np.isfinite(numbers.to_numpy(dtype=float)).all() or (table[["c_a_ff", "c_b_ff"]] <= 0).any().any():
-        raise FitError(f"{path} holds a capacitance that is not a finite number above zero")
+    if not np.isfinite(numbers.to_numpy(dtype=float)).all() or (table[list(halves)] <= 0).any().any():
+        raise FitError(f"{path} holds a {quantity} that is not a finite number above zero")
     sections = table["section"].unique()
     if len(sections) != 1:
         raise FitError(f"{path} mixes the sections {sorted(map(str, sections))}")
-    return differences(table)
+    return table
 
 
 def summarize(table, kit, section, seeds, arguments, table_path=None):

@@ -1,5 +1,7 @@
 # xschem schematics of generated cells
 
+from typing import NamedTuple
+
 from .layout.array import RING, placement
 from .layout.driver import FINGER_LIMIT_UM, driver_devices
 
@@ -159,3 +161,47 @@ def sampler_cell_schematic(cell, switch_fingers, finger_nm):
     from .layout.sampler import SAMPLER_PORTS, sampler_design
     columns, caps = sampler_design(switch_fingers, finger_nm)
     return sampler_schematic(cell, columns, caps, SAMPLER_PORTS)
+
+
+COMPARATOR_PINS = (("INP", "in"), ("INN", "in"), ("CLK", "in"), ("OUTP", "out"), ("OUTN", "out"), ("VDD", "inout"),
+                   ("VSS", "inout"))
+COMPARATOR_DUMMY = "MDUM"
+
+
+class Finger(NamedTuple):
+    name: str
+    kind: str
+    w: int
+    l: int
+    nf: int
+
+
+def comparator_schematic(devices, cell="sar_comparator"):
+    """An xschem schematic of the comparator, device for device as drawn, with the pair's end dummies."""
+    from .layout.comparator import DUMMIES, checked_devices
+    found, shapes = checked_devices(devices)
+    lines = [HEADER.format(note=f"{cell}: written by plumb.schematic, edit the generator and not this file").rstrip("\n")]
+
+    # every device of the record, then the pair's dummies, their gates and outer ends on VSS
+    rows = [(found[name], shapes[name]) for name in found]
+    w, l, _ = shapes["MINP"]
+    rows.append((None, (w, l, DUMMIES)))
+    for index, (device, (width, length, fingers)) in enumerate(rows):
+        x, y = 300 * (index % 10), 400 * (index // 10)
+        if device is None:
+            fet = Finger(COMPARATOR_DUMMY, "n", width, length, fingers)
+            nets = {"D": "TAIL", "G": "VSS", "S": "VSS", "B": "VSS"}
+        else:
+            fet = Finger(device.name, "n" if device.model.startswith("nfet") else "p", width, length, fingers)
+            nets = {"D": device.drain, "G": device.gate, "S": device.source, "B": device.body}
+        lines.append(fet_line(fet, x, y))
+        for pin, (dx, dy) in (NFET_PINS if fet.kind == "n" else PFET_PINS).items():
+            lines.append(label_line(nets[pin], x + dx, y + dy, pin != "G"))
+    symbols = {"in": "ipin", "out": "opin", "inout": "iopin"}
+    for index, (port, direction) in enumerate(COMPARATOR_PINS):
+        lines.append(f"C {{{symbols[direction]}.sym}} -200 {-200 + 60 * index} 0 0 {{name=p{index + 1} lab={port}}}")
+    return "\n".join(lines) + "\n"
+
+
+def comparator_symbol(cell="sar_comparator"):
+    return symbol(cell, COMPARATOR_PINS)

@@ -1,0 +1,212 @@
+# Comparator bench posts
+
+import math
+import os
+import sys
+
+from .posts import PostError, read_text
+
+# bisection steps of the offset and decision benches
+UNITS_PER_LSB = 128
+SPAN_UNITS = 4096
+STEPS = 13
+
+# an output counts as decided above 0.8 VDD with its complement below 0.2 VDD
+HIGH_SHARE = 0.8
+LOW_SHARE = 0.2
+
+DECISION_PRES = (-4, 4)
+LIST_CYCLES = 8
+STARTS = 11
+
+
+def read_rows(path, first):
+    """The rows of a bench's log after its title line, split into words, with the closing 'done' checked."""
+    lines = [line.split() for line in read_text(path).splitlines() if line.strip()]
+    if not lines or lines[0] != [first]:
+        raise PostError(f"{path} does not begin with the line {first!r}")
+    if lines[-1] != ["done"]:
+        raise PostError(f"{path} does not end with 'done', so the bench stopped early")
+    return lines[1:-1]
+
+
+def number(word, path, row):
+    try:
+        value = float(word)
+    except ValueError:
+        raise PostError(f"{path}: {word!r} in {' '.join(row)!r} is not a number") from None
+    if not math.isfinite(value):
+        raise PostError(f"{path}: {' '.join(row)!r} holds {word}")
+    return value
+
+
+def numbers(row, count, path):
+    if len(row) != count + 1:
+        raise PostError(f"{path}: {' '.join(row)!r} has {len(row) - 1} values, {count} expected")
+    return [number(word, path, row) for word in row[1:]]
+
+
+def supply(rows, path):
+    found = [row for row in rows if row[0] == "vdd"]
+    if len(found) != 1:
+        raise PostError(f"{path} gives the supply {len(found)} times, once expected")
+    vdd = numbers(found[0], 1, path)[0]
+    if not 0.5 < vdd < 2.0:
+        raise PostError(f"{path}: a supply of {vdd} V is not the comparator's")
+    return vdd
+
+
+def decided(outp, outn, vdd, where):
+    """True for OUTP high, False for OUTN high; an output between the levels fails."""
+    if outp > HIGH_SHARE * vdd and outn < LOW_SHARE * vdd:
+        return True
+    if outn > HIGH_SHARE * vdd and outp < LOW_SHARE * vdd:
+        return False
+    raise PostError(f"{where}: OUTP {outp:.4g} V and OUTN {outn:.4g} V are not a decision at {vdd:g} V")
+
+
+def trip_point(ends, steps, vdd, where):
+    """Trip point in LSB of a bisection, replayed from its log rows of (units, outp, outn)."""
+    if len(ends) != 2 or [units for units, _, _ in ends] != [-SPAN_UNITS, SPAN_UNITS]:
+        raise PostError(f"{where}: the span was not decided at both ends")
+    low_high = decided(*ends[0][1:], vdd, f"{where} at {-SPAN_UNITS / UNITS_PER_LSB:g} LSB")
+    high_high = decided(*ends[1][1:], vdd, f"{where} at {SPAN_UNITS / UNITS_PER_LSB:g} LSB")
+    if low_high or not high_high:
+        state = "high" if low_high else "low"
+        other = "high" if high_high else "low"
+        raise PostError(f"{where}: the output is {state} at -32 LSB and {other} at +32 LSB, so it never "
+                        "changes the right way across the span")
+    if len(steps) != STEPS:
+        raise PostError(f"{where}: {len(steps)} bisection steps, {STEPS} expected")
+    low, high = -SPAN_UNITS, SPAN_UNITS
+    for units, outp, outn in steps:
+        middle = math.floor((low + high) / 2)
+        if units != middle:
+            raise PostError(f"{where}: a step at {units:g} units where the bracket {low} to {high} gives {middle}")
+        if decided(outp, outn, vdd, f"{where} at {units / UNITS_PER_LSB:g} LSB"):
+            high = middle
+        else:
+            low = middle
+    if high - low != 1:
+        raise PostError(f"{where}: the bracket ends {high - low} units wide, not one")
+    return (low + high) / 2 / UNITS_PER_LSB
+
+
+def offset(folder):
+    path = os.path.join(folder, "offset.txt")
+    rows = read_rows(path, "offset")
+    vdd = supply(rows, path)
+    ends = [tuple(numbers(row, 3, path)) for row in rows if row[0] == "end"]
+    steps = [tuple(numbers(row, 3, path)) for row in rows if row[0] == "step"]
+    unknown = [row for row in rows if row[0] not in ("vdd", "end", "step")]
+    if unknown:
+        raise PostError(f"{path}: unread line {' '.join(unknown[0])!r}")
+    return {"offset_lsb": trip_point(ends, steps, vdd, path)}
+
+
+def decision(folder):
+    path = os.path.join(folder, "decision.txt")
+    rows = read_rows(path, "decision")
+    vdd = supply(rows, path)
+    unknown = [row for row in rows if row[0] not in ("vdd", "end", "step", "time", "list")]
+    if unknown:
+        raise PostError(f"{path}: unread line {' '.join(unknown[0])!r}")
+    figures = {}
+    times, energies = [], []
+
+    # trip point and timed decision after each sign of the first cycle
+    for pre in DECISION_PRES:
+        side = "up" if pre < 0 else "down"
+        mine = [row for row in rows if row[0] in ("end", "step", "time") and number(row[1], path, row) == pre]
+        ends = [tuple(numbers(row, 4, path)[1:]) for row in mine if row[0] == "end"]
+        steps = [tuple(numbers(row, 4, path)[1:]) for row in mine if row[0] == "step"]
+        timed = [numbers(row, 6, path) for row in mine if row[0] == "time"]
+        where = f"{path} after {pre:+d} LSB"
+        trip = trip_point(ends, steps, vdd, where)
+        if len(timed) != 1:
+            raise PostError(f"{where}: {len(timed)} timed decisions, one expected")
+        _, units, seconds, charge, outp, outn = timed[0]
+        edge = trip + (0.5 if pre < 0 else -0.5) / UNITS_PER_LSB
+        if abs(units / UNITS_PER_LSB - edge) > 1e-9:
+            raise PostError(f"{where}: the timed input {units / UNITS_PER_LSB:g} LSB is not the end of the "
+                            f"bracket beyond the trip point {trip:g} LSB")
+        if decided(outp, outn, vdd, f"{where}, timed") != (pre < 0):
+            raise PostError(f"{where}: the decision at the end of the bracket went the other way from "
+                            "the bisection's own run")
+        if not 0 < seconds < 40e-9:
+            raise PostError(f"{where}: a decision time of {seconds:g} s is not within the 40 ns of CLK high")
+        if charge >= 0:
+            raise PostError(f"{where}: the supply delivered {-charge:g} C, so its current is read with the wrong sense")
+        figures[f"trip_{side}_lsb"] = trip
+        figures[f"decide_{side}_ns"] = seconds * 1e9
+        times.append(seconds * 1e9)
+        energies.append(-charge * vdd * 1e15)
+    figures["hysteresis_lsb"] = figures["trip_down_lsb"] - figures["trip_up_lsb"]
+    figures["decide_ns"] = max(times)
+    figures["energy_fj"] = max(energies)
+
+    # wrong decisions of the fixed list
+    listed = [numbers(row, 4, path) for row in rows if row[0] == "list"]
+    if [int(row[0]) for row in listed] != list(range(LIST_CYCLES)):
+        raise PostError(f"{path}: the list holds cycles {[row[0] for row in listed]}, not 0 to {LIST_CYCLES - 1}")
+    wrong = 0
+    for cycle, volts, outp, outn in listed:
+        if volts == 0:
+            raise PostError(f"{path}: list cycle {cycle:g} has no input")
+        try:
+            high = decided(outp, outn, vdd, f"{path} list cycle {cycle:g}")
+        except PostError as error:
+            print(f"plumb.comparator_posts decision: {error}", file=sys.stderr)
+            wrong += 1
+            continue
+        if high != (volts > 0):
+            print(f"plumb.comparator_posts decision: cycle {cycle:g} at {volts * 1e3:+.4g} mV went the wrong way",
+                  file=sys.stderr)
+            wrong += 1
+    figures["wrong"] = wrong
+    return figures
+
+
+def kickback(folder):
+    path = os.path.join(folder, "kickback.txt")
+    rows = read_rows(path, "kickback")
+    supply(rows, path)
+    unknown = [row for row in rows if row[0] not in ("vdd", "start")]
+    if unknown:
+        raise PostError(f"{path}: unread line {' '.join(unknown[0])!r}")
+    starts = [numbers(row, 4, path) for row in rows if row[0] == "start"]
+    if [int(row[0]) for row in starts] != list(range(STARTS)):
+        raise PostError(f"{path}: the top plate was read at starts {[row[0] for row in starts]}, "
+                        f"not 0 to {STARTS - 1}")
+    levels = [row[1] for row in starts]
+    changes = [later - earlier for earlier, later in zip(levels, levels[1:])]
+    worst = max(range(len(changes)), key=lambda index: abs(changes[index]))
+    print(f"plumb.comparator_posts kickback: the largest change is {changes[worst]:+.3g} LSB, over decision "
+          f"{worst + 1}", file=sys.stderr)
+    return {"residual_lsb": abs(changes[worst]), "drift_lsb": levels[-1] - levels[0]}
+
+
+POSTS = {"offset": offset, "decision": decision, "kickback": kickback}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in POSTS:
+        print(f"usage: python3 -m plumb.comparator_posts {{{','.join(sorted(POSTS))}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("plumb.comparator_posts: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = POSTS[argv[0]](folder)
+    except PostError as error:
+        print(f"plumb.comparator_posts {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -3,9 +3,11 @@
 Plumb sizes the unit capacitor of a binary-weighted SAR capacitor DAC from the
 monotonicity bound, fitted to the process kit's own mismatch models, and then
 proves the number on real blocks in SKY130 at 1.2 V. The first block is `cdac10`,
-a 10-bit single-ended top-plate DAC for a 1 MS/s SAR ADC. Its cells are drawn as
-xschem schematics and as Magic Tcl that Plumb writes, built from source, and
-judged after extraction over corners.
+a 10-bit single-ended top-plate DAC for a 1 MS/s SAR ADC. The second is
+`sar_comparator`, a StrongARM comparator whose input pair Plumb sizes between the
+converter's offset budget and the charge that its gate may add to the top plate.
+The cells are drawn as xschem schematics and as Magic Tcl that Plumb writes,
+built from source, and judged after extraction over corners.
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. A run with
 a failure listed in `signoff/pending` ends in `SIGNOFF OPEN`. The pending list
@@ -17,7 +19,7 @@ or not built yet, with its reason, and no release is cut while it holds a row.
 You need a Linux machine with the tools below on `PATH` and `PDK_ROOT` set to the
 folder that holds the sky130A kit. Two commands do all set-up:
 
-    make           # sizes the default configuration, builds the cells and runs signoff
+    make           # sizes the default configuration, builds the cells and signs off both blocks
     make test      # sizes, builds the cells and runs the tests
 
 Both create a Python virtual environment in `.venv` on first use. The default
@@ -159,13 +161,33 @@ ss and 1.08 V, with TOP floating from VREF/2 and a 200 ns window for each edge.
 `msb_ns` is the time from the 50% point of the input edge until TOP stays within
 0.5 LSB of its final value, for the slower edge.
 
+`make signoff` runs `signoff run` on `signoff/cdac10.toml` and then on
+`signoff/sar_comparator.toml`, and fails when either fails.
+
 `make agree` runs `plumb agree` after the signoff run. It reads the 40 tt weight
 files of that run and prints, for every major carry and for the INL at mid-scale,
 the predicted step sigma beside the measured one, their ratio and a 90% interval
 of the measured sigma. Each prediction is scaled by the share of the extracted
 unit that carries the kit's mismatch (the record's Cu over the unit that the AC
 bench `arraycap` extracts). The command writes `build/agree/agree.png` and fails
-when a ratio leaves 1/1.5 to 1.5.
+when a ratio leaves 1/1.5 to 1.5. `make agree` then runs `plumb agree
+--comparator`, which reads the 40 tt samples of the `offset` bench and holds their
+sigma to the one that `plumb size --comparator` predicts, within the same band.
+
+## Comparator
+
+`plumb fit --device nfet_01v8_lvt` (and `pfet_01v8_lvt`) fits A_VT of
+diode-connected pairs at 1 uA per square at four gate areas, as the MIM fit does,
+and writes `records/nfet_lvt_fit.toml` and `records/pfet_lvt_fit.toml`.
+`plumb size --comparator` sizes the input pair at ss, 1.08 V and 85 C for an
+offset budget in LSB at three sigma (`--offset-budget`, 5 by default). It takes
+the least gate area whose predicted mean plus three sigma is 0.8 of the budget,
+and refuses an area over the cap that the charge of the reset gate off its line
+sets at tt, ss and ff. Where that window is empty it says so, prints the least
+budget that opens it, writes no record and exits with status 3.
+
+    .venv/bin/python -m plumb size --comparator -o build/records/sar_comparator.toml
+    .venv/bin/python -m plumb size --comparator --offset-budget 4 -o build/records/c4.toml
 
 ## Tools
 
@@ -190,6 +212,7 @@ All Python packages come from PyPI. No package was refused or replaced.
 | `cdac_drv_d9` to `cdac_drv_d0` | bottom-plate drivers: level shifter into the VREF domain, buffer and output stage at the record's widths | `plumb driver` |
 | `cdac_sampler` | bootstrapped nfet_01v8_lvt switch from VIN to TOP, with its timer, ramp and a gate discharge in its own p-well | `plumb sampler`, `plumb sampler-sch` |
 | `cdac10` | the block: the array, the ten drivers in a row under its bottom-plate buses and the sampler over its TOP exit | `plumb cdac10`, `plumb cdac10-sch` |
+| `sar_comparator` | StrongARM latch with a common-centroid nfet_01v8_lvt input pair in a guard ring, pfet resets on five nodes and an SR latch of NAND gates | `plumb comparator`, `plumb comparator-sch` |
 
 `plumb cdac10-sch` also writes the xschem symbols of the array and the drivers
 beside the block's schematic. `make check-layout` reads the built array with
@@ -204,10 +227,10 @@ severity and the test or run that covers each.
 |---|---|
 | `plumb/` | the Python package: the bound, the sizer, generators, bench post scripts and the command line |
 | `plumb/references/` | the reference documents, copied unchanged, with their index |
-| `records/` | the fit record and its plot, written by `plumb fit`, and the sizing record of the default configuration, written by `plumb size` |
+| `records/` | the fit records and their plots, written by `plumb fit`, and the sizing records of the default configuration, written by `plumb size` and `plumb size --comparator` |
 | `plumb/layout/` | Magic Tcl writers of the cells, the KLayout checks and the placement picture |
-| `xschem/` | schematics and symbols, written by `plumb unit-sch`, `plumb array-sch`, `plumb driver-sch` and `plumb cdac10-sch` |
+| `xschem/` | schematics and symbols, written by `plumb unit-sch`, `plumb array-sch`, `plumb driver-sch`, `plumb cdac10-sch` and `plumb comparator-sch` |
 | `benches/` | ngspice decks of the specification's and the own rows; `benches/probes/` holds review probes |
-| `signoff/` | `cdac10.toml`, the locked `cdac10.limits.toml` and `pending` |
+| `signoff/` | `cdac10.toml` and `sar_comparator.toml`, the locked limits files and `pending` |
 | `doc/` | release notes, cell guide, design review table and CI step times |
 | `tests/` | pytest tests, `cases/` (own inputs) and `faults/` (deliberate test bugs) |

@@ -441,3 +441,122 @@ carries the 0.43 um tab under every plate. A tab beside the plate would need the
 same room in x, so the tab is the price of separate bottom plates. Most of a small
 driver is the routing channel and the spacing of the two wells, not its devices,
 so a driver bank that shares its wells is the first place to gain area.
+
+# Comparator
+
+`sar_comparator` is a StrongARM latch that compares TOP with VCM at VREF/2, and
+an SR latch of NAND gates holds its decision while CLK is low. `plumb size
+--comparator` sizes its input pair and writes `records/sar_comparator.toml`,
+`plumb comparator` writes its Magic Tcl and `plumb comparator-sch` its xschem
+schematic, both from that record. `signoff run signoff/sar_comparator.toml`
+judges it after extraction. Unless a figure names another run, it comes from
+`bash .ci/run` on a clean clone of the commit that added the comparator, as
+printed in `build/signoff/sar_comparator/spec/table.md`.
+
+| Port | Layer | Description |
+|---|---|---|
+| INP | met3 | input, from TOP, at the left edge |
+| INN | met3 | input, from VCM, at the right edge |
+| CLK | met3 | high evaluates, low resets, across the cell |
+| OUTP, OUTN | met3 | the decision, held while CLK is low, across the cell; OUTP is high when INP is above INN |
+| VDD | met1 | rail along the top edge, over the pfets |
+| VSS | met1 | rail between the latch and the input pair's guard ring |
+
+![sar_comparator as drawn](sar_comparator.png)
+
+## Devices
+
+Every device is an lvt device of the kit. In reset five pfets pull both latch
+outputs, both drains of the input pair and its common source to VDD, so every
+terminal of the pair but its gate sits at VDD and the pair keeps no channel
+charge from one decision to the next.
+
+| Devices | Role | Fingers x W | L |
+|---|---|---|---|
+| MINP, MINN | input pair, from the record | 12 x 7.41 um | 0.35 um |
+| MTAIL | clocked tail | 2 x 4 um | 0.18 um |
+| MLNP, MLNN | latch nfets, sources on the pair's drains | 4 x 4 um | 0.25 um |
+| MLPP, MLPN | latch pfets | 4 x 4 um | 0.35 um |
+| MRLP, MRLN, MRDP, MRDN, MRT | reset pfets | 1 um | 0.35 um |
+| MSPA to MRNB | two NAND2 gates of the SR latch | 1 um | 0.35 um (p), 0.15 um (n) |
+
+The pair is drawn common-centroid in two rows of units, each unit two fingers
+around its own drain (A B B A A B over B A A B B A), with a dummy finger at both
+ends of both rows, inside a p+ guard ring tied to VSS. LVS drops only dummies
+whose terminals are all one net, and a dummy that shares its inner diffusion with
+TAIL is not one, so the schematic carries the dummies as `MDUM`. The latch, the
+reset devices and the NAND gates are placed in mirror image about the cell's
+centre line, and the clock runs on two tracks, one each side of LATP and LATN,
+so that both latch nodes see the same clock coupling. The cell measures 1,267
+um², within the 1,500 um² stretch figure.
+
+The NAND gates take LATP and LATN on their nfets at VSS. A latch node on the
+upper nfet of the stack sees a channel under its gate only while its output is
+low, which gave 0.9 LSB of hysteresis at tt in the first schematic. The tail is
+drawn at 0.18 um because the ff models refuse 2 um fingers of 0.15 um (a
+negative pclm in their bin).
+
+## Sizing against the budget
+
+The offset budget of the default configuration is 5 LSB at three sigma. The
+sizer works at ss, 85 C and 1.08 V, where the LSB is smallest (1.055 mV), and
+aims the mean plus three sigma at 0.8 of the budget, 4 LSB, which leaves room
+for the 40-sample error of the estimate. The predicted sigma is the pair's
+A_VT / sqrt(W L) and the latch pairs' mismatch referred to the input by their
+sensitivity s, which a deck measures by putting 1 mV in series with one gate
+of each pair and finding the shift of the trip point.
+
+| Term | A_VT | Area a device | s | Sigma at ss |
+|---|---|---|---|---|
+| input pair | 7.59 mV.um | 31.12 um² | 1 | 1.361 mV |
+| latch nfets | 7.59 mV.um | 4 um² | 0.073 | 0.277 mV |
+| latch pfets | 12.61 mV.um | 5.6 um² | 0.030 | 0.161 mV |
+| total | | | | 1.399 mV, 1.326 LSB |
+
+A_VT comes from `plumb fit --device`, which fits sigma(delta Vgs) of
+diode-connected pairs at 1 uA per square against 1/sqrt(W L) at four areas
+(`records/nfet_lvt_fit.toml` and `records/pfet_lvt_fit.toml`). The nfet's
+7.59 mV.um is below the plan's probe of 9.2 mV.um. A resistively loaded pair of
+16/1 um in its own Monte Carlo gives 1.04 times A_VT / sqrt(W L)
+(`tests/test_devfit.py`).
+
+The floor is the least gate area that meets the aim, 31.12 um² a device. The
+cap comes from the gate charge of a reset pair device, measured by a slow ramp
+of its gate over 0 to VREF at tt, ss and ff. The charge off its least-squares
+line may use 0.4 LSB of the array's charge at that corner, where the array is
+1024 kit MIM units and 353 fF of TOP wiring. The cap is 34.28 um², set at ff,
+where the array is smallest (5.56 pF) and the charge off the line largest. A
+budget under 4.66 LSB would leave no window, and `plumb size` then says so and
+prints that budget.
+
+The sensitivities carry the jitter of the trip point, about 20 uV from one
+time step to another, so s of the latch nfets read from 0.031 to 0.089 at
+neighbouring pair widths. The pair's term is four fifths of the variance, so
+the prediction moves by about 1% with that jitter.
+
+## Figures
+
+| Row | tt | ss | ff | ss at -40 C | Limit |
+|---|---|---|---|---|---|
+| offset, 40 samples, least to greatest (LSB) | -2.36 to 2.28 | -2.63 to 2.61 | | | -5 to 5 |
+| offset, mean and sigma (LSB) | -0.08, 1.20 | -0.08, 1.35 | -0.07, 1.09 | | |
+| decide (ns) | 2.61 | 4.49 | 1.46 | 16.71 | 20 |
+| wrong decisions | 0 | 0 | 0 | | 0 |
+| kickback (LSB) | | | | | 0.1 |
+| energy (fJ) | 781 | | | | 300, stretch |
+
+The mean plus and minus three sigma at ss lie at -4.14 and 3.98 LSB.
+`plumb agree --comparator` puts the measured sigma of the 40 tt samples at 1.009
+times the predicted one (1.204 LSB against 1.193 LSB, 90% interval 1.018 to
+1.483 LSB). The decision time at tt is 1.79 times the hand figure t_int + tau
+ln(VDD / (A x 0.01 LSB)) of the extracted cell (`tests/test_comparator_hand.py`),
+which leaves out the fall of the latch's common mode and the NAND gates.
+
+The trip point of the extracted cell moves by up to 1.5 LSB from one run to
+another when the time step is limited to 1 ns at ngspice's default trtol. The
+offset and decision benches therefore run with trtol = 1 and 0.5 ns, which held
+the trip point within 0.02 LSB of runs at 0.1 ns and took a third of their time.
+
+The noise of the comparator is not measured yet (`sar_comparator:spec:noise`).
+The pair draws 93 fC from an ideal INP at tt during the high phase, which the
+front end must judge (`plumb:kickback_edge`).
