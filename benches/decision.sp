@@ -26,7 +26,7 @@ rlist list 0 1meg
 binp inp 0 v = {vref / 2} + (1 - {mode}) * v(time) + {mode} * v(list)
 
 * The trip point of the extracted cell moved by up to 1.5 LSB with a 1 ns step limit at the default
-* trtol; trtol = 1 with 0.5 ns holds it within 0.02 LSB of runs at 0.1 ns, at a third of their time.
+* trtol; trtol = 1 with 0.5 ns holds it within 0.02 LSB of runs at 0.1 ns in half their time.
 .option trtol = 1
 
 .control

@@ -12,7 +12,7 @@ vclk clk 0 pulse(0 {vdd} 220n 0.1n 0.1n 40n 80n)
 xdut inp inn clk outp outn vdd 0 sar_comparator
 
 * The trip point of the extracted cell moved by up to 1.5 LSB with a 1 ns step limit at the default
-* trtol; trtol = 1 with 0.5 ns holds it within 0.02 LSB of runs at 0.1 ns, at a third of their time.
+* trtol; trtol = 1 with 0.5 ns holds it within 0.02 LSB of runs at 0.1 ns in half their time.
 .option trtol = 1
 
 .control

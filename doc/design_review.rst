@@ -26,7 +26,7 @@ signoff/cdac10.toml``, and "the sizing run" is ``plumb size`` with no arguments,
 which wrote ``records/cdac10.toml``. For V1 to V3 and W3, "the sizing run" is
 ``plumb size --comparator``, which wrote ``records/sar_comparator.toml``, and
 "the comparator run" is ``signoff run signoff/sar_comparator.toml`` in ``bash
-.ci/run`` on a clean clone of the commit that added the comparator.
+.ci/run`` on a clean clone of commit e2da50a, which added the comparator.
 
 .. list-table::
    :header-rows: 1

@@ -450,8 +450,9 @@ an SR latch of NAND gates holds its decision while CLK is low. `plumb size
 `plumb comparator` writes its Magic Tcl and `plumb comparator-sch` its xschem
 schematic, both from that record. `signoff run signoff/sar_comparator.toml`
 judges it after extraction. Unless a figure names another run, it comes from
-`bash .ci/run` on a clean clone of the commit that added the comparator, as
-printed in `build/signoff/sar_comparator/spec/table.md`.
+`bash .ci/run` on a clean clone of commit e2da50a, which added the comparator, as
+printed in `build/signoff/sar_comparator/spec/table.md`, and the per-sample
+figures in the run folders under `build/signoff/sar_comparator/spec/`.
 
 | Port | Layer | Description |
 |---|---|---|
@@ -538,14 +539,17 @@ the prediction moves by about 1% with that jitter.
 
 | Row | tt | ss | ff | ss at -40 C | Limit |
 |---|---|---|---|---|---|
-| offset, 40 samples, least to greatest (LSB) | -2.36 to 2.28 | -2.63 to 2.61 | | | -5 to 5 |
+| offset, 40 samples, least to greatest (LSB) | -2.36 to 2.28 | -2.63 to 2.61 | -2.15 to 2.06 | | -5 to 5 |
 | offset, mean and sigma (LSB) | -0.08, 1.20 | -0.08, 1.35 | -0.07, 1.09 | | |
+| offset, mean minus and plus three sigma (LSB) | -3.69, 3.54 | -4.14, 3.98 | -3.34, 3.21 | | -5 to 5 |
 | decide (ns) | 2.61 | 4.49 | 1.46 | 16.71 | 20 |
 | wrong decisions | 0 | 0 | 0 | | 0 |
-| kickback (LSB) | | | | | 0.1 |
-| energy (fJ) | 781 | | | | 300, stretch |
+| kickback (LSB) | 4.7e-5 | 4.2e-5 | 8e-6 | | 0.1 |
+| energy (fJ) | 781 | 630 | 907 | 564 | 300 at tt, stretch |
 
-The mean plus and minus three sigma at ss lie at -4.14 and 3.98 LSB.
+The trip points of the decision bench, after a decision of either sign, lie
+within 0.03 LSB of zero at every corner, and the hysteresis between them is at
+most 0.016 LSB.
 `plumb agree --comparator` puts the measured sigma of the 40 tt samples at 1.009
 times the predicted one (1.204 LSB against 1.193 LSB, 90% interval 1.018 to
 1.483 LSB). The decision time at tt is 1.79 times the hand figure t_int + tau
@@ -555,7 +559,7 @@ which leaves out the fall of the latch's common mode and the NAND gates.
 The trip point of the extracted cell moves by up to 1.5 LSB from one run to
 another when the time step is limited to 1 ns at ngspice's default trtol. The
 offset and decision benches therefore run with trtol = 1 and 0.5 ns, which held
-the trip point within 0.02 LSB of runs at 0.1 ns and took a third of their time.
+the trip point within 0.02 LSB of runs at 0.1 ns in less than half their time.
 
 The noise of the comparator is not measured yet (`sar_comparator:spec:noise`).
 The pair draws 93 fC from an ideal INP at tt during the high phase, which the

@@ -1,34 +1,37 @@
 # CI step times
 
 `.ci/run` prints the time of each step. The times below come from `bash .ci/run`
-on a fresh clone with an empty `HOME`, on all 8 cores of the machine (commit
-25ae776) and held to 2 cores by `taskset -c 0,1` (commit 842ad6d, which changed
-only the guides and the pending list). Both ended in SIGNOFF PASS with rc 0.
-During the 8-core run a private build of the `drop_sqrt` patch ran Magic and
-KLayout on two of the cores, so its signoff step is slower than on an idle
-machine. The times are set beside the plan's budget for the finished block.
+on fresh clones of commit e2da50a with an empty `HOME`, once on all 8 cores of
+the machine and once held to 2 cores by `taskset -c 0,1`. Both ended with rc 0:
+cdac10 in SIGNOFF PASS, and sar_comparator in SIGNOFF OPEN with only its
+pending noise row open. The times are set beside the plan's budget for release
+0.3. The plan's lines for the front end and for the 8-bit and low-area arrays
+have nothing to run yet.
 
 | Step | Plan, 8 cores | Plan, 2 cores | Now, 8 cores | Now, 2 cores | What runs now |
 |---|---|---|---|---|---|
-| installs | 3 min | 3 min | 34 s | 32 s | the virtual environment and the Python packages |
-| build | 2 min | 3 min | 42 s | 41 s | `plumb size` (its driver transients and switch runs), Magic and xschem for fourteen cells with the sampler and the block, then `make check-layout` |
-| tests and the short fit | 3 min | 6 min | 209 s + 8 s | 231 s + 14 s | 667 pytest tests, some of which run Magic, ngspice, `plumb size` or `signoff sim`, then `make fit-short` |
-| signoff: drc, lvs, pex | 1 min | 2 min | 15 s | 14 s | fourteen cells, the checks in parallel |
-| signoff: spec rows | 4 min | 12 min | 249 s | 676 s | 160 `weights` samples, the `track`, `droop`, `settle`, `energy` and `stress` benches (four stress runs of about 95 s each with 10 ps steps) and the own rows |
-| signoff: faults | 15 min | 20 min | 789 s | 859 s | `msb_short` (a rebuild and 120 `weights` runs with one job), `eighth_switch` (a rebuild and one `settle` run), `vdd_gate_drive`, `drop_sqrt` and `no_dummy_ring`, and `fit_drop_sqrt`; `drop_sqrt_mc` runs only with `--release` |
-| signoff, whole | | | 1040 s | 1535 s | |
-| `make agree` | | | 2 s | 2 s | the 40 tt weight files of the run |
-| total | 28 min | 46 min | 1335 s | 1855 s | |
+| installs | 3 min | 3 min | 23 s | 24 s | the virtual environment and the Python packages |
+| build | 2 min | 3 min | 90 s | 95 s | `plumb size` and `plumb size --comparator` (its trip point, gate charge and kickback decks), Magic and xschem for fifteen cells, then `make check-layout` |
+| tests and the short fit | 3 min | 6 min | 188 s + 8 s | 242 s + 12 s | 929 pytest tests, some of which run Magic, ngspice, `plumb size` or `signoff sim`, then `make fit-short` |
+| cdac10: drc, lvs, pex | 1 min | 2 min | 11 s | 35 s | fourteen cells |
+| cdac10: spec rows | 4 min | 12 min | 190 s | 557 s | 160 `weights` samples, the `track`, `droop`, `settle`, `energy` and `stress` benches and the own rows |
+| cdac10: faults | 15 min | 20 min | 579 s | 639 s | `msb_short` (a rebuild and 120 `weights` runs), `eighth_switch`, `vdd_gate_drive`, `drop_sqrt`, `no_dummy_ring` and `fit_drop_sqrt`; `drop_sqrt_mc` runs only with `--release` |
+| sar_comparator: drc, lvs, pex, rows and pair_quarter | 9 min | 13 min | 177 s | 514 s | 120 `offset` runs, 4 `decision` runs and 3 `kickback` runs (56 s and 230 s), then `pair_quarter`, a rebuild and 120 `offset` runs with and without the patch (116 s and 278 s) |
+| front end | 2 min | 3 min | | | not built |
+| 8-bit and low-area arrays | 2 min | 4 min | | | not built |
+| signoff, whole | | | 942 s | 1705 s | both configurations, one after the other |
+| `make agree` | | | 3 s | 3 s | the 40 tt weight files and the 40 tt offsets of the run |
+| total | 41 min | 66 min | 1254 s | 2081 s | |
 
-The tests grew by about 100 s against release 0.2 (124 s on 2 cores). Most of it
-is `tests/test_sizing.py`, which runs `plumb size` at 12 bits, at 14 bits with a
-margin of 1, for the documents' margin-2 example and at two sampling phases
-(15 s to 26 s each), and `tests/test_settle_bench.py`, which runs the settle
-and drive benches and the settle deck again to time the gate. signoff runs a
-fault's rows with one job, so the 120 samples of `msb_short` take 10 to 14
-minutes on any number of cores, and they set the time of the fault step.
+An `offset` run took about 3.6 s of one core in the 2-core run (127 runs in
+230 s): the kit's models, 15 transients of 280 ns for the bisection and the post
+script. The plan counted 4 s for the models alone. The benches run with
+trtol = 1 and a step limit of 0.5 ns, which took less than half the time of a
+0.1 ns limit and found the same trip point within 0.02 LSB. A 1 ns limit at the default trtol would have been faster still, but it
+moved the trip point of the extracted cell by up to 1.5 LSB.
 
-The 2-core run took 1,855 s, inside the 60 minutes.
+The 2-core run took 2,081 s, 35 minutes, inside the 60 minutes, and the 8-core
+run 1,254 s.
 
 ## The release run
 
