@@ -4,7 +4,7 @@ import math
 import os
 import sys
 
-from .posts import PostError, read_text
+from .posts import PostError, read_text, serve
 
 # bisection steps of the offset and decision benches
 UNITS_PER_LSB = 128
@@ -194,18 +194,7 @@ def main(argv=None):
     if len(argv) != 1 or argv[0] not in POSTS:
         print(f"usage: python3 -m plumb.comparator_posts {{{','.join(sorted(POSTS))}}}", file=sys.stderr)
         return 2
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("plumb.comparator_posts: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        figures = POSTS[argv[0]](folder)
-    except PostError as error:
-        print(f"plumb.comparator_posts {argv[0]}: {error}", file=sys.stderr)
-        return 1
-    for figure, value in figures.items():
-        print(f"{figure} = {value:.6g}")
-    return 0
+    return serve("plumb.comparator_posts", argv[0], POSTS[argv[0]])
 
 
 if __name__ == "__main__":

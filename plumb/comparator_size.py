@@ -1,21 +1,15 @@
 # Comparator input pair sizing
 
 import math
-import os
-import re
-import shutil
-import subprocess
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import comparator
-from .kit import DEFAULT_KIT, KitError, combined, corner_header
+from .kit import DEFAULT_KIT, combined, corner_header, run_ngspice
 from .records import RecordError, need, read_generated, read_sizing
 from .switches import SizeError, table
 
-RUN_SECONDS = 300
 WORKERS = 2
 
 # corners of the comparator's rows: process, passives, temperature in C and VDD, with VREF at VDD
@@ -110,36 +104,10 @@ def lsb_mv(corner):
 
 def run_deck(kit, deck, outputs):
     """Run one deck with the kit's ngspice settings and one thread, and return the text of each output."""
-    if shutil.which("ngspice") is None:
-        raise KitError("ngspice is not on PATH")
+    # take the kit's settings, which give nf its BSIM meaning
     spinit = combined(kit) / "spinit"
-    folder = Path(tempfile.mkdtemp(prefix="plumb-comparator-"))
-    try:
-        (folder / "run.sp").write_text(deck)
-
-        # take the kit's settings, which give nf its BSIM meaning, with one thread
-        settings = spinit.read_text() if spinit.is_file() else ""
-        (folder / ".spiceinit").write_text(settings + "\nset num_threads=1\n")
-        environment = dict(os.environ, OMP_NUM_THREADS="1")
-        try:
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                                    capture_output=True, text=True, timeout=RUN_SECONDS)
-        except subprocess.TimeoutExpired:
-            raise KitError(f"ngspice did not finish within {RUN_SECONDS} s") from None
-        log = result.stdout + result.stderr
-        errors = [line for line in log.splitlines()
-                  if re.search(r"\berror\b|could not find|no such|unknown", line, re.IGNORECASE)]
-        if result.returncode != 0 or errors:
-            detail = "; ".join(errors[:3]) or f"exit {result.returncode}"
-            raise KitError(f"ngspice failed: {detail}")
-        texts = {}
-        for name in outputs:
-            if not (folder / name).is_file():
-                raise KitError(f"ngspice wrote no {name}")
-            texts[name] = (folder / name).read_text()
-        return texts
-    finally:
-        shutil.rmtree(folder, ignore_errors=True)
+    settings = spinit.read_text() if spinit.is_file() else ""
+    return run_ngspice(deck, outputs, settings=settings)
 
 
 # inputs

@@ -8,12 +8,12 @@ from functools import partial
 
 import numpy as np
 import pandas as pd
-from spicelib import RawRead
 
 from . import kit as kits
 from .fit import (BOOTSTRAP_DRAWS, BOOTSTRAP_SEED, CONFIDENCE, DEVICE_SECONDS, FIRST_SEED, LIBRARY, PARSE_SECONDS,
                   RESIDUAL_LIMIT, SECTION, FitError, bootstrap_line, check_draws, check_mismatch, check_residuals,
-                  draw_line, library_path, read_pairs_table, run_limit, run_seeds, simulate)
+                  draw_line, library_path, open_raw, read_pairs_table, read_point, run_limit, run_seeds,
+                  simulate)
 from .records import toml_text
 
 
@@ -151,28 +151,17 @@ def fit_deck(kit, kind, section, seed, shapes, pairs):
 
 def read_pairs(raw_path, seed, shapes, pairs, kind):
     """|Vgs| of both halves of every pair from an ngspice raw file, in V."""
-    try:
-        raw = RawRead(str(raw_path), verbose=False, dialect="ngspice")
-        names = {name.lower() for name in raw.get_trace_names()}
-    except Exception as error:
-        raise FitError(f"cannot read {raw_path}: {error}") from None
+    raw, names = open_raw(raw_path)
     rows = []
     for shape in shapes:
         for pair in range(pairs):
             values = []
             for half in "ab":
                 trace = f"v(d{instance(shape, pair, half)})"
-                if trace not in names:
-                    raise FitError(f"{raw_path} has no trace {trace}")
-                try:
-                    wave = raw.get_trace(trace).get_wave(0)
-                except Exception as error:
-                    raise FitError(f"cannot read {trace} from {raw_path}: {error}") from None
-                if len(wave) != 1 or not np.isfinite(wave[0]):
-                    raise FitError(f"{raw_path}: {trace} is not one finite point")
+                point = read_point(raw, names, trace, raw_path)
 
                 # refuse a drain on the wrong side of ground or far from a threshold, as a garbled file gives
-                vgs = float(np.real(wave[0])) * kind.polarity
+                vgs = float(np.real(point)) * kind.polarity
                 if not VGS_WINDOW_V[0] < vgs < VGS_WINDOW_V[1]:
                     raise FitError(f"{raw_path}: {trace} gives |Vgs| {vgs:.4g} V of {kind.name}, outside "
                                    f"{VGS_WINDOW_V[0]:g} to {VGS_WINDOW_V[1]:g} V")

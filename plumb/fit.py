@@ -101,29 +101,40 @@ def fit_deck(kit, section, seed, sides, pairs):
     return "\n".join(lines) + "\n"
 
 
+def open_raw(raw_path):
+    """An ngspice raw file and the lower-case names of its traces."""
+    try:
+        raw = RawRead(str(raw_path), verbose=False, dialect="ngspice")
+        return raw, {name.lower() for name in raw.get_trace_names()}
+    except Exception as error:
+        raise FitError(f"cannot read {raw_path}: {error}") from None
+
+
+def read_point(raw, names, trace, raw_path):
+    """The single finite value of one trace of a one-point analysis."""
+    if trace not in names:
+        raise FitError(f"{raw_path} has no trace {trace}")
+    try:
+        wave = raw.get_trace(trace).get_wave(0)
+    except Exception as error:
+        raise FitError(f"cannot read {trace} from {raw_path}: {error}") from None
+    if len(wave) != 1 or not np.isfinite(wave[0]):
+        raise FitError(f"{raw_path}: {trace} is not one finite point")
+    return wave[0]
+
+
 def read_pairs(raw_path, seed, sides, pairs, kit=kits.DEFAULT_KIT):
     """Capacitance of both halves of every pair from an ngspice raw file, in fF."""
     density, dw = kits.mim_nominal(kit)
-    try:
-        raw = RawRead(str(raw_path), verbose=False, dialect="ngspice")
-        names = {name.lower() for name in raw.get_trace_names()}
-    except Exception as error:
-        raise FitError(f"cannot read {raw_path}: {error}") from None
+    raw, names = open_raw(raw_path)
     rows = []
     for side in sides:
         for pair in range(pairs):
             values = []
             for half in "ab":
                 trace = f"i(v{instance(side, pair, half)})"
-                if trace not in names:
-                    raise FitError(f"{raw_path} has no trace {trace}")
-                try:
-                    wave = raw.get_trace(trace).get_wave(0)
-                except Exception as error:
-                    raise FitError(f"cannot read {trace} from {raw_path}: {error}") from None
-                if len(wave) != 1 or not np.isfinite(wave[0]):
-                    raise FitError(f"{raw_path}: {trace} is not one finite point")
-                capacitance = abs(np.imag(wave[0])) / (2 * math.pi * FREQUENCY_HZ) * 1e15
+                point = read_point(raw, names, trace, raw_path)
+                capacitance = abs(np.imag(point)) / (2 * math.pi * FREQUENCY_HZ) * 1e15
                 # refuse values that a garbled file can give, far from the drawn area
                 nominal = density * (side + dw) ** 2
                 if not NOMINAL_WINDOW[0] < capacitance / nominal < NOMINAL_WINDOW[1]:

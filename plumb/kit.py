@@ -86,14 +86,16 @@ def corner_header(kit, process, passives="typical", temp=27, mismatch=False):
     return "\n".join(lines) + "\n"
 
 
-def run_ngspice(deck, outputs, keep=None):
-    """Run one deck in a folder of its own, with one thread, and return the text of each output."""
+def run_ngspice(deck, outputs, keep=None, settings=""):
+    """Run one deck in a folder of its own, with one thread, and return the text of each output.
+
+    settings go into the run's .spiceinit ahead of the thread count."""
     if shutil.which("ngspice") is None:
         raise KitError("ngspice is not on PATH")
     folder = Path(tempfile.mkdtemp(prefix="plumb-ngspice-"))
     try:
         (folder / "run.sp").write_text(deck)
-        (folder / ".spiceinit").write_text("set num_threads=1\n")
+        (folder / ".spiceinit").write_text(settings + "\nset num_threads=1\n" if settings else "set num_threads=1\n")
         environment = dict(os.environ, OMP_NUM_THREADS="1")
         try:
             result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,

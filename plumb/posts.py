@@ -528,14 +528,19 @@ def main(argv=None):
               f"       python3 -m plumb.posts {{{','.join(sorted(RECORD_POSTS))}}} RECORD\n"
               f"       python3 -m plumb.posts {{{','.join(sorted(NETLIST_POSTS))}}} NETLIST", file=sys.stderr)
         return 2
+    return serve("plumb.posts", name, POSTS[name], argv[1:])
+
+
+def serve(program, name, post, arguments=()):
+    """Run one post on the run folder that signoff names, print its figures, and return the exit status."""
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
-        print("plumb.posts: SIGNOFF_DIR is not set", file=sys.stderr)
+        print(f"{program}: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        figures = POSTS[name](folder, *argv[1:])
+        figures = post(folder, *arguments)
     except PostError as error:
-        print(f"plumb.posts {name}: {error}", file=sys.stderr)
+        print(f"{program} {name}: {error}", file=sys.stderr)
         return 1
     for figure, value in figures.items():
         print(f"{figure} = {value:.6g}")

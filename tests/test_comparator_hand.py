@@ -1,10 +1,7 @@
 # Decision time of the extracted comparator by hand
 
 import math
-import os
 import re
-import shutil
-import subprocess
 import tempfile
 from pathlib import Path
 
@@ -97,17 +94,10 @@ def hand():
 
 def run_log(deck):
     """The printed output of one ngspice run on one thread, refused on any error."""
-    folder = Path(tempfile.mkdtemp(prefix="plumb-hand-"))
-    try:
-        (folder / "run.sp").write_text(deck)
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=300, env=dict(os.environ, OMP_NUM_THREADS="1"))
-        log = result.stdout + result.stderr
-        assert result.returncode == 0 and not re.search(r"\berror\b", log, re.IGNORECASE), \
-            f"ngspice failed: {log[-600:]}"
-        return log
-    finally:
-        shutil.rmtree(folder, ignore_errors=True)
+    with tempfile.TemporaryDirectory(prefix="plumb-hand-") as folder:
+        log = Path(folder) / "run.log"
+        run_ngspice(deck, [], keep=log)
+        return log.read_text()
 
 
 def test_decision_time_within_twice_the_hand_figure(bench_figures, hand):

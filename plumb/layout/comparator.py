@@ -4,7 +4,7 @@ from typing import NamedTuple
 
 from ..comparator import NFET, PFET, fixed_devices, pair_devices
 from .driver import (BAR_GAP, BAR_HEIGHT, END_SD, MID_SD, NFET_L_NM, NWELL_OVER_PDIFF, PFET_L_MIN_NM, RAIL, STUB,
-                     TAP_GAP, TRACK_PITCH, W_MIN_NM, Mos, check_stubs)
+                     TAP_GAP, TRACK_PITCH, W_MIN_NM, Mos, land_stubs)
 from .magic import Canvas, LayoutError, snap, to_nm
 
 # the pair's finger shape that the rows are drawn for, nm
@@ -39,7 +39,6 @@ TRACK_HALF = 165
 TRACK_END = 200
 RISER = 330
 MET3_SPACE = 300
-VIA_REACH = 800
 EDGE = 800
 PAD_AWAY = 400
 DRAIN_DROP = 250
@@ -527,24 +526,7 @@ def comparator_drawing(devices, cell="sar_comparator"):
         raise LayoutError(f"no channel track for {', '.join(unknown)}")
 
     # run the stubs into the channel on met2 and drop them onto met3 tracks
-    # Two stubs of one net that land close share one via2 and a met2 bridge, as two vias so close
-    # break the via2 spacing.
-    spans, landed = {}, {}
-    for net, sx, start, up in stubs:
-        ty = tracks[net]
-        if up:
-            canvas.paint("metal2", sx - STUB // 2, start.y0, sx + STUB // 2, ty + 185)
-        else:
-            canvas.paint("metal2", sx - STUB // 2, ty - 185, sx + STUB // 2, start.y1)
-        near = [other for other in landed.get(net, []) if abs(other - sx) < VIA_REACH]
-        if near:
-            canvas.paint("metal2", min(sx, near[0]) - STUB // 2, ty - 185, max(sx, near[0]) + STUB // 2, ty + 185)
-        else:
-            canvas.paint("via2", sx - 140, ty - 140, sx + 140, ty + 140)
-            landed.setdefault(net, []).append(sx)
-        low, high = spans.get(net, (sx, sx))
-        spans[net] = (min(low, sx), max(high, sx))
-    check_stubs(stubs, tracks)
+    spans = land_stubs(canvas, stubs, tracks)
 
     # bring the pair's drains up to their tracks, and its tail to its own through the gap between them
     # Every riser starts at the cell's foot, so that the pair with its risers stays the same when turned

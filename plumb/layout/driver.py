@@ -50,6 +50,7 @@ SOURCE_JOG = 300
 NWELL_OVER_PDIFF = 180
 NWELL_SPACING = 1270
 MET2_SPACING = 140
+VIA_REACH = 800
 
 
 class Mos:
@@ -400,6 +401,31 @@ def driver_canvas(cell, wn_um, wp_um, finger_max_um=FINGER_LIMIT_UM, lp_um=0.35)
     canvas.label("VREF", "metal1", rails["VREF"])
     canvas.label("VSS", "metal1", vss)
     return canvas
+
+
+def land_stubs(canvas, stubs, tracks):
+    """Run each stub into the channel on met2 and drop it onto its met3 track; return each net's span in x.
+
+    Two stubs of one net that land close share one via2 and a met2 bridge, because two vias so close
+    break the via2 spacing.
+    """
+    spans, landed = {}, {}
+    for net, sx, start, up in stubs:
+        ty = tracks[net]
+        if up:
+            canvas.paint("metal2", sx - STUB // 2, start.y0, sx + STUB // 2, ty + 185)
+        else:
+            canvas.paint("metal2", sx - STUB // 2, ty - 185, sx + STUB // 2, start.y1)
+        near = [other for other in landed.get(net, []) if abs(other - sx) < VIA_REACH]
+        if near:
+            canvas.paint("metal2", min(sx, near[0]) - STUB // 2, ty - 185, max(sx, near[0]) + STUB // 2, ty + 185)
+        else:
+            canvas.paint("via2", sx - 140, ty - 140, sx + 140, ty + 140)
+            landed.setdefault(net, []).append(sx)
+        low, high = spans.get(net, (sx, sx))
+        spans[net] = (min(low, sx), max(high, sx))
+    check_stubs(stubs, tracks)
+    return spans
 
 
 def check_stubs(stubs, tracks):

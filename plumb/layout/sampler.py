@@ -4,7 +4,7 @@ from typing import NamedTuple
 
 from .array import CAPM_OVER_VIA, M3_OVER_CAPM, VIA3
 from .driver import (BAR_GAP, BAR_HEIGHT, NWELL_OVER_PDIFF, NWELL_SPACING, PAD_OFFSET, RAIL, STUB, TAP_GAP, TRACK,
-                     TAP_REACH_NM, TRACK_PITCH, W_MIN_NM, Mos, check_stubs)
+                     TAP_REACH_NM, TRACK_PITCH, W_MIN_NM, Mos, land_stubs)
 from .magic import Canvas, LayoutError, snap
 
 RAILS = ("VSS", "VDD", "VREF")
@@ -24,7 +24,6 @@ SWITCH_PAD_SHIFT = 3500
 STUB_ROOM = 700
 WELL_MARGIN = 300
 TRACK_END = 250
-VIA_REACH = 800
 
 # the isolated p-well: clearance, its ring over the deep n-well edge, and the body tap, nm
 ISO_CLEAR = 1500
@@ -202,25 +201,7 @@ def sampler_canvas(cell, columns, caps, order=("TOP", "VIN", "VREF")):
             raise LayoutError(f"{net} needs a track but no pfet well of {net} ties it to its rail")
 
     # run the stubs into the channel on met2 and drop them onto met3 tracks
-    # Two stubs of one net that land close share one via2 and a met2 bridge, because two vias so close
-    # break the via2 spacing.
-    spans = {}
-    landed = {}
-    for net, sx, start, up in stubs:
-        ty = tracks[net]
-        if up:
-            canvas.paint("metal2", sx - STUB // 2, start.y0, sx + STUB // 2, ty + 185)
-        else:
-            canvas.paint("metal2", sx - STUB // 2, ty - 185, sx + STUB // 2, start.y1)
-        near = [other for other in landed.get(net, []) if abs(other - sx) < VIA_REACH]
-        if near:
-            canvas.paint("metal2", min(sx, near[0]) - STUB // 2, ty - 185, max(sx, near[0]) + STUB // 2, ty + 185)
-        else:
-            canvas.paint("via2", sx - 140, ty - 140, sx + 140, ty + 140)
-            landed.setdefault(net, []).append(sx)
-        low, high = spans.get(net, (sx, sx))
-        spans[net] = (min(low, sx), max(high, sx))
-    check_stubs(stubs, tracks)
+    spans = land_stubs(canvas, stubs, tracks)
 
     # place the caps above the rails, and bring each plate down to its track on a met4 lead
     leads = []
