@@ -25,7 +25,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SCHEMATICS := $(CELLS:%=build/xschem/%.sch)
 
-.PHONY: all venv fit fit-short check-fit fit-nfet fit-pfet check-devfit size cells schematics check-layout picture test signoff agree crossings clean
+.PHONY: all venv fit fit-short check-fit fit-nfet fit-pfet check-devfit size cells schematics check-layout picture test signoff agree budget crossings trnoise-check clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -81,7 +81,7 @@ $(RECORD) $(RECORD:.toml=.spice) &: $(SIZER) $(FIT_RECORD) | venv
 	$(PYTHON) -m plumb size -o $@
 
 # size the comparator's input pair on the top plate of that record; records/sar_comparator.toml is held to this copy
-$(COMPARATOR_RECORD): $(RECORD) plumb/comparator.py plumb/comparator_size.py $(NFET_FIT) $(PFET_FIT) | venv
+$(COMPARATOR_RECORD): $(RECORD) plumb/comparator.py plumb/comparator_size.py plumb/comparator_posts.py benches/noise.sp $(NFET_FIT) $(PFET_FIT) | venv
 	@mkdir -p $(@D)
 	$(PYTHON) -m plumb size --comparator -o $@
 
@@ -182,6 +182,14 @@ signoff: cells | venv
 # the crossings outside CI, once per release, into doc/crossings.md
 crossings: cells | venv
 	. $(VENV)/bin/activate && $(PYTHON) -m plumb.crossings -o doc/crossings.md
+
+# the error budget from the figures of the last signoff run
+budget: | venv
+	$(PYTHON) -m plumb budget
+
+# the record's trnoise source against trrandom at tt, outside CI
+trnoise-check: build/extracted/sar_comparator.spice | venv
+	$(PYTHON) -m plumb.trnoise_check
 
 agree: | venv
 	$(PYTHON) -m plumb agree

@@ -26,7 +26,9 @@ signoff/cdac10.toml``, and "the sizing run" is ``plumb size`` with no arguments,
 which wrote ``records/cdac10.toml``. For V1 to V3 and W3, "the sizing run" is
 ``plumb size --comparator``, which wrote ``records/sar_comparator.toml``, and
 "the comparator run" is ``signoff run signoff/sar_comparator.toml`` in ``bash
-.ci/run`` on a clean clone of commit e2da50a, which added the comparator.
+.ci/run`` on a clean clone of commit e2da50a, which added the comparator. For V5,
+"the noise run" is ``signoff sim signoff/sar_comparator.toml noise`` on the
+change that added the noise bench.
 
 .. list-table::
    :header-rows: 1
@@ -383,9 +385,20 @@ which wrote ``records/cdac10.toml``. For V1 to V3 and W3, "the sizing run" is
      - The noise check was circular, because the hand sigma and the trrandom
        amplitude both come from S_in.
      - Medium
-     - The plan holds S_in at one operating point within a factor of 1.5 of
-       the hand figure from that point's gm. The noise bench is not built yet.
-     - Pending ``sar_comparator:spec:noise``.
+     - The noise bench holds S_in within a factor of 1.5 of 2 x 4kT gamma /
+       gm1 with the latch nfets' shot noise, gm1 from the same analysis and
+       gamma 1.46 from a one-device ``.noise`` of the pair's nfet at its bias.
+       The long-channel 2/3 puts the hand figure 2.2 times low, because the
+       kit's model gives the nfet about 1.5 times 2qI even in weak inversion.
+       The noise run measured 0.96 to 1.00 of the hand density and a fitted
+       sigma of 0.89 to 0.98 of the hand sigma, and ``noise`` at 0.120 LSB
+       at ss.
+     - Own rows ``noise_hand`` and ``noise_fit``, locked row ``noise``, and
+       ``tests/test_comparator_noise.py``
+       (``test_density_read_a_factor_of_two_wrong_leaves_the_hand_window``,
+       ``test_gamma_is_the_kits_at_the_pairs_bias``,
+       ``test_fit_recovers_a_planted_sigma``,
+       ``test_a_source_twice_as_large_doubles_the_noise``).
    * - W1
      - Join and hold switches have no gate drive at VCM (23.9 MOhm at 0.54 V at
        ss, -40 C and 1.08 V).

@@ -263,6 +263,13 @@ def main(argv=None):
 
     commands.add_parser("documents", help="the bound against the reference documents' table")
 
+    budgeting = commands.add_parser("budget", help="the signoff run's error terms against the 8-bit walkthrough's "
+                                                   "error budget")
+    budgeting.add_argument("--comparator-report", default="build/signoff/sar_comparator/report.json",
+                           help="report of the comparator's signoff run, for its offset and noise")
+    budgeting.add_argument("--array-report", default="build/signoff/cdac10/report.json",
+                           help="report of the block's signoff run, for its mismatch and tracking")
+
     energy_deck = commands.add_parser("energy-deck", help="type out the energy bench from the ideal SAR codes")
     energy_deck.add_argument("-o", "--output", default="benches/energy.sp")
 
@@ -338,6 +345,13 @@ def main(argv=None):
             try:
                 sys.stdout.write(report())
             except DocumentsError as error:
+                raise RecordError(str(error)) from None
+        elif args.command == "budget":
+            from .budget import BudgetError, report
+            from .documents import DocumentsError
+            try:
+                sys.stdout.write(report(args.comparator_report, args.array_report))
+            except (BudgetError, DocumentsError) as error:
                 raise RecordError(str(error)) from None
         elif args.command == "energy-deck":
             from .energy import deck

@@ -86,7 +86,7 @@ def corner_header(kit, process, passives="typical", temp=27, mismatch=False):
     return "\n".join(lines) + "\n"
 
 
-def run_ngspice(deck, outputs, keep=None, settings=""):
+def run_ngspice(deck, outputs, keep=None, settings="", seconds=None):
     """Run one deck in a folder of its own, with one thread, and return the text of each output.
 
     settings go into the run's .spiceinit ahead of the thread count."""
@@ -99,9 +99,9 @@ def run_ngspice(deck, outputs, keep=None, settings=""):
         environment = dict(os.environ, OMP_NUM_THREADS="1")
         try:
             result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                                    capture_output=True, text=True, timeout=RUN_SECONDS)
+                                    capture_output=True, text=True, timeout=seconds or RUN_SECONDS)
         except subprocess.TimeoutExpired:
-            raise KitError(f"ngspice did not finish within {RUN_SECONDS} s") from None
+            raise KitError(f"ngspice did not finish within {seconds or RUN_SECONDS} s") from None
         log = result.stdout + result.stderr
         if keep:
             Path(keep).write_text(log)

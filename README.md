@@ -106,6 +106,23 @@ difference of more than 10%, and recomputes the error budget of "An 8-bit SAR
 ADC from specification to layout" (section 3.1). The documents are kept as
 copied, in Chinese, in `plumb/references/`.
 
+`plumb budget` sets the measured terms of the last signoff run beside that error
+budget. It takes the comparator's `offset_3sigma` and `noise` from
+`build/signoff/sar_comparator/report.json`, and the block's `mid_sigma` and
+`track` from `build/signoff/cdac10/report.json`, each with the corner and
+samples that its row gives. The offset is a static shift, so it is printed as
+a magnitude and kept out of the root-sum-square of the other three terms. That
+sum is compared with the document's stated total of 0.55 LSB. Note that Plumb's
+terms are in LSB of VREF/1024, while the document's LSB is VREF/256 of its
+8-bit converter, and the figures are compared without rescaling. The command
+exits with status 0 on either side of the total, because the comparison is
+printed for reference. A missing or unreadable report, a missing or non-numeric
+figure, or a row without its text stops it with status 2. You can name other
+reports with `--comparator-report` and `--array-report`. CI runs it as `make
+budget` after the signoff run.
+
+    .venv/bin/python -m plumb budget
+
 ## Weights and the SAR loop
 
 The `weights` bench measures the block as the specification asks. It runs one
@@ -189,6 +206,30 @@ budget that opens it, writes no record and exits with status 3.
     .venv/bin/python -m plumb size --comparator -o build/records/sar_comparator.toml
     .venv/bin/python -m plumb size --comparator --offset-budget 4 -o build/records/c4.toml
 
+ngspice has no device noise in a transient, so the `noise` bench finds the
+comparator's noise in three steps. A transient of one decision gives t_int, from
+the clock edge until the mean of the pair's drains has fallen by the threshold of
+a latch nfet. A `.noise` analysis with CLK high, the drains held halfway through
+that fall and the latch nodes held at VDD (each through a noiseless source) gives
+the input-referred white density S_in at 100 MHz. The bench then sizes a
+trrandom source at INP with steps of t_int / 20 and sigma sqrt(S_in / (2 step)),
+runs 100 decisions at each of nine inputs half the hand sigma sqrt(S_in / (2
+t_int)) apart about the trip point, and fits a normal distribution to the shares
+of high decisions. The fitted sigma is `noise_lsb`. The own row `noise_hand`
+holds S_in within a factor of 1.5 of 2 x 4kT gamma / gm1, with gm1 from the
+same analysis and gamma 1.46, the thermal noise factor that the kit's model
+gives one pair finger at its bias. The row `noise_fit` holds `noise_lsb` within
+30% of the hand sigma. The latch's own noise during regeneration is in neither
+figure.
+
+`plumb size --comparator` also runs the first two steps on the schematic at tt,
+ss and ff, and writes the equivalent source, trnoise(NA NT 0 0) in series with
+INP, into the `[noise]` table of the record, so that a transient bench of a
+whole converter can carry the comparator's noise. `make trnoise-check` runs the
+bench at tt on the extracted cell with the record's tt source, three times as
+trrandom and three times as trnoise, and prints the fitted sigmas. It is not
+part of CI.
+
 ## Tools
 
 | Tool | Used for |
@@ -233,4 +274,4 @@ severity and the test or run that covers each.
 | `benches/` | ngspice decks of the specification's and the own rows; `benches/probes/` holds review probes |
 | `signoff/` | `cdac10.toml` and `sar_comparator.toml`, the locked limits files and `pending` |
 | `doc/` | release notes, cell guide, design review table and CI step times |
-| `tests/` | pytest tests, `cases/` (own inputs) and `faults/` (deliberate test bugs) |
+| `tests/` | pytest tests, `cases/` (own inputs), `fixtures/` (files taken from signoff runs) and `faults/` (deliberate test bugs) |

@@ -561,6 +561,72 @@ another when the time step is limited to 1 ns at ngspice's default trtol. The
 offset and decision benches therefore run with trtol = 1 and 0.5 ns, which held
 the trip point within 0.02 LSB of runs at 0.1 ns in less than half their time.
 
-The noise of the comparator is not measured yet (`sar_comparator:spec:noise`).
 The pair draws 93 fC from an ideal INP at tt during the high phase, which the
 front end must judge (`plumb:kickback_edge`).
+
+## Noise
+
+ngspice has no device noise in a transient, so the `noise` bench takes the
+noise of the integration phase from `.noise` and brings it to the decisions as a
+source at INP. A transient with INP at INN gives t_int, from the 50% point of
+the clock edge until the mean of DP and DN has fallen by the threshold of a
+latch nfet (read from a 4/0.25 um nfet with its source at VDD/2). For `.noise`,
+CLK is held high, DP and DN are held at VDD minus half that threshold and LATP
+and LATN at VDD, each by a voltage source behind a noiseless 1 mOhm resistor.
+The currents of the two drain sources, read as voltages across 1 kOhm, give the
+differential output, and the input source is INP. The input-referred density
+S_in is read at 100 MHz, where it is white (it moves by less than 0.1% from 10
+MHz), and gm1 is the ratio of the output density to the input density.
+
+The integration averages the white noise over t_int, so the hand sigma is
+sqrt(S_in / (2 t_int)). The bench sizes a trrandom source with steps of t_int /
+20 and a sigma of sqrt(S_in / (2 t_int / 20)), which has the same white density
+at low frequency. The source starts 0.55 ns before the clock edge. After the
+trip point is found by bisection without the source, the bench runs 100
+decisions at each of nine inputs, spaced half the hand sigma apart about the
+trip point, and each run stops at twice the slowest latch split of the bisection
+plus 3 ns. A normal distribution is fitted to the shares of high decisions by
+maximum likelihood (`plumb/scurve.py`), and its sigma is `noise_lsb`. Each
+decision starts from a fresh operating point, so no decision carries the
+history of the one before.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| t_int (ns) | 0.603 | 1.243 | 0.324 | |
+| S_in (nV/sqrt(Hz)) | 4.378 | 7.091 | 2.636 | |
+| gm1 (mS) | 2.537 | 1.107 | 5.251 | |
+| hand sigma (LSB) | 0.1076 | 0.1349 | 0.0803 | |
+| `noise_lsb` (LSB) | 0.105 | 0.120 | 0.079 | 0.3 |
+| standard error of the fit (LSB) | 0.006 | 0.007 | 0.004 | |
+| `noise_hand`, S_in against the hand density | 1.005 | 0.964 | 0.970 | 0.667 to 1.5 |
+| `noise_fit`, `noise_lsb` against the hand sigma | 0.977 | 0.892 | 0.985 | 0.7 to 1.3 |
+
+The figures come from `signoff sim signoff/sar_comparator.toml noise` on the
+extracted cell, run on the change that added the bench. The fit sits 2% to 11%
+under the hand sigma, which treats the integration as a plain average over
+t_int.
+
+The hand density is 2 x 4kT gamma / gm1 plus the shot noise of the two latch
+nfets, which carry about 1.2 nA each at the held point and add nothing visible.
+Gamma is 1.46, the thermal noise factor that the kit's model gives one pair
+finger of 7.41/0.35 um at its bias in a one-device `.noise` at tt, where gm/I
+is 19.4 /V (`tests/test_comparator_noise.py` holds it within 5%). The long-channel
+2/3 would put the hand figure 2.2 times under the bench. The model gives the
+nfet_01v8_lvt about 1.5 times the shot noise 2qI even in weak inversion, and a
+gamma of 1.2 to 2.4 at L from 0.35 to 4 um. A density read a factor of 2 wrong,
+on both the output and the input, leaves the window of `noise_hand`
+(`tests/test_comparator_noise.py`).
+
+The latch's own noise during regeneration is in neither figure. The centre of
+the fitted S-curve lies within 0.07 LSB of the bisection's trip point (at ss).
+
+`plumb size --comparator` runs the first two steps on the schematic and writes
+the equivalent source into the `[noise]` table of `records/sar_comparator.toml`.
+The schematic integrates faster than the extracted cell, so its source is the
+larger one.
+
+| Corner | t_int | S_in | Hand sigma | Source in series with INP |
+|---|---|---|---|---|
+| tt | 0.431 ns | 4.380 nV/sqrt(Hz) | 0.127 LSB | trnoise(666.9u 21.57p 0 0) |
+| ss | 0.842 ns | 7.067 nV/sqrt(Hz) | 0.163 LSB | trnoise(770u 42.12p 0 0) |
+| ff | 0.242 ns | 2.645 nV/sqrt(Hz) | 0.093 LSB | trnoise(537.4u 12.11p 0 0) |

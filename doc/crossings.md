@@ -3,9 +3,10 @@
 # Crossings
 
 The locked corners move process, passives, temperature and supply together. The runs below
-cover the crossings that they leave out, on the extracted block, and one Monte Carlo of the
-weights at ff, 85 C and 1.32 V, where the split bench puts the code-low plate of D9 highest.
-Every figure comes from one run of `signoff sim signoff/crossings.toml settle track droop stress weights`, which `make crossings` starts.
+cover the crossings that they leave out, on the extracted blocks. `make crossings` starts them
+outside CI, once per release, and writes this file. To write it again from earlier runs without
+simulating, give the values.csv of each run to `--values` (cdac10) and `--comparator-values`
+(sar_comparator).
 
 | Corner | Process | VDD | Temperature | Passives |
 |---|---|---|---|---|
@@ -14,6 +15,12 @@ Every figure comes from one run of `signoff sim signoff/crossings.toml settle tr
 | ss_low_passives | ss | 1.08 V | 85 C | low |
 | ff_high_passives | ff | 1.32 V | -40 C | high |
 | ff_hot | ff | 1.32 V | 85 C | low |
+
+## cdac10
+
+The block is run at the four crossings, and the weights get one Monte Carlo at ff, 85 C and
+1.32 V, where the split bench puts the code-low plate of D9 highest.
+Every figure in this table comes from one run of `signoff sim signoff/crossings.toml settle track droop stress weights`.
 
 | Row | Corner | Figure | Limit | Verdict |
 |---|---|---|---|---|
@@ -35,5 +42,27 @@ Every figure comes from one run of `signoff sim signoff/crossings.toml settle tr
 | stress_worst | ff_high_passives vdd=1.32 | 1.59 V | at most 1.8 V | met |
 | dnl_low | ff_hot, worst of 40 samples | -0.2051 LSB | at least -0.5 LSB | met |
 | dnl_high | ff_hot, worst of 40 samples | 0.09083 LSB | at most 0.5 LSB | met |
+
+## sar_comparator
+
+The offset gets a Monte Carlo of 40 samples at ff, 85 C and 1.08 V, and offset_3sigma is the
+mean minus and plus three sigma of those samples as signoff computes them. The decision time and
+the wrong decisions are run at the four crossings. The cell holds no kit resistor or capacitor,
+so a crossing that differs from a locked corner only in its passives repeats that corner's figures.
+Every figure in this table comes from one run of `signoff sim signoff/crossings_comparator.toml offset decision`.
+
+| Row | Corner | Figure | Limit | Verdict |
+|---|---|---|---|---|
+| offset_low | ff_hot_low, worst of 40 samples | -2.512 LSB | at least -5 LSB | met |
+| offset_high | ff_hot_low, worst of 40 samples | 2.496 LSB | at most 5 LSB | met |
+| offset_3sigma | ff_hot_low, 3sigma of 40 samples | -4.103 to 3.903 LSB | at least -5, at most 5 LSB | met |
+| decide | ss_cold | 16.71 ns | at most 20 ns | met |
+| decide | ff_hot_low | 2.783 ns | at most 20 ns | met |
+| decide | ss_low_passives | 4.49 ns | at most 20 ns | met |
+| decide | ff_high_passives | 1.458 ns | at most 20 ns | met |
+| wrong_decisions | ss_cold | 0 decisions | at most 0 decisions | met |
+| wrong_decisions | ff_hot_low | 0 decisions | at most 0 decisions | met |
+| wrong_decisions | ss_low_passives | 0 decisions | at most 0 decisions | met |
+| wrong_decisions | ff_high_passives | 0 decisions | at most 0 decisions | met |
 
 Every crossing meets its limit.
