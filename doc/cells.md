@@ -630,3 +630,22 @@ larger one.
 | tt | 0.431 ns | 4.380 nV/sqrt(Hz) | 0.127 LSB | trnoise(666.9u 21.57p 0 0) |
 | ss | 0.842 ns | 7.067 nV/sqrt(Hz) | 0.163 LSB | trnoise(770u 42.12p 0 0) |
 | ff | 0.242 ns | 2.645 nV/sqrt(Hz) | 0.093 LSB | trnoise(537.4u 12.11p 0 0) |
+
+`make trnoise-check` runs the bench at tt on the extracted cell with the
+record's tt source in place of the bench's own, three times as trrandom (seeds 1
+to 3) and three times as trnoise(666.9u 21.57p 0 0), with the same inputs and
+counts. Because trnoise has no delay, both kinds run their decisions with the
+clock edge 20 ns after the start rather than 220 ns. One run of `python -m
+plumb.trnoise_check` on commit 7a2975a gave these sigmas.
+
+| Source | Runs | Mean |
+|---|---|---|
+| trrandom | 0.1003, 0.0991, 0.0962 LSB | 0.0985 LSB |
+| trnoise | 0.1034, 0.1018, 0.0988 LSB | 0.1013 LSB |
+
+The two means differ by 3%, within the standard error of about 0.0055 LSB of
+each fit. The record's source has the density of the bench's own source (it is
+sized from the schematic, whose S_in is within 0.1% of the extracted cell's),
+and both give about 0.10 LSB on the extracted cell. The hand sigma of 0.127 LSB
+in the record uses the schematic's shorter t_int.
+
