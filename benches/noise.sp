@@ -1,4 +1,4 @@
-* sar_comparator input-referred noise: .noise at the integration point, t_int, and the S-curve of the sized trrandom source
+* sar_comparator input-referred noise from .noise, t_int and the S-curve of a trrandom source
 
 .param vref = {vdd}
 .param lsb = {vref / 1024}
@@ -12,6 +12,9 @@
 vdd vdd 0 {vdd}
 vinn inn 0 {vref / 2}
 vin in 0 dc {vref / 2 + units / 128 * lsb} ac 1
+
+* The source waits 1 s until the S-curve sets its delay. With no delay its steps stopped the
+* transients at the clock edge (timestep too small), even with a sigma of zero.
 vnoise inp in trrandom(2 {nt} {td} {na} 0)
 
 * reset through the 200 ns sample, then bit cycles with CLK high from 20 ns to 60 ns; CLK stays

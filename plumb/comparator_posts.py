@@ -26,7 +26,6 @@ CHARGE = 1.602176634e-19
 SENSE_OHMS = 1e3
 HAND_FACTOR = 1.5
 WHITE_SHARE = 0.1
-MID_CEILING = 1.1
 NOISE_STEPS_PER_INTEGRATION = 20
 NOISE_INPUTS = 9
 NOISE_DECISIONS = 100
@@ -252,10 +251,9 @@ def integration(rows, path, vdd, kelvin):
     vth, t_int, v_mid = only(rows, "integration", 3, path)
     if not 0 < t_int < 40e-9:
         raise PostError(f"{path}: an integration time of {t_int:g} s is not within the 40 ns of CLK high")
-    # the clock edge can lift the drains a little above VDD through the reset pfets
-    if not 0 < v_mid < MID_CEILING * vdd:
-        raise PostError(f"{path}: the drains' mid-integration voltage {v_mid:g} V is outside 0 to "
-                        f"{MID_CEILING:g} VDD")
+    if not 0 < vth < vdd or not close(v_mid, vdd - vth / 2):
+        raise PostError(f"{path}: the drains are held at {v_mid:g} V, not halfway through a fall of the "
+                        f"latch nfet's threshold {vth:g} V from VDD")
     pair_p, pair_n, latch_p, latch_n = only(rows, "held", 4, path)
     if pair_p >= 0 or pair_n >= 0:
         raise PostError(f"{path}: the drain sources carry {pair_p:g} A and {pair_n:g} A, so the pair's "

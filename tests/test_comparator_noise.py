@@ -153,6 +153,8 @@ GARBLED = [
     ("no done", lambda text: text.replace("done\n", ""), "done"),
     ("a word for a number", lambda text: re.sub(r"^(density 1e8) \S+", r"\1 fast", text, flags=re.MULTILINE),
      "not a number"),
+    ("drains held elsewhere", lambda text: re.sub(r"^(integration \S+ \S+) \S+$", r"\1 1.0", text,
+                                                  flags=re.MULTILINE), "not halfway"),
     ("an unread line", lambda text: text.replace("done\n", "extra 1\ndone\n"), "unread line"),
     ("no source", lambda text: re.sub(r"^source .*\n", "", text, flags=re.MULTILINE), "source 0 times"),
     ("a source of another size", lambda text: re.sub(r"^source (\S+)", "source 1e-3", text, flags=re.MULTILINE),
