@@ -27,8 +27,8 @@ which wrote ``records/cdac10.toml``. For V1 to V3 and W3, "the sizing run" is
 ``plumb size --comparator``, which wrote ``records/sar_comparator.toml``, and
 "the comparator run" is ``signoff run signoff/sar_comparator.toml`` in ``bash
 .ci/run`` on a clean clone of commit e2da50a, which added the comparator. For V5,
-"the noise run" is ``signoff sim signoff/sar_comparator.toml noise`` on the
-change that added the noise bench.
+"the noise run" is the same signoff run in ``bash .ci/run`` on a clean clone of
+commit 82fa7a0, which followed the noise bench.
 
 .. list-table::
    :header-rows: 1

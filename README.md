@@ -167,9 +167,11 @@ from the codes, so edit `plumb/energy.py` and not the deck.
 `make crossings` runs the settle, track, droop and stress benches at the four
 crossings that the locked corners leave out (ss at -40 C, ff at 85 C and 1.08 V,
 ss transistors with low passives, ff transistors with high passives) and 40
-weights samples at ff, 85 C and 1.32 V, from `signoff/crossings.toml`. It writes
-`doc/crossings.md` with every figure and the command that made it. It is not part
-of CI.
+weights samples at ff, 85 C and 1.32 V, from `signoff/crossings.toml`. It then
+runs the comparator's `offset` bench at 40 samples at ff, 85 C and 1.08 V and its
+`decision` bench at the four crossings, from `signoff/crossings_comparator.toml`.
+It writes `doc/crossings.md` with every figure and the command that made it. It
+is not part of CI.
 
 ## Settling and agreement
 
@@ -272,6 +274,6 @@ severity and the test or run that covers each.
 | `plumb/layout/` | Magic Tcl writers of the cells, the KLayout checks and the placement picture |
 | `xschem/` | schematics and symbols, written by `plumb unit-sch`, `plumb array-sch`, `plumb driver-sch`, `plumb cdac10-sch` and `plumb comparator-sch` |
 | `benches/` | ngspice decks of the specification's and the own rows; `benches/probes/` holds review probes |
-| `signoff/` | `cdac10.toml` and `sar_comparator.toml`, the locked limits files and `pending` |
+| `signoff/` | `cdac10.toml` and `sar_comparator.toml`, the crossings configurations `crossings.toml` and `crossings_comparator.toml`, the locked limits files and `pending` |
 | `doc/` | release notes, cell guide, design review table and CI step times |
 | `tests/` | pytest tests, `cases/` (own inputs), `fixtures/` (files taken from signoff runs) and `faults/` (deliberate test bugs) |

@@ -545,6 +545,7 @@ the prediction moves by about 1% with that jitter.
 | decide (ns) | 2.61 | 4.49 | 1.46 | 16.71 | 20 |
 | wrong decisions | 0 | 0 | 0 | | 0 |
 | kickback (LSB) | 4.7e-5 | 4.2e-5 | 8e-6 | | 0.1 |
+| noise (LSB rms), from the run on 82fa7a0 | 0.105 | 0.120 | 0.079 | | 0.3 |
 | energy (fJ) | 781 | 630 | 907 | 564 | 300 at tt, stretch |
 
 The trip points of the decision bench, after a decision of either sign, lie
@@ -601,8 +602,9 @@ history of the one before.
 | `noise_hand`, S_in against the hand density | 1.005 | 0.964 | 0.970 | 0.667 to 1.5 |
 | `noise_fit`, `noise_lsb` against the hand sigma | 0.977 | 0.892 | 0.985 | 0.7 to 1.3 |
 
-The figures come from `signoff sim signoff/sar_comparator.toml noise` on the
-extracted cell, run on the change that added the bench. The fit sits 2% to 11%
+The figures come from the signoff run of `bash .ci/run` on a clean clone of
+commit 82fa7a0, and `signoff sim signoff/sar_comparator.toml noise` on the change
+that added the bench printed the same. The fit sits 2% to 11%
 under the hand sigma, which treats the integration as a plain average over
 t_int.
 
