@@ -389,7 +389,7 @@ commit 82fa7a0, which followed the noise bench.
        gm1 with the latch nfets' shot noise, gm1 from the same analysis and
        gamma 1.46 from a one-device ``.noise`` of the pair's nfet at its bias.
        The long-channel 2/3 puts the hand figure 2.2 times low, because the
-       kit's model gives the nfet about 1.5 times 2qI even in weak inversion.
+       kit's model gives the pair's finger 1.50 times 2qI at its bias.
        The noise run measured 0.96 to 1.00 of the hand density and a fitted
        sigma of 0.89 to 0.98 of the hand sigma, and ``noise`` at 0.120 LSB
        at ss.

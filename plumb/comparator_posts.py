@@ -18,8 +18,8 @@ HIGH_SHARE = 0.8
 LOW_SHARE = 0.2
 
 # Thermal noise factor of nfet_01v8_lvt at the pair's bias (L 0.35 um, gm/I near 20 /V), from a
-# one-device .noise at tt. The kit's model gives 1.48 times 2qI even in weak inversion, so the
-# long-channel 2/3 would put the hand figure 2.2 times low.
+# one-device .noise at tt. The kit's model gives 1.5 times 2qI there, so the long-channel 2/3
+# would put the hand figure 2.2 times low.
 GAMMA = 1.46
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19

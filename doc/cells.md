@@ -612,11 +612,11 @@ The hand density is 2 x 4kT gamma / gm1 plus the shot noise of the two latch
 nfets, which carry about 1.2 nA each at the held point and add nothing visible.
 Gamma is 1.46, the thermal noise factor that the kit's model gives one pair
 finger of 7.41/0.35 um at its bias in a one-device `.noise` at tt, where gm/I
-is 19.4 /V (`tests/test_comparator_noise.py` holds it within 5%). The long-channel
-2/3 would put the hand figure 2.2 times under the bench. The model gives the
-nfet_01v8_lvt about 1.5 times the shot noise 2qI even in weak inversion, and a
-gamma of 1.2 to 2.4 at L from 0.35 to 4 um. A density read a factor of 2 wrong,
-on both the output and the input, leaves the window of `noise_hand`
+is 19.4 /V. `tests/test_comparator_noise.py` holds it within 5%, and that test,
+run with `pytest -s` on commit 912b80c, printed a gamma of 1.496 there, 1.50
+times the shot noise 2qI of the finger's current. The long-channel 2/3 would put the hand
+figure 2.2 times under the bench. A density read a factor of 2 wrong, on both
+the output and the input, leaves the window of `noise_hand`
 (`tests/test_comparator_noise.py`).
 
 The latch's own noise during regeneration is in neither figure. The centre of
