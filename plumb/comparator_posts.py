@@ -24,7 +24,6 @@ GAMMA = 1.46
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 SENSE_OHMS = 1e3
-HAND_FACTOR = 1.5
 WHITE_SHARE = 0.1
 NOISE_STEPS_PER_INTEGRATION = 20
 NOISE_INPUTS = 9
@@ -117,12 +116,17 @@ def offset(folder):
     path = os.path.join(folder, "offset.txt")
     rows = read_rows(path, "offset")
     vdd = supply(rows, path)
-    ends = [tuple(numbers(row, 3, path)) for row in rows if row[0] == "end"]
-    steps = [tuple(numbers(row, 3, path)) for row in rows if row[0] == "step"]
     unknown = [row for row in rows if row[0] not in ("vdd", "end", "step")]
     if unknown:
         raise PostError(f"{path}: unread line {' '.join(unknown[0])!r}")
-    return {"offset_lsb": trip_point(ends, steps, vdd, path)}
+    return {"offset_lsb": bisected_trip(rows, vdd, path)}
+
+
+def bisected_trip(rows, vdd, path):
+    """Trip point in LSB of a bench's 'end' and 'step' rows of (units, outp, outn)."""
+    ends = [tuple(numbers(row, 3, path)) for row in rows if row[0] == "end"]
+    steps = [tuple(numbers(row, 3, path)) for row in rows if row[0] == "step"]
+    return trip_point(ends, steps, vdd, path)
 
 
 def decision(folder):
@@ -300,9 +304,7 @@ def noise(folder, kelvin=None):
     lsb = vdd / 1024
 
     # trip point of the bisection and the window of the S-curve
-    ends = [tuple(numbers(row, 3, path)) for row in rows if row[0] == "end"]
-    steps = [tuple(numbers(row, 3, path)) for row in rows if row[0] == "step"]
-    trip = trip_point(ends, steps, vdd, path)
+    trip = bisected_trip(rows, vdd, path)
     timed = [numbers(row, 2, path)[1] for row in rows if row[0] == "timed"]
     if len(timed) != STEPS or min(timed) <= 0:
         raise PostError(f"{path}: {len(timed)} timed bisection steps, {STEPS} with positive times expected")

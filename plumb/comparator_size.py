@@ -6,6 +6,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import comparator
+from .comparator_posts import PostError, integration, split_rows, supply
 from .kit import DEFAULT_KIT, combined, corner_header, run_ngspice
 from .records import RecordError, need, read_generated, read_sizing
 from .switches import SizeError, table
@@ -592,8 +593,6 @@ def noise_deck(kit, corner, finger_um):
 
 
 def measure_noise(kit, corner, finger_um):
-    from .comparator_posts import PostError, integration, split_rows, supply
-
     texts = run_deck(kit, noise_deck(kit, corner, finger_um), ["noise.txt"])
     where = f"the noise run at {corner}"
     try:

@@ -45,40 +45,44 @@ SHIFTS = (
 )
 
 
-def substitute(body, old, new):
-    if old not in body:
-        raise CheckError(f"{BENCH} has no line {old.strip()!r}")
-    return body.replace(old, new)
+def bench_deck(title, replacements):
+    """The noise bench at tt on the extracted cell, with each (old, new) line replaced."""
+    body = BENCH.read_text().split("\n", 1)[1]
+    for old, new in replacements:
+        if old not in body:
+            raise CheckError(f"{BENCH} has no line {old.strip()!r}")
+        body = body.replace(old, new)
+    if not EXTRACTED.is_file():
+        raise CheckError(f"{EXTRACTED} is missing; make build/extracted/sar_comparator.spice writes it")
+    return (f"* {title}\n" + corner_header(DEFAULT_KIT, "tt") + ".param vdd = 1.2\n" + EXTRACTED.read_text()
+            + body)
 
 
 def deck(kind, amplitude, step):
-    """The noise bench at tt with the record's source, as trrandom or as trnoise."""
-    body = BENCH.read_text().split("\n", 1)[1]
-    body = substitute(body, SIZED[0], f"let nt = {step:.6g}\n")
-    body = substitute(body, SIZED[1], f"let na = {amplitude:.6g}\n")
-    for old, new in SHIFTS:
-        body = substitute(body, old, new)
+    """The noise bench with the record's source, as trrandom or as trnoise."""
+    replacements = [(SIZED[0], f"let nt = {step:.6g}\n"), (SIZED[1], f"let na = {amplitude:.6g}\n"), *SHIFTS]
 
     # trnoise steps from the start of every run, so it waits with a step of 1 s until the S-curve
     if kind == "trnoise":
-        body = substitute(body, TRRANDOM, "vnoise inp in trnoise({na} {nt} 0 0)\n")
-        body = substitute(body, ".param nt = 1n\n", ".param nt = 1\n")
-    if not EXTRACTED.is_file():
-        raise CheckError(f"{EXTRACTED} is missing; make build/extracted/sar_comparator.spice writes it")
-    return (f"* noise bench at tt with the record's {kind} source\n" + corner_header(DEFAULT_KIT, "tt")
-            + ".param vdd = 1.2\n" + EXTRACTED.read_text() + body)
+        replacements += [(TRRANDOM, "vnoise inp in trnoise({na} {nt} 0 0)\n"), (".param nt = 1n\n", ".param nt = 1\n")]
+    return bench_deck(f"noise bench at tt with the record's {kind} source", replacements)
 
 
-def sigma(kind, amplitude, step, seed):
-    text = run_ngspice(deck(kind, amplitude, step), ["noise.txt"], settings=f"set rndseed={seed}",
-                       seconds=RUN_SECONDS)["noise.txt"]
+def fit_decisions(text):
+    """Normal fit of the shares of OUTP above OUTN at each input of a noise bench's log."""
     counts = {}
     for line in text.splitlines():
         words = line.split()
         if words and words[0] == "decision":
             counts.setdefault(float(words[1]), []).append(float(words[2]) > float(words[3]))
+    return fit_normal([(units / 128, sum(found), len(found)) for units, found in counts.items()])
+
+
+def sigma(kind, amplitude, step, seed):
+    text = run_ngspice(deck(kind, amplitude, step), ["noise.txt"], settings=f"set rndseed={seed}",
+                       seconds=RUN_SECONDS)["noise.txt"]
     try:
-        fit = fit_normal([(units / 128, sum(found), len(found)) for units, found in counts.items()])
+        fit = fit_decisions(text)
     except FitError as error:
         raise CheckError(f"{kind} run with seed {seed}: {error}") from None
     print(f"trnoise check: {kind} seed {seed}: {fit.sigma:.4f} +- {fit.sigma_error:.4f} LSB", flush=True)

@@ -13,10 +13,10 @@ from plumb import comparator_posts as posts
 from plumb.kit import corner_header, run_ngspice
 from plumb.posts import PostError
 from plumb.scurve import FitError, fit_normal
+from plumb.trnoise_check import bench_deck, fit_decisions
 
 ROOT = Path(__file__).parent.parent
 CASE = ROOT / "tests" / "cases" / "noise" / "noise_tt.txt"
-EXTRACTED = ROOT / "build" / "extracted" / "sar_comparator.spice"
 CONFIG = ROOT / "signoff" / "sar_comparator.toml"
 KELVIN = 300.15
 
@@ -204,31 +204,16 @@ def test_gamma_is_the_kits_at_the_pairs_bias():
 
 # a source twice as large on the extracted cell at tt
 
-def scurve_deck(scale, decisions):
+def scurve_sigma(scale, decisions=60):
     """The noise bench at tt with its source scaled and fewer decisions, whose log the post would refuse."""
-    assert EXTRACTED.is_file(), f"{EXTRACTED} is missing; make build/extracted/sar_comparator.spice writes it"
-    body = (ROOT / "benches" / "noise.sp").read_text().split("\n", 1)[1]
     # scale the spacing with the source, so that both runs span the same share of their own curve
     replacements = (("let na = sqrt(s_in / (2 * nt))", f"let na = {scale} * sqrt(s_in / (2 * nt))"),
                     ("let spacing = floor(sigma / 2", f"let spacing = floor({scale} * sigma / 2"),
                     ("  repeat 100\n", f"  repeat {decisions}\n"))
-    for old, new in replacements:
-        assert old in body, f"the noise bench has no {old.strip()!r}"
-        body = body.replace(old, new)
-    return (f"* noise bench, source times {scale}\n" + corner_header("sky130A", "tt") + ".param vdd = 1.2\n"
-            + EXTRACTED.read_text() + body)
-
-
-def scurve_sigma(scale, decisions=60):
-    text = run_ngspice(scurve_deck(scale, decisions), ["noise.txt"], settings="set rndseed=11",
-                       seconds=900)["noise.txt"]
-    counts = {}
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0] == "decision":
-            counts.setdefault(float(words[1]), []).append(float(words[2]) > float(words[3]))
-    fit = fit_normal([(units / 128, sum(found), len(found)) for units, found in counts.items()])
-    print(f"source times {scale}: {fit.sigma:.4f} +- {fit.sigma_error:.4f} LSB from {len(counts)} inputs")
+    deck = bench_deck(f"noise bench, source times {scale}", replacements)
+    text = run_ngspice(deck, ["noise.txt"], settings="set rndseed=11", seconds=900)["noise.txt"]
+    fit = fit_decisions(text)
+    print(f"source times {scale}: {fit.sigma:.4f} +- {fit.sigma_error:.4f} LSB")
     return fit.sigma
 
 
