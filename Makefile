@@ -11,7 +11,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
 RECORD := build/records/cdac10.toml
 COMPARATOR_RECORD := build/records/sar_comparator.toml
-CONFIGURATIONS := cdac10 sar_comparator
+CONFIGURATIONS := cdac10 sar_comparator sar_frontend
 FIT_RECORD := records/mim_fit.toml
 NFET_FIT := records/nfet_lvt_fit.toml
 PFET_FIT := records/pfet_lvt_fit.toml
@@ -39,9 +39,11 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-cells: $(GDS) $(NETLISTS) build/gds/sar_comparator.gds build/netlist/sar_comparator.spice
+cells: $(GDS) $(NETLISTS) build/gds/sar_comparator.gds build/netlist/sar_comparator.spice \
+	build/gds/sar_kick_cancel.gds build/netlist/sar_kick_cancel.spice build/gds/sar_frontend.gds \
+	build/netlist/sar_frontend.spice
 
-schematics: $(SCHEMATICS) build/xschem/sar_comparator.sch
+schematics: $(SCHEMATICS) build/xschem/sar_comparator.sch build/xschem/sar_kick_cancel.sch build/xschem/sar_frontend.sch
 
 # fit the MIM mismatch coefficient, only when its record is missing
 fit: $(FIT_RECORD)
@@ -110,6 +112,15 @@ build/tcl/sar_comparator.tcl: $(COMPARATOR_RECORD) plumb/cli.py plumb/comparator
 	@mkdir -p $(@D)
 	$(PYTHON) -m plumb comparator --record $(COMPARATOR_RECORD) -o $@
 
+# the kickback canceller copies one side of the comparator's input pair
+build/tcl/sar_kick_cancel.tcl: $(COMPARATOR_RECORD) plumb/cli.py plumb/comparator.py $(wildcard plumb/layout/*.py) | venv
+	@mkdir -p $(@D)
+	$(PYTHON) -m plumb kick --record $(COMPARATOR_RECORD) -o $@
+
+build/tcl/sar_frontend.tcl: $(RECORD) $(COMPARATOR_RECORD) plumb/cli.py plumb/comparator.py $(wildcard plumb/layout/*.py) | venv
+	@mkdir -p $(@D)
+	$(PYTHON) -m plumb frontend --record $(RECORD) --comparator-record $(COMPARATOR_RECORD) -o $@
+
 # GDS from Magic, which refuses a cell with DRC errors or a rejected command
 build/gds/%.gds: build/tcl/%.tcl plumb/layout/write_gds.tcl plumb/layout/build_cell.sh
 	@mkdir -p $(@D) build/mag
@@ -117,6 +128,9 @@ build/gds/%.gds: build/tcl/%.tcl plumb/layout/write_gds.tcl plumb/layout/build_c
 
 # the block places the leaf cells that Magic left in build/mag
 build/gds/cdac10.gds: $(LEAVES:%=build/gds/%.gds)
+
+# the front end places the block, the comparator and the canceller from build/mag
+build/gds/sar_frontend.gds: build/gds/cdac10.gds build/gds/sar_comparator.gds build/gds/sar_kick_cancel.gds
 
 # schematics from the generator; the committed copies in xschem/ are held to these
 build/xschem/cdac_drv_d%.sch: $(RECORD) $(wildcard plumb/*.py plumb/layout/*.py) | venv
@@ -141,6 +155,18 @@ build/xschem/sar_comparator.sch: $(COMPARATOR_RECORD) plumb/schematic.py plumb/c
 	@mkdir -p $(@D)
 	$(PYTHON) -m plumb comparator-sch --record $(COMPARATOR_RECORD) -o $@
 
+# the canceller's symbol is written beside its schematic
+build/xschem/sar_kick_cancel.sch: $(COMPARATOR_RECORD) plumb/schematic.py plumb/comparator.py \
+		$(addprefix plumb/layout/,kick.py comparator.py driver.py) | venv
+	@mkdir -p $(@D)
+	$(PYTHON) -m plumb kick-sch --record $(COMPARATOR_RECORD) -o $@
+
+# the front end's schematic brings the symbols of the block, the comparator and the canceller
+build/xschem/sar_frontend.sch: $(RECORD) plumb/schematic.py build/xschem/cdac10.sch build/xschem/sar_comparator.sch \
+		build/xschem/sar_kick_cancel.sch | venv
+	@mkdir -p $(@D)
+	$(PYTHON) -m plumb frontend-sch --record $(RECORD) -o $@
+
 build/xschem/cdac_unit.sch: $(RECORD) plumb/schematic.py | venv
 	@mkdir -p $(@D)
 	$(PYTHON) -m plumb unit-sch --record $(RECORD) -o $@
@@ -153,9 +179,10 @@ build/netlist/%.spice: build/xschem/%.sch
 	grep -q '^.subckt $* ' $@
 
 # own layout checks of the array: dummy rings, centroids and TOP over foreign met3
-check-layout: build/gds/cdac10_array.gds build/gds/cdac10.gds | venv
+check-layout: build/gds/cdac10_array.gds build/gds/cdac10.gds build/gds/sar_frontend.gds | venv
 	$(PYTHON) -m plumb.layout.checks build/gds/cdac10_array.gds --cell cdac10_array --bits 10
 	$(PYTHON) -m plumb.layout.checks build/gds/cdac10.gds --cell cdac10 --bits 10 --inside cdac10_array
+	$(PYTHON) -m plumb.layout.checks build/gds/sar_frontend.gds --cell sar_frontend --bits 10 --inside cdac10_array
 
 # placement picture of the array for doc/cells.md, coloured by bit, and the comparator's drawing
 picture: build/gds/cdac10_array.gds doc/sar_comparator.png | venv

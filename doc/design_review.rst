@@ -10,7 +10,8 @@ the weights and the plans for the sampler, the agreement and the crossings
 before the block was assembled. The fifth (V1 to V5) and sixth (W1 to W3)
 rounds read the comparator, the front end, the views and the records of release
 0.3 before any of them was drawn. The review of release 0.2 (X1 to X6) ran the
-finished block and found the repairs that come before release 0.3. This table
+finished block and found the repairs that come before release 0.3, and Y1 to Y3
+were found while the front end was built. This table
 gives each finding with the case that fails, its severity, what was done about
 it, and the test or run that covers it now. Where the part is not built yet, the
 covering entry is the row of ``signoff/pending`` that holds it. Every CI run
@@ -28,7 +29,10 @@ which wrote ``records/cdac10.toml``. For V1 to V3 and W3, "the sizing run" is
 "the comparator run" is ``signoff run signoff/sar_comparator.toml`` in ``bash
 .ci/run`` on a clean clone of commit e2da50a, which added the comparator. For V5,
 "the noise run" is the same signoff run in ``bash .ci/run`` on a clean clone of
-commit 82fa7a0, which followed the noise bench.
+commit 82fa7a0, which followed the noise bench. For Y1 and Y2, "the front-end
+run" is ``signoff run signoff/sar_frontend.toml`` on the commit that added the
+front end, and ``doc/cells.md`` (kickback canceller) gives the runs of every
+attempt.
 
 .. list-table::
    :header-rows: 1
@@ -347,10 +351,12 @@ commit 82fa7a0, which followed the noise bench.
        smallest (47.5 um² at tt). The sizing run put the pair at the floor of
        31.1 um², whose charge is 0.36 LSB off its line at ff. The pair's
        common-source node is reset to VDD with its drains. The front end is
-       not built yet.
+       judged by its conversion, not by a weights run (Y2 gives the front
+       end's own bend).
      - ``tests/test_comparator_size.py`` (the window refuses a budget just
        under the one that opens it, and the ramp's charge against the gate
-       capacitance of ``.op``), and pending ``plumb:sar_frontend``.
+       capacitance of ``.op``), and rows ``conversion_error`` and
+       ``conversion_cold``.
    * - V2
      - Kickback onto the floating TOP gives the converter an offset that no row
        measured (+25.3 LSB at tt with a bare 250 um² pair).
@@ -360,9 +366,10 @@ commit 82fa7a0, which followed the noise bench.
        of decisions, 4.7e-5 LSB at worst in the comparator run. The sizing
        run still measured 93 fC (11.6 LSB of charge) drawn from INP at tt
        during the high phase, which the front end's offset_systematic rows
-       must judge.
-     - Row ``kickback``, and pending ``plumb:sar_frontend`` and
-       ``plumb:kickback_edge``.
+       judge. That charge gave the front end an offset of +6.6 to +15.7 LSB,
+       and Y1 gives the fix.
+     - Row ``kickback``, and rows ``offset_systematic_low``, ``_high`` and
+       ``_cold``.
    * - V3
      - The offset aim was set in mV at 1.2 V while the rows are judged in each
        corner's LSB, so a design at the aim fails offset_3sigma about one time
@@ -501,6 +508,51 @@ commit 82fa7a0, which followed the noise bench.
        gives 8.13 ns up and 8.71 ns down against 9.56 ns in the bench.
      - ``tests/test_settle_bench.py::test_msb_settling_against_gate_slew_and_tail``
        and ``test_each_edge_against_its_own_hand_figure``.
+   * - Y1
+     - The front end's offset was +13.03, +10.47, +15.74 and +6.57 LSB at tt,
+       ss, ff and ss at -40 C, against -1 to 1 LSB. When CLK rises, the input
+       pair's channels draw charge from the floating TOP while VCM's source
+       takes up INN's share, and at sub-ns times TOP's capacitance sits in
+       series with the bottom plates, so a capacitor on INN cancels only part
+       of it.
+     - High
+     - The cell ``sar_kick_cancel`` holds a copy of one side of the pair with
+       its gates on CLK and its source and drain on TOP, whose channel returns
+       the charge at the same edge and tracks the pair over the corners. Its
+       fingers are trimmed to 0.916 of the pair's for the cell's own CLK-to-TOP
+       coupling. The front-end run measured +0.43, +0.34, +0.28 and -0.28 LSB.
+       The canceller needs a CLK edge under 0.3 ns (a 0.5 ns edge gave -1.02
+       LSB at ff), which the datasheet must state.
+     - Rows ``offset_systematic_low``, ``_high`` and ``_cold``;
+       ``tests/test_conversion.py::test_offset_follows_the_edge_charge_of_the_sizing_run``
+       (the offset without the canceller against the sizer's edge charge);
+       ``tests/test_kick_layout.py``; pending ``plumb:datasheet``.
+   * - Y2
+     - With the canceller alone, conversions in the upper half of the range came
+       out 2 codes high at every corner, because its n+ junctions on TOP bend
+       the charge against voltage (about 1 LSB off the line with the pair's
+       gate).
+     - High
+     - A linearizer of 20 pfet fingers with source and drain on TOP and gate
+       and body on VDD, always off, whose junctions and overlap have the
+       opposite slope. The front-end run measured a conversion error of 0, 1,
+       0 and 0 codes. The span falls to 940.5 LSB at tt, 5.0% under the
+       block's own.
+     - Rows ``conversion_error`` and ``conversion_cold``;
+       ``tests/test_kick_layout.py``.
+   * - Y3
+     - The test that doubles the noise source failed in the CI run that landed
+       issue 19, at a ratio of 2.445 against a window of 1.6 to 2.4. Each fit
+       of 60 decisions an input has a standard error of about 7%, so a
+       window of 20% was about two standard errors of the ratio.
+     - Medium
+     - The test runs the bench's own 100 decisions an input and judges the
+       ratio within three of its standard errors, with that error held under
+       0.25, so that a source left unscaled (ratio 1) or scaled as its square
+       (ratio 4) still fails. A local run gave 2.064 +- 0.158. A source scaled
+       by the square root of 2 would pass when the error is near its bound.
+     - ``tests/test_comparator_noise.py::test_a_source_twice_as_large_doubles_the_noise``.
+
 
 Probe runs of the second round
 ------------------------------

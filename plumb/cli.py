@@ -14,7 +14,8 @@ from .layout.driver import driver_tcl
 from .layout.magic import LayoutError
 from .layout.unit import unit_tcl
 from .records import RecordError, read_sizing, read_switch, write_record
-from .schematic import array_schematic, block_schematic, block_symbols, driver_schematic, unit_schematic
+from .schematic import (array_schematic, block_schematic, block_symbols, driver_schematic, frontend_schematic,
+                        frontend_symbols, unit_schematic)
 from .switches import GATE_RISE_NS, SAMPLE_NS, SizeError
 
 RECORD = "records/cdac10.toml"
@@ -53,6 +54,16 @@ def driver_widths(record, bit, path):
     if bit not in drivers:
         raise RecordError(f"{path} has no driver for D{bit}")
     return str(drivers[bit]["wn_um"]), str(drivers[bit]["wp_um"])
+
+
+def block_sizes(path):
+    """Unit side, resolution, driver widths and the sampler's drawing, from a sizing record."""
+    from .layout.sampler import sampler_canvas, sampler_design
+    record = read_sizing(path)
+    bits = record["inputs"]["bits"]
+    widths = {bit: driver_widths(record, bit, path) for bit in range(bits)}
+    sampler = sampler_canvas("cdac_sampler", *sampler_design(*read_switch(record, path)))
+    return record["unit"]["side_um"], bits, widths, sampler
 
 
 def given_arguments(argv, outputs):
@@ -327,11 +338,37 @@ def main(argv=None):
         command.add_argument("--finger-max", default="4", help="widest finger in um, 50 at most")
         command.add_argument("-o", "--output", default="-")
 
+    plotting = commands.add_parser("conversion", help="plot TOP and the code through one conversion of the "
+                                                      "front end's last signoff run")
+    plotting.add_argument("--corner", default="tt", help="the corner of the trace in build/conversion (default: tt)")
+    plotting.add_argument("--temp", default="27", help="its temperature in C (default: 27)")
+    plotting.add_argument("-o", "--output", default="build/conversion/conversion.png")
+
+    frontend = commands.add_parser("frontend", help="Magic Tcl of the front end, the block beside the comparator")
+    frontend.add_argument("--record", required=True, help="take the block's sizes from this sizing record")
+    frontend.add_argument("--comparator-record", required=True, help="take the comparator's devices from this record")
+    frontend.add_argument("--cell", default="sar_frontend")
+    frontend.add_argument("-o", "--output", default="-")
+
+    frontend_sch = commands.add_parser("frontend-sch", help="xschem schematic of the front end, and its subcells' "
+                                                            "symbols beside it")
+    frontend_sch.add_argument("--record", required=True, help="take the resolution from this sizing record")
+    frontend_sch.add_argument("--cell", default="sar_frontend")
+    frontend_sch.add_argument("-o", "--output", default="-")
+
     for name, text in (("comparator", "Magic Tcl of the StrongARM comparator"),
                        ("comparator-sch", "xschem schematic of the comparator, and its symbol beside it")):
         command = commands.add_parser(name, help=text)
         command.add_argument("--record", required=True, help="take the devices from this comparator record")
         command.add_argument("--cell", default="sar_comparator")
+        command.add_argument("-o", "--output", default="-")
+
+    for name, text in (("kick", "Magic Tcl of the kickback canceller, a trimmed replica of one side of the input pair, "
+                                "and its pfet linearizer"),
+                       ("kick-sch", "xschem schematic of the kickback canceller, and its symbol beside it")):
+        command = commands.add_parser(name, help=text)
+        command.add_argument("--record", required=True, help="take the pair's finger from this comparator record")
+        command.add_argument("--cell", default="sar_kick_cancel")
         command.add_argument("-o", "--output", default="-")
 
     args = parser.parse_args(argv)
@@ -392,19 +429,47 @@ def main(argv=None):
                       "that separate plates allow", file=sys.stderr)
             else:
                 write(args.output, array_schematic(args.cell, side, bits))
+        elif args.command == "conversion":
+            from .conversion import FOLDER, plot, run_name
+            from .posts import PostError
+            name = run_name(args.corner, args.temp)
+            try:
+                plot(Path(FOLDER) / f"{name}-trace.txt", args.output,
+                     f"sar_frontend at {args.corner}, {args.temp} C, one conversion at mid-scale")
+            except PostError as error:
+                raise RecordError(str(error)) from None
+            print(f"plumb: wrote {args.output}")
         elif args.command == "cdac10":
-            record = read_sizing(args.record)
-            from .layout.sampler import sampler_canvas, sampler_design
-            widths = {bit: driver_widths(record, bit, args.record) for bit in range(record["inputs"]["bits"])}
-            sampler = sampler_canvas("cdac_sampler", *sampler_design(*read_switch(record, args.record)))
-            write(args.output, block_tcl(record["unit"]["side_um"], record["inputs"]["bits"], widths, args.cell,
-                                         sampler=sampler))
+            side, bits, widths, sampler = block_sizes(args.record)
+            write(args.output, block_tcl(side, bits, widths, args.cell, sampler=sampler))
+        elif args.command == "frontend":
+            from .comparator import read_comparator
+            from .layout.comparator import comparator_canvas
+            from .layout.frontend import cdac_parts, frontend_canvas, frontend_tcl, kick_rise, top_route
+            from .layout.kick import kick_canvas
+            block, parts = cdac_parts(*block_sizes(args.record))
+            devices = read_comparator(args.comparator_record)["devices"]
+            comparator, kick = comparator_canvas(devices), kick_canvas(devices)
+            canvas = frontend_canvas(block, parts, comparator, kick, args.cell)
+            write(args.output, frontend_tcl(canvas))
+            strip, rise = top_route(canvas), kick_rise(canvas)
+            sys.stdout.flush()
+            print(f"plumb: TOP runs {(strip.x1 - strip.x0) / 1000:.3f} um on met4 from {block.cell}'s exit to "
+                  f"{comparator.cell}'s INP, and rises {(rise.y1 - rise.y0) / 1000:.3f} um to {kick.cell}",
+                  file=sys.stderr)
         elif args.command == "cdac10-sch":
             if args.output == "-":
                 raise RecordError("cdac10-sch writes symbols beside the schematic, so give -o with a path")
             bits = read_sizing(args.record)["inputs"]["bits"]
             write(args.output, block_schematic(args.cell, bits))
             for name, text in block_symbols(bits).items():
+                write(str(Path(args.output).with_name(name)), text)
+        elif args.command == "frontend-sch":
+            if args.output == "-":
+                raise RecordError("frontend-sch writes symbols beside the schematic, so give -o with a path")
+            bits = read_sizing(args.record)["inputs"]["bits"]
+            write(args.output, frontend_schematic(args.cell, bits))
+            for name, text in frontend_symbols(bits).items():
                 write(str(Path(args.output).with_name(name)), text)
         elif args.command in ("sampler", "sampler-sch"):
             from .layout.sampler import sampler_tcl
@@ -428,6 +493,17 @@ def main(argv=None):
                 write(args.output, comparator_schematic(devices, args.cell))
                 if args.output != "-":
                     write(str(Path(args.output).with_name(f"{args.cell}.sym")), comparator_symbol(args.cell))
+        elif args.command in ("kick", "kick-sch"):
+            from .comparator import read_comparator
+            devices = read_comparator(args.record)["devices"]
+            if args.command == "kick":
+                from .layout.kick import kick_tcl
+                write(args.output, kick_tcl(devices, args.cell))
+            else:
+                from .schematic import kick_schematic, kick_symbol
+                write(args.output, kick_schematic(devices, args.cell))
+                if args.output != "-":
+                    write(str(Path(args.output).with_name(f"{args.cell}.sym")), kick_symbol(args.cell))
         elif args.command == "driver":
             wn, wp = sized_driver(args)
             write(args.output, driver_tcl(args.cell, wn, wp, args.finger_max))

@@ -96,14 +96,21 @@ def symbol(cell, pins):
     return "\n".join(lines) + "\n"
 
 
+PIN_SYMBOLS = {"in": "ipin", "out": "opin", "inout": "iopin"}
+
+
+def block_pins(bits):
+    """The block's ports in the order of its schematic, with their directions."""
+    ports = ["VIN", "TOP", "SAMPLE", "SAMPLE_B"] + [f"D{bit}" for bit in range(bits - 1, -1, -1)] + ["VREF", "VDD", "VSS"]
+    return [(port, "in" if port.startswith(("D", "VIN", "SAMPLE")) else "inout") for port in ports]
+
+
 def block_schematic(cell, bits, array_cell="cdac10_array"):
     """An xschem schematic of the block: the array and one driver for every bit."""
     array_pins = ("TOP",) + tuple(f"B{bit}" for bit in range(bits - 1, -1, -1)) + ("VSS",)
     lines = [HEADER.format(note=f"{cell}: written by plumb.schematic, edit the generator and not this file").rstrip("\n")]
-    ports = ["VIN", "TOP", "SAMPLE", "SAMPLE_B"] + [f"D{bit}" for bit in range(bits - 1, -1, -1)] + ["VREF", "VDD", "VSS"]
-    for index, port in enumerate(ports):
-        kind = "ipin" if port.startswith(("D", "VIN", "SAMPLE")) else "iopin"
-        lines.append(f"C {{{kind}.sym}} -400 {-400 + 40 * index} 0 0 {{name=p{index + 1} lab={port}}}")
+    for index, (port, direction) in enumerate(block_pins(bits)):
+        lines.append(f"C {{{PIN_SYMBOLS[direction]}.sym}} -400 {-400 + 40 * index} 0 0 {{name=p{index + 1} lab={port}}}")
 
     # place the array and the drivers with a label on every pin
     lines.append(f"C {{{array_cell}.sym}} 0 0 0 0 {{name=xarray}}")
@@ -197,11 +204,73 @@ def comparator_schematic(devices, cell="sar_comparator"):
         lines.append(fet_line(fet, x, y))
         for pin, (dx, dy) in (NFET_PINS if fet.kind == "n" else PFET_PINS).items():
             lines.append(label_line(nets[pin], x + dx, y + dy, pin != "G"))
-    symbols = {"in": "ipin", "out": "opin", "inout": "iopin"}
     for index, (port, direction) in enumerate(COMPARATOR_PINS):
-        lines.append(f"C {{{symbols[direction]}.sym}} -200 {-200 + 60 * index} 0 0 {{name=p{index + 1} lab={port}}}")
+        lines.append(f"C {{{PIN_SYMBOLS[direction]}.sym}} -200 {-200 + 60 * index} 0 0 {{name=p{index + 1} lab={port}}}")
     return "\n".join(lines) + "\n"
 
 
 def comparator_symbol(cell="sar_comparator"):
     return symbol(cell, COMPARATOR_PINS)
+
+
+KICK_PINS = (("TOP", "inout"), ("CLK", "in"), ("VDD", "inout"), ("VSS", "inout"))
+KICK_NETS = {"n": {"D": "TOP", "G": "CLK", "S": "TOP", "B": "VSS"}, "p": {"D": "TOP", "G": "VDD", "S": "TOP", "B": "VDD"}}
+
+
+def kick_schematic(devices, cell="sar_kick_cancel"):
+    """An xschem schematic of the kickback canceller and its linearizer, one instance for every finger as drawn."""
+    from .layout.kick import kick_shapes
+    canceller, linearizer = kick_shapes(devices)
+    lines = [HEADER.format(note=f"{cell}: written by plumb.schematic, edit the generator and not this file").rstrip("\n")]
+
+    # canceller nfets in rows of six, then the linearizer's pfets below them
+    row = 0
+    for kind, prefix, (w, l, fingers) in (("n", "MKICK", canceller), ("p", "MLIN", linearizer)):
+        pins = NFET_PINS if kind == "n" else PFET_PINS
+        for index in range(fingers):
+            x, y = 300 * (index % 6), 400 * (row + index // 6)
+            lines.append(fet_line(Finger(f"{prefix}{index + 1}", kind, w, l, 1), x, y))
+            for pin, (dx, dy) in pins.items():
+                lines.append(label_line(KICK_NETS[kind][pin], x + dx, y + dy, pin != "G"))
+        row += -(-fingers // 6)
+    for index, (port, direction) in enumerate(KICK_PINS):
+        lines.append(f"C {{{PIN_SYMBOLS[direction]}.sym}} -200 {-200 + 60 * index} 0 0 {{name=p{index + 1} lab={port}}}")
+    return "\n".join(lines) + "\n"
+
+
+def kick_symbol(cell="sar_kick_cancel"):
+    return symbol(cell, KICK_PINS)
+
+
+def frontend_pins(bits):
+    """The front end's ports in order, with their directions."""
+    return ([("VIN", "in"), ("SAMPLE", "in"), ("SAMPLE_B", "in")] + [(f"D{bit}", "in") for bit in range(bits - 1, -1, -1)]
+            + [("VREF", "inout"), ("VCM", "in"), ("CLK", "in"), ("OUTP", "out"), ("OUTN", "out"), ("VDD", "inout"),
+               ("VSS", "inout")])
+
+
+def frontend_schematic(cell, bits, block_cell="cdac10", comparator_cell="sar_comparator", kick_cell="sar_kick_cancel"):
+    """An xschem schematic of the front end: the block and the comparator joined on TOP, and the canceller on TOP."""
+    lines = [HEADER.format(note=f"{cell}: written by plumb.schematic, edit the generator and not this file").rstrip("\n")]
+    for index, (port, direction) in enumerate(frontend_pins(bits)):
+        lines.append(f"C {{{PIN_SYMBOLS[direction]}.sym}} -400 {-400 + 40 * index} 0 0 {{name=p{index + 1} lab={port}}}")
+
+    # place the block and the comparator with a label on every pin
+    lines.append(f"C {{{block_cell}.sym}} 0 0 0 0 {{name=xcdac}}")
+    for index, (pin, _) in enumerate(block_pins(bits)):
+        lines.append(label_line(pin, -80, 20 * index, False))
+    nets = {"INP": "TOP", "INN": "VCM"}
+    lines.append(f"C {{{comparator_cell}.sym}} 400 0 0 0 {{name=xcomparator}}")
+    for index, (pin, _) in enumerate(COMPARATOR_PINS):
+        lines.append(label_line(nets.get(pin, pin), 320, 20 * index, False))
+    lines.append(f"C {{{kick_cell}.sym}} 800 0 0 0 {{name=xkick}}")
+    for index, (pin, _) in enumerate(KICK_PINS):
+        lines.append(label_line(pin, 720, 20 * index, False))
+    return "\n".join(lines) + "\n"
+
+
+def frontend_symbols(bits, block_cell="cdac10", comparator_cell="sar_comparator", kick_cell="sar_kick_cancel"):
+    """Symbols of the front end's subcells, keyed by file name."""
+    return {f"{block_cell}.sym": symbol(block_cell, block_pins(bits)),
+            f"{comparator_cell}.sym": comparator_symbol(comparator_cell),
+            f"{kick_cell}.sym": kick_symbol(kick_cell)}

@@ -130,6 +130,25 @@ def test_command_line_passes_and_reports(tmp_path):
     assert result.stdout.count(": pass,") == 4
 
 
+def test_array_two_levels_down_is_found(tmp_path):
+    # place the array in a block and the block in a front end, and lift the array's texts to the top
+    path = write_array(tmp_path / "clean.gds")
+    layout = db.Layout()
+    layout.read(str(path))
+    array = layout.cell(CELL)
+    block = layout.create_cell("block")
+    block.insert(db.CellInstArray(array.cell_index(), db.Trans(5000, 7000)))
+    front = layout.create_cell("frontend")
+    front.insert(db.CellInstArray(block.cell_index(), db.Trans(-2000, 3000)))
+    for layer in layout.layer_indexes():
+        for shape in array.shapes(layer).each():
+            if shape.is_text():
+                front.shapes(layer).insert(shape.text.transformed(db.Trans(3000, 10000)))
+    nested = tmp_path / "nested.gds"
+    layout.write(str(nested))
+    assert checks.main([str(nested), "--cell", "frontend", "--bits", "4", "--inside", CELL]) == 0
+
+
 # dummy rings
 
 def test_ring_one_unit_short_fails(tmp_path, capsys):

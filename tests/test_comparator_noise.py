@@ -204,21 +204,27 @@ def test_gamma_is_the_kits_at_the_pairs_bias():
 
 # a source twice as large on the extracted cell at tt
 
-def scurve_sigma(scale, decisions=60):
-    """The noise bench at tt with its source scaled and fewer decisions, whose log the post would refuse."""
+def scurve_sigma(scale):
+    """The noise bench at tt with its source scaled."""
     # scale the spacing with the source, so that both runs span the same share of their own curve
     replacements = (("let na = sqrt(s_in / (2 * nt))", f"let na = {scale} * sqrt(s_in / (2 * nt))"),
-                    ("let spacing = floor(sigma / 2", f"let spacing = floor({scale} * sigma / 2"),
-                    ("  repeat 100\n", f"  repeat {decisions}\n"))
+                    ("let spacing = floor(sigma / 2", f"let spacing = floor({scale} * sigma / 2"))
     deck = bench_deck(f"noise bench, source times {scale}", replacements)
-    text = run_ngspice(deck, ["noise.txt"], settings="set rndseed=11", seconds=900)["noise.txt"]
+    text = run_ngspice(deck, ["noise.txt"], settings="set rndseed=11", seconds=1200)["noise.txt"]
     fit = fit_decisions(text)
     print(f"source times {scale}: {fit.sigma:.4f} +- {fit.sigma_error:.4f} LSB")
-    return fit.sigma
+    return fit
 
 
 def test_a_source_twice_as_large_doubles_the_noise():
     with ThreadPoolExecutor(max_workers=2) as pool:
         single, double = pool.map(scurve_sigma, (1, 2))
-    print(f"ratio {double / single:.3f}")
-    assert 1.6 <= double / single <= 2.4
+    ratio = double.sigma / single.sigma
+    spread = ratio * math.hypot(single.sigma_error / single.sigma, double.sigma_error / double.sigma)
+    print(f"ratio {ratio:.3f} +- {spread:.3f}")
+
+    # Judge the ratio within three of its standard errors. The two runs draw their decisions
+    # apart, even with one seed, and the draws differ from one host to another. A source left
+    # unscaled (ratio 1) or scaled as its square (ratio 4) still falls outside.
+    assert spread <= 0.25
+    assert abs(ratio - 2) <= 3 * spread

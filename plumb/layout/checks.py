@@ -89,16 +89,17 @@ def read_array(gds, cell_name, inside=None):
     if cell is None:
         raise InputError(f"{gds} holds no cell {cell_name}")
 
-    # keep to the placements of the array cell when the array sits in a block
+    # keep to the placements of the array cell, at any depth, when the array sits in a block
     window = None
     if inside:
         array = layout.cell(inside)
         if array is None:
             raise InputError(f"{gds} holds no cell {inside}")
         window = db.Region()
-        for instance in cell.each_inst():
-            if instance.cell_index == array.cell_index():
-                window.insert(instance.bbox())
+        placements = db.RecursiveInstanceIterator(layout, cell)
+        placements.targets = [array.cell_index()]
+        for placement in placements.each():
+            window.insert(array.bbox().transformed(placement.trans() * placement.inst_trans()))
         if window.is_empty():
             raise InputError(f"{cell_name} in {gds} places no {inside}")
 

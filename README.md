@@ -6,6 +6,8 @@ proves the number on real blocks in SKY130 at 1.2 V. The first block is `cdac10`
 a 10-bit single-ended top-plate DAC for a 1 MS/s SAR ADC. The second is
 `sar_comparator`, a StrongARM comparator whose input pair Plumb sizes between the
 converter's offset budget and the charge that its gate may add to the top plate.
+The third is `sar_frontend`, the two joined on the top plate, which converts at
+transistor level.
 The cells are drawn as xschem schematics and as Magic Tcl that Plumb writes,
 built from source, and judged after extraction over corners.
 
@@ -19,7 +21,7 @@ or not built yet, with its reason, and no release is cut while it holds a row.
 You need a Linux machine with the tools below on `PATH` and `PDK_ROOT` set to the
 folder that holds the sky130A kit. Two commands do all set-up:
 
-    make           # sizes the default configuration, builds the cells and signs off both blocks
+    make           # sizes the default configuration, builds the cells and signs off every block
     make test      # sizes, builds the cells and runs the tests
 
 Both create a Python virtual environment in `.venv` on first use. The default
@@ -232,6 +234,26 @@ bench at tt on the extracted cell with the record's tt source, three times as
 trrandom and three times as trnoise, and prints the fitted sigmas. It is not
 part of CI.
 
+## Front end
+
+`sar_frontend` places `cdac10` and `sar_comparator` side by side and joins TOP
+to INP by a met4 strip that crosses no bottom plate. `plumb frontend` writes its
+Magic Tcl and `plumb frontend-sch` its schematic. Its `conversion` bench drives
+D9 to D0 from OUTP through a SAR register of XSPICE gates that lives in the bench
+alone. In one run it measures the weights of the front end by charge sharing,
+the converter's offset as the trip point of the first decision after a sample,
+and the codes of 16 fixed inputs, which the post compares with Plumb's SAR loop
+on those weights and that offset. `plumb conversion` plots TOP and the code
+through one conversion of the last signoff run.
+
+    .venv/bin/python -m plumb conversion --corner tt -o build/conversion/tt.png
+
+When CLK rises, the input pair draws charge from the floating TOP, which gave
+the front end an offset of +6.6 to +15.7 LSB. The cell `sar_kick_cancel` returns
+that charge at the same edge, so the clock must rise in under 0.3 ns at the
+comparator. See `doc/cells.md` for the canceller, the input range and the
+figures.
+
 ## Tools
 
 | Tool | Used for |
@@ -256,10 +278,12 @@ All Python packages come from PyPI. No package was refused or replaced.
 | `cdac_sampler` | bootstrapped nfet_01v8_lvt switch from VIN to TOP, with its timer, ramp and a gate discharge in its own p-well | `plumb sampler`, `plumb sampler-sch` |
 | `cdac10` | the block: the array, the ten drivers in a row under its bottom-plate buses and the sampler over its TOP exit | `plumb cdac10`, `plumb cdac10-sch` |
 | `sar_comparator` | StrongARM latch with a common-centroid nfet_01v8_lvt input pair in a guard ring, pfet resets on five nodes and an SR latch of NAND gates | `plumb comparator`, `plumb comparator-sch` |
+| `sar_frontend` | `cdac10` beside `sar_comparator`, TOP joined to INP on met4, with the kickback canceller on TOP | `plumb frontend`, `plumb frontend-sch` |
+| `sar_kick_cancel` | the kickback canceller, a copy of one side of the comparator's input pair with gates on CLK and source and drain on TOP, and a pfet linearizer that is always off | `plumb kick`, `plumb kick-sch` |
 
 `plumb cdac10-sch` also writes the xschem symbols of the array and the drivers
 beside the block's schematic. `make check-layout` reads the built array with
-KLayout, alone and inside `cdac10`, and checks its two dummy rings, the centroid
+KLayout, alone, inside `cdac10` and inside `sar_frontend`, and checks its two dummy rings, the centroid
 of every bit and that no TOP metal lies over a foreign bottom plate. See `doc/cells.md` for the ports, the sizes and the measured figures of each
 cell, and `doc/design_review.rst` for the findings of the design review, their
 severity and the test or run that covers each.
@@ -272,8 +296,8 @@ severity and the test or run that covers each.
 | `plumb/references/` | the reference documents, copied unchanged, with their index |
 | `records/` | the fit records and their plots, written by `plumb fit`, and the sizing records of the default configuration, written by `plumb size` and `plumb size --comparator` |
 | `plumb/layout/` | Magic Tcl writers of the cells, the KLayout checks and the placement picture |
-| `xschem/` | schematics and symbols, written by `plumb unit-sch`, `plumb array-sch`, `plumb driver-sch`, `plumb cdac10-sch` and `plumb comparator-sch` |
+| `xschem/` | schematics and symbols, written by `plumb unit-sch`, `plumb array-sch`, `plumb driver-sch`, `plumb cdac10-sch`, `plumb comparator-sch`, `plumb frontend-sch` and `plumb kick-sch` |
 | `benches/` | ngspice decks of the specification's and the own rows; `benches/probes/` holds review probes |
-| `signoff/` | `cdac10.toml` and `sar_comparator.toml`, the crossings configurations `crossings.toml` and `crossings_comparator.toml`, the locked limits files and `pending` |
+| `signoff/` | `cdac10.toml`, `sar_comparator.toml` and `sar_frontend.toml`, the crossings configurations `crossings.toml` and `crossings_comparator.toml`, the locked limits files and `pending` |
 | `doc/` | release notes, cell guide, design review table and CI step times |
 | `tests/` | pytest tests, `cases/` (own inputs), `fixtures/` (files taken from signoff runs) and `faults/` (deliberate test bugs) |

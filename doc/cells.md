@@ -651,3 +651,168 @@ sized from the schematic, whose S_in is within 0.1% of the extracted cell's),
 and both give about 0.10 LSB on the extracted cell. The hand sigma of 0.127 LSB
 in the record uses the schematic's shorter t_int.
 
+
+# Front end
+
+`sar_frontend` places `cdac10` at its origin and `sar_comparator` 1.5 um to the
+right of the array, with the comparator's INP track at the height of the array's
+TOP exit. One met4 strip, 400 nm wide and 58.5 um long, runs from the block's
+TOP rise, 300 nm above the array's top edge and under the sampler, to a via3 on
+INP. It crosses no bottom plate and no other shape of the block. The kickback
+canceller `sar_kick_cancel` stands in the column between the sampler and the
+comparator, just above the strip. VDD and VSS of the block's straps are extended
+past the driver row and run up in met2 columns beside the comparator to its
+rails, so the front end has one supply and one ground. `plumb frontend` writes
+its Magic Tcl (and the canceller's, through `plumb kick`), `plumb frontend-sch`
+its xschem schematic, and `signoff run signoff/sar_frontend.toml` judges it.
+
+| Port | Description |
+|---|---|
+| VIN, SAMPLE, SAMPLE_B, D9 to D0, VREF | as in `cdac10` |
+| VCM | VREF/2, to the comparator's INN |
+| CLK, OUTP, OUTN | as in `sar_comparator` |
+| VDD, VSS | supply and ground |
+
+The net that joins TOP to INP is labelled `TOP` in the top cell, so a testbench
+can read it as `xdut.top`.
+
+## Kickback canceller
+
+When CLK rises, the channels of the comparator's input pair form and draw charge
+from both gates. VCM's source takes up INN's share, but TOP floats, so TOP falls
+before the latch decides. Without a canceller the front end's offset was +13.03,
++10.47, +15.74 and +6.57 LSB at tt, ss, ff and ss at -40 C, 6.6 to 15.7 times
+outside its rows. These offsets follow the charge that the sizing run measured
+at the clock edge from an ideal INP (11.55, 9.40 and 14.38 LSB of the array's
+charge at tt, ss and ff) within 9% to 13% (`tests/test_conversion.py`). The
+comparator's own kickback row does not see it, because it reads INP at the start
+of each decision, after the reset has returned the charge.
+
+The canceller returns the same charge at the same edge. It holds a copy of one
+side of the input pair, nfet_01v8_lvt at the pair's length and finger count,
+with its gates on CLK and its source and drain on TOP. When CLK rises its channel
+forms from TOP, which raises TOP by about what the pair takes, and it tracks the
+pair over process, supply and temperature because it is the same device at the
+same overdrive. Its fingers are 0.916 of the pair's (6.79 um), because the drawn
+cell adds about 6 fF of coupling from CLK to TOP, worth about 0.9 LSB more.
+
+The canceller's n+ junctions on TOP bend the transfer. With the pair's gate,
+TOP's charge against voltage leaves its line by about 1 LSB over the input
+range, and conversions in the upper half of the range came out 2 codes high. A
+linearizer of 20 pfet_01v8_lvt fingers of 7.41 um at L 0.35 um, with source and
+drain on TOP and gate and body on VDD, is always off, and its p+ junctions and
+overlap have the opposite slope. It brings the conversion error back within the
+row. Both devices are drawn in one cell of 5.8 x 54.0 um, the canceller in a
+p-tap ring at the bottom and the linearizer in an n-well above it.
+
+| Port | Description |
+|---|---|
+| TOP | the canceller's and the linearizer's sources and drains |
+| CLK | the canceller's gates |
+| VDD | the linearizer's gates and n-well |
+| VSS | the canceller's p-tap ring |
+
+Magic counts the diffusion of a device whose source and drain are one net about
+1.5 times (40.7 um² for the canceller's 26.4 um² drawn, 73.8 um² for the
+linearizer's 49.2 um²), so the simulated junctions are larger than drawn. The
+widths above were chosen on the extracted netlist, as signoff simulates it.
+
+| Attempt | tt | ss | ff | ss at -40 C | Conversion error |
+|---|---|---|---|---|---|
+| none, drawn | +13.03 | +10.47 | +15.74 | +6.57 | 1 |
+| INN held on a sampled 5 pF | +1.17 | -1.30 | +4.23 | | |
+| 80 fF from CLK to TOP | -0.14 | -2.11 | +1.64 | | |
+| INN on a second `cdac10` at mid-scale sampling VCM | -0.02 | -0.02 | -0.05 | | |
+| canceller, 12 x 7.41 um, ideal wiring | +0.58 | -0.05 | +0.39 | -0.30 | |
+| canceller, 12 x 7.41 um, drawn | -0.50 | -0.39 | -0.83 | -0.86 | 2 |
+| canceller, 12 x 6.79 um, and a linearizer of 214 um, netlist edit | +0.41 | +0.43 | +0.28 | -0.31 | 0 |
+| canceller, 12 x 6.79 um, and a linearizer of 148 um, drawn | +0.43 | +0.34 | +0.28 | -0.28 | 1 |
+
+The offsets are in LSB, and the conversion error is the largest over the four
+corners. The rows marked drawn are `signoff run signoff/sar_frontend.toml` on
+the drawn front end at that step, the last one the run named under Figures. The
+rows in between are bisections of the first decision to 1/32 LSB on a front end
+composed of the extracted `cdac10` and `sar_comparator`, with the elements of
+the attempt added as ideal parts (ideal switch, capacitors and devices without
+junctions). The netlist edit ran the whole bench on the extracted front end with
+the canceller's widths and the linearizer written into its netlist. A second
+array on INN also cancels the kickback, but it doubles the area, and its offset
+moved from -0.42 to +0.77 LSB with the main array's code.
+
+The canceller responds to the whole CLK edge while the tail switch turns on in
+its lower third, so the edge must be fast. With the edge at 0.5 ns in place of
+0.1 ns the offset at ff moved to -1.02 LSB. The clock that drives the front end
+must rise in under 0.3 ns at the comparator.
+
+## Conversion bench
+
+The `conversion` bench runs the extracted front end on the converter's timing,
+200 ns of sampling and ten bit cycles of 80 ns with CLK high from 20 ns to 60 ns.
+A SAR register of XSPICE flip-flops and gates, which lives in the bench alone,
+steps at 65 ns of every cycle, while the comparator's SR latch holds OUTP. The
+bit on trial keeps the complement of OUTP, and the next bit down is set. The
+input is sampled with the mid-scale code, so the loop looks for the code that
+brings TOP back to the trip point.
+
+Each run measures three things in this order, each transient from a fresh
+operating point.
+
+1. The bit weights by charge sharing, on the front end itself with CLK held low.
+   After a sample of VCM, D9 steps down and back and every other bit up and
+   back, one edge every 110 ns, and TOP is read 105 ns after every edge. Each
+   weight is the mean of its two steps. The weights include the comparator's
+   gate and the canceller, because a separate `cdac10` would leave out what they
+   add to TOP and shift the codes near the ends of the range by several codes.
+2. The offset, the trip point of the first decision after a sample, found by
+   bisection of VIN to 1/128 LSB from +-32 LSB about VCM, as the comparator's
+   offset bench does. `offset_lsb` is the trip point less VCM.
+3. A fixed list of 16 inputs, each half a mean LSB off the level of a chosen
+   code on the weights of step 1, so that every input lies mid-way between two
+   transitions. The list takes both ends of the range (codes 0 and 1023), both
+   sides of the carries at 128, 256, 512, 768 and 896, and codes 1, 341, 682 and
+   1022.
+
+The post replays the bisection, converts each input with Plumb's SAR loop on the
+weights and the trip point of the same run, and prints the largest difference
+from the converted codes as `code_error`, with `offset_lsb` and the span of the
+weights (`span_lsb`). It writes each input's codes to
+`build/conversion/CORNER_TEMPC.csv` and the trace of the conversion at mid-scale
+to `build/conversion/CORNER_TEMPC-trace.txt`. `plumb conversion --corner tt`
+plots TOP and the code through that conversion. A run takes about 2 minutes of
+one core.
+
+## Input range
+
+With the mid-scale code on the bottom plates during the sample, code c is
+reached where
+
+    VIN = VTRIP + W9 - (sum of the weights of the bits set in c)
+
+with VTRIP = VCM + offset. The front end converts from code 0, for VIN above
+VTRIP + W9 - W0, down to code 1023, for VIN below VTRIP + W9 less the sum of
+all weights. The range below comes from the weights and offsets of the run named
+under Figures.
+
+| Corner | Span | W9 | Offset | VIN range |
+|---|---|---|---|---|
+| tt, 1.2 V | 940.5 LSB | 470.5 LSB | +0.43 LSB | 0.050 V to 1.151 V (0.041 to 0.959 VREF) |
+| ss, 1.08 V, 85 C | 951.9 LSB | 476.2 LSB | +0.34 LSB | 0.039 V to 1.042 V (0.036 to 0.964 VREF) |
+| ff, 1.32 V, -40 C | 926.8 LSB | 463.7 LSB | +0.28 LSB | 0.063 V to 1.257 V (0.048 to 0.952 VREF) |
+| ss, 1.08 V, -40 C | 953.0 LSB | 476.8 LSB | -0.28 LSB | 0.037 V to 1.042 V (0.035 to 0.964 VREF) |
+
+The span is 5.0% under the block's own (989.9 LSB at tt), because the
+comparator's gate, the canceller and the linearizer add about 0.37 pF to TOP.
+
+## Figures
+
+From `signoff run signoff/sar_frontend.toml` on the commit that added the front
+end, which ends in `SIGNOFF PASS`. The front end measures 32,083 um².
+
+| Row | tt | ss | ff | ss at -40 C | Limit |
+|---|---|---|---|---|---|
+| `offset_systematic_low`, `_high` | +0.43 LSB | +0.34 LSB | +0.28 LSB | | -1 to 1 LSB |
+| `offset_systematic_cold` | | | | -0.28 LSB | -1 to 1 LSB |
+| `conversion_error`, `conversion_cold` | 0 codes | 1 code | 0 codes | 0 codes | at most 1 code |
+
+drc, lvs and pex pass. At ss the inputs beside the carries at 128 and 256 and
+the one at code 1022 convert one code high.
