@@ -20,9 +20,10 @@ vsample_b sample_b 0 pulse({vdd} 0 0 0.1n 0.1n 200n 1)
 vclk clk 0 pulse(0 {vdd * clocked} 220n 0.1n 0.1n 40n 80n 10)
 vstep step 0 pulse(0 {vdd} 265n 0.1n 0.1n 10n 80n 10)
 
-* SAR register, one slice a bit: the token marks the bit on trial and moves down a place at every
-* step; the bit on trial keeps the decision's complement, the next one down is set, the rest hold
-.subckt sar_slice sample step decision above token bit set reset
+* SAR register, one slice a bit. The token marks the bit on trial and moves down a place at every
+* step. The bit on trial keeps the complement of the decision, the next one down is set, and the
+* others hold.
+.subckt sar_slice step decision above token bit set reset
 atoken above step set reset token null token_flop
 akeep [token ~decision] keep keep_gate
 ahold [bit ~token ~above] hold hold_gate
@@ -38,16 +39,16 @@ abit next step set reset bit null bit_flop
 * the MSB's token and bit are set through the sample, every other one cleared
 abridge [sample step outp 0] [sample_d step_d decision_d zero_d] bridge_in
 .model bridge_in adc_bridge(in_low = {vdd / 2} in_high = {vdd / 2})
-x9 sample_d step_d decision_d zero_d t9 c9 sample_d zero_d sar_slice
-x8 sample_d step_d decision_d t9 t8 c8 zero_d sample_d sar_slice
-x7 sample_d step_d decision_d t8 t7 c7 zero_d sample_d sar_slice
-x6 sample_d step_d decision_d t7 t6 c6 zero_d sample_d sar_slice
-x5 sample_d step_d decision_d t6 t5 c5 zero_d sample_d sar_slice
-x4 sample_d step_d decision_d t5 t4 c4 zero_d sample_d sar_slice
-x3 sample_d step_d decision_d t4 t3 c3 zero_d sample_d sar_slice
-x2 sample_d step_d decision_d t3 t2 c2 zero_d sample_d sar_slice
-x1 sample_d step_d decision_d t2 t1 c1 zero_d sample_d sar_slice
-x0 sample_d step_d decision_d t1 t0 c0 zero_d sample_d sar_slice
+x9 step_d decision_d zero_d t9 c9 sample_d zero_d sar_slice
+x8 step_d decision_d t9 t8 c8 zero_d sample_d sar_slice
+x7 step_d decision_d t8 t7 c7 zero_d sample_d sar_slice
+x6 step_d decision_d t7 t6 c6 zero_d sample_d sar_slice
+x5 step_d decision_d t6 t5 c5 zero_d sample_d sar_slice
+x4 step_d decision_d t5 t4 c4 zero_d sample_d sar_slice
+x3 step_d decision_d t4 t3 c3 zero_d sample_d sar_slice
+x2 step_d decision_d t3 t2 c2 zero_d sample_d sar_slice
+x1 step_d decision_d t2 t1 c1 zero_d sample_d sar_slice
+x0 step_d decision_d t1 t0 c0 zero_d sample_d sar_slice
 afinish [t9 t8 t7 t6 t5 t4 t3 t2 t1 t0] finished_d finish_gate
 .model finish_gate d_nor
 abits [c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 finished_d] [r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 finished] bridge_out
@@ -66,7 +67,8 @@ vw2 w2 0 pulse(0 {vdd} 1840n 1n 1n 109n 1)
 vw1 w1 0 pulse(0 {vdd} 2060n 1n 1n 109n 1)
 vw0 w0 0 pulse(0 {vdd} 2280n 1n 1n 109n 1)
 
-* each input of the front end follows the register or the pattern
+* Each input of the front end follows the register or the pattern. ngspice writes a parameter's
+* value into a B source's expression as text, so 1 - {register} keeps its parentheses.
 bd9 d9 0 v = {register} * v(r9) + (1 - {register}) * v(w9)
 bd8 d8 0 v = {register} * v(r8) + (1 - {register}) * v(w8)
 bd7 d7 0 v = {register} * v(r7) + (1 - {register}) * v(w7)
@@ -78,6 +80,7 @@ bd2 d2 0 v = {register} * v(r2) + (1 - {register}) * v(w2)
 bd1 d1 0 v = {register} * v(r1) + (1 - {register}) * v(w1)
 bd0 d0 0 v = {register} * v(r0) + (1 - {register}) * v(w0)
 
+* the comparator benches' time step control, which holds the trip point within 0.02 LSB
 .option trtol = 1
 
 .control

@@ -520,7 +520,7 @@ attempt.
        its gates on CLK and its source and drain on TOP, whose channel returns
        the charge at the same edge and tracks the pair over the corners. Its
        fingers are trimmed to 0.916 of the pair's for the cell's own CLK-to-TOP
-       coupling. The front-end run measured +0.43, +0.34, +0.28 and -0.28 LSB.
+       coupling. The front-end run measured +0.46, +0.37, +0.32 and -0.25 LSB.
        The canceller needs a CLK edge under 0.3 ns (a 0.5 ns edge gave -1.02
        LSB at ff), which the datasheet must state.
      - Rows ``offset_systematic_low``, ``_high`` and ``_cold``;
@@ -536,7 +536,7 @@ attempt.
      - A linearizer of 20 pfet fingers with source and drain on TOP and gate
        and body on VDD, always off, whose junctions and overlap have the
        opposite slope. The front-end run measured a conversion error of 0, 1,
-       0 and 0 codes. The span falls to 940.5 LSB at tt, 5.0% under the
+       0 and 0 codes. The span falls to 940.6 LSB at tt, 5.0% under the
        block's own.
      - Rows ``conversion_error`` and ``conversion_cold``;
        ``tests/test_kick_layout.py``.

@@ -365,3 +365,23 @@ def test_narrow_column_fails(drawing):
     with pytest.raises(LayoutError, match="too narrow") as error:
         frontend_canvas(crowded, parts, comparator, kick)
     print(f"refused: {error.value}")
+
+
+# Magic's full DRC of the drawn cell, at the record's pair and at the pair of the fault pair_quarter
+# (half the finger, half the length), which the fault's build draws
+
+@pytest.mark.parametrize("finger, length", [(7.41, 0.35), (3.705, 0.175)], ids=["record", "pair_quarter"])
+def test_cell_passes_magic_drc(tmp_path, finger, length):
+    import os
+    import shutil
+    import subprocess
+
+    if not os.environ.get("PDK_ROOT") or shutil.which("magic") is None:
+        pytest.fail("Magic or PDK_ROOT is missing")
+    drawing = tmp_path / "sar_kick_cancel.tcl"
+    drawing.write_text(kick_tcl(devices(finger, length, 12)))
+    gds = tmp_path / "sar_kick_cancel.gds"
+    result = subprocess.run([str(ROOT / "plumb" / "layout" / "build_cell.sh"), "sar_kick_cancel", str(drawing), str(gds),
+                             str(tmp_path / "sar_kick_cancel.log")], capture_output=True, text=True, timeout=300)
+    print(f"{finger} um at {length} um: magic exit {result.returncode}; {result.stdout.strip()}")
+    assert result.returncode == 0 and gds.is_file()

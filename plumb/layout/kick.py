@@ -98,9 +98,9 @@ def row_units(fingers, l):
 
 
 def draw_row(canvas, kind, units, w, l, x0, y0):
-    """One row of fingers with its TOP line below and a met1 pad on its gate bar over every unit.
+    """One row of fingers with its TOP line below and met1 pads on its gate bar.
 
-    Returns the columns' x, the y of the TOP line and of the gate pads."""
+    Returns the columns' x, the pads' x, the y of the TOP line and of the gate pads."""
     diffusion, gate, contact = LAYERS[kind]
 
     # draw the diffusion, the gates and their bar
@@ -122,14 +122,16 @@ def draw_row(canvas, kind, units, w, l, x0, y0):
         canvas.paint("metal1", cx - COLUMN // 2, line_y - LINE // 2, cx + COLUMN // 2, y0 + w)
     canvas.paint("metal1", columns[0] - COLUMN // 2, line_y - LINE // 2, columns[-1] + COLUMN // 2, line_y + LINE // 2)
 
-    # contact the bar over each unit's middle column
+    # Contact the bar over each unit's middle column but the first unit's, whose pad would stand too
+    # close to TOP's bridge over the first column at short lengths. The bar joins every gate.
     gate_y = y0 + w + PAD_Y
-    for cx in columns[1::2]:
+    pads = columns[1::2][1:] or columns[1:2]
+    for cx in pads:
         canvas.paint("pc", cx - 85, gate_y - 85, cx + 85, gate_y + 85)
         canvas.paint("locali", cx - 165, gate_y - 95, cx + 165, gate_y + 95)
         canvas.paint("mcon", cx - 85, gate_y - 85, cx + 85, gate_y + 85)
         canvas.paint("metal1", cx - PAD // 2, gate_y - PAD // 2, cx + PAD // 2, gate_y + PAD // 2)
-    return columns, line_y, gate_y
+    return columns, pads, line_y, gate_y
 
 
 def draw_rows(canvas, kind, rows, w, l, x0, y0):
@@ -139,7 +141,7 @@ def draw_rows(canvas, kind, rows, w, l, x0, y0):
         drawn.append(draw_row(canvas, kind, units, w, l, x0, y0))
         y0 += w + ROW_GAP
     row_top = y0 - ROW_GAP
-    spine_x, bottom_line = drawn[0][0][0], drawn[0][1]
+    spine_x, bottom_line = drawn[0][0][0], drawn[0][2]
     canvas.paint("metal1", spine_x - COLUMN // 2, bottom_line - LINE // 2, spine_x + COLUMN // 2, row_top)
     return drawn, row_top
 
@@ -174,7 +176,7 @@ def kick_canvas(devices, cell=CELL):
 
     # draw the canceller's rows from the bottom
     drawn, row_top = draw_rows(canvas, "n", rows, w, l, x0, FIRST_ROW)
-    spine_x, bottom_line = drawn[0][0][0], drawn[0][1]
+    spine_x, bottom_line = drawn[0][0][0], drawn[0][2]
     top = ring_top(row_top)
 
     # take TOP up to a met3 pad for the via3 of the level above
@@ -186,10 +188,10 @@ def kick_canvas(devices, cell=CELL):
                         bottom_line + PORT_PAD // 2)
 
     # run every gate line on met2 to a met3 riser at the right
-    for columns, _, gate_y in drawn:
-        for cx in columns[1::2]:
+    for _, pads, _, gate_y in drawn:
+        for cx in pads:
             canvas.paint("via1", cx - 130, gate_y - 130, cx + 130, gate_y + 130)
-        canvas.paint("metal2", columns[1] - PAD // 2, gate_y - PAD // 2, riser_x + VIA2_REACH, gate_y + PAD // 2)
+        canvas.paint("metal2", pads[0] - PAD // 2, gate_y - PAD // 2, riser_x + VIA2_REACH, gate_y + PAD // 2)
         canvas.paint("via2", riser_x - 140, gate_y - 140, riser_x + 140, gate_y + 140)
     gate_lines = [gate_y for *_, gate_y in drawn]
     riser = canvas.paint("metal3", riser_x - TRACK_HALF, min(gate_lines) - TRACK_HALF, riser_x + TRACK_HALF,
@@ -203,8 +205,8 @@ def kick_canvas(devices, cell=CELL):
     box_y0 = well + WELL_MARGIN
     above, above_top = draw_rows(canvas, "p", prows, pw, pl, x0, box_y0 + FIRST_ROW)
     box_x1 = right - WELL_MARGIN
-    for columns, _, gate_y in above:
-        canvas.paint("metal1", columns[1] - PAD // 2, gate_y - PAD // 2, box_x1 - RING // 2, gate_y + PAD // 2)
+    for _, pads, _, gate_y in above:
+        canvas.paint("metal1", pads[0] - PAD // 2, gate_y - PAD // 2, box_x1 - RING // 2, gate_y + PAD // 2)
     box_y1 = ring_top(above_top)
     vdd = draw_ring(canvas, "n", WELL_MARGIN, box_y0, box_x1, box_y1)
     canvas.paint("nwell", 0, well, right, box_y1 + WELL_MARGIN)
@@ -212,7 +214,7 @@ def kick_canvas(devices, cell=CELL):
     # Bridge TOP on met2 across both rings, from the canceller's first column to the linearizer's. The
     # bridge keeps to the left of the top row's CLK pad and gate line.
     lower = row_top + BRIDGE_RISE
-    upper = above[0][1]
+    upper = above[0][2]
     canvas.paint("metal1", spine_x - COLUMN // 2, row_top - LINE, spine_x + COLUMN // 2, lower)
     for y in (lower, upper):
         canvas.paint("metal1", spine_x - PAD // 2, y - PAD // 2, spine_x + PAD // 2, y + PAD // 2)

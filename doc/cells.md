@@ -694,7 +694,7 @@ with its gates on CLK and its source and drain on TOP. When CLK rises its channe
 forms from TOP, which raises TOP by about what the pair takes, and it tracks the
 pair over process, supply and temperature because it is the same device at the
 same overdrive. Its fingers are 0.916 of the pair's (6.79 um), because the drawn
-cell adds about 6 fF of coupling from CLK to TOP, worth about 0.9 LSB more.
+cell adds about 5.6 fF of coupling from CLK to TOP, worth about 0.8 LSB more.
 
 The canceller's n+ junctions on TOP bend the transfer. With the pair's gate,
 TOP's charge against voltage leaves its line by about 1 LSB over the input
@@ -726,7 +726,7 @@ widths above were chosen on the extracted netlist, as signoff simulates it.
 | canceller, 12 x 7.41 um, ideal wiring | +0.58 | -0.05 | +0.39 | -0.30 | |
 | canceller, 12 x 7.41 um, drawn | -0.50 | -0.39 | -0.83 | -0.86 | 2 |
 | canceller, 12 x 6.79 um, and a linearizer of 214 um, netlist edit | +0.41 | +0.43 | +0.28 | -0.31 | 0 |
-| canceller, 12 x 6.79 um, and a linearizer of 148 um, drawn | +0.43 | +0.34 | +0.28 | -0.28 | 1 |
+| canceller, 12 x 6.79 um, and a linearizer of 148 um, drawn | +0.46 | +0.37 | +0.32 | -0.25 | 1 |
 
 The offsets are in LSB, and the conversion error is the largest over the four
 corners. The rows marked drawn are `signoff run signoff/sar_frontend.toml` on
@@ -781,6 +781,14 @@ to `build/conversion/CORNER_TEMPC-trace.txt`. `plumb conversion --corner tt`
 plots TOP and the code through that conversion. A run takes about 2 minutes of
 one core.
 
+![TOP and the code through the conversion of input 8 at tt, from plumb conversion](sar_frontend_conversion.png)
+
+The picture is the tt run named under Figures. Each transient starts from an
+operating point with the sampler off, and as the sampler's bootstrap first
+charges, TOP rises to 1.245 V, above VDD from 6 ns to 15.5 ns, before it follows
+VIN. The first decision is taken with the
+mid-scale code, and TOP then closes on the trip point bit by bit.
+
 ## Input range
 
 With the mid-scale code on the bottom plates during the sample, code c is
@@ -795,10 +803,10 @@ under Figures.
 
 | Corner | Span | W9 | Offset | VIN range |
 |---|---|---|---|---|
-| tt, 1.2 V | 940.5 LSB | 470.5 LSB | +0.43 LSB | 0.050 V to 1.151 V (0.041 to 0.959 VREF) |
-| ss, 1.08 V, 85 C | 951.9 LSB | 476.2 LSB | +0.34 LSB | 0.039 V to 1.042 V (0.036 to 0.964 VREF) |
-| ff, 1.32 V, -40 C | 926.8 LSB | 463.7 LSB | +0.28 LSB | 0.063 V to 1.257 V (0.048 to 0.952 VREF) |
-| ss, 1.08 V, -40 C | 953.0 LSB | 476.8 LSB | -0.28 LSB | 0.037 V to 1.042 V (0.035 to 0.964 VREF) |
+| tt, 1.2 V | 940.6 LSB | 470.6 LSB | +0.46 LSB | 0.050 V to 1.151 V (0.041 to 0.959 VREF) |
+| ss, 1.08 V, 85 C | 952.0 LSB | 476.2 LSB | +0.37 LSB | 0.039 V to 1.042 V (0.036 to 0.965 VREF) |
+| ff, 1.32 V, -40 C | 926.9 LSB | 463.7 LSB | +0.32 LSB | 0.063 V to 1.257 V (0.048 to 0.952 VREF) |
+| ss, 1.08 V, -40 C | 953.0 LSB | 476.8 LSB | -0.25 LSB | 0.037 V to 1.042 V (0.035 to 0.964 VREF) |
 
 The span is 5.0% under the block's own (989.9 LSB at tt), because the
 comparator's gate, the canceller and the linearizer add about 0.37 pF to TOP.
@@ -810,9 +818,9 @@ end, which ends in `SIGNOFF PASS`. The front end measures 32,083 um².
 
 | Row | tt | ss | ff | ss at -40 C | Limit |
 |---|---|---|---|---|---|
-| `offset_systematic_low`, `_high` | +0.43 LSB | +0.34 LSB | +0.28 LSB | | -1 to 1 LSB |
-| `offset_systematic_cold` | | | | -0.28 LSB | -1 to 1 LSB |
+| `offset_systematic_low`, `_high` | +0.46 LSB | +0.37 LSB | +0.32 LSB | | -1 to 1 LSB |
+| `offset_systematic_cold` | | | | -0.25 LSB | -1 to 1 LSB |
 | `conversion_error`, `conversion_cold` | 0 codes | 1 code | 0 codes | 0 codes | at most 1 code |
 
-drc, lvs and pex pass. At ss the inputs beside the carries at 128 and 256 and
-the one at code 1022 convert one code high.
+drc, lvs and pex pass. At ss the inputs on both sides of the carries at 128 and
+256, and the one at code 1022, convert one code high.
