@@ -7,15 +7,15 @@ and of budgets. The second (S1 to S4) read four cases of the sampler and the
 split supplies, and the third (T1 to T4) read the revised sampler. A fourth
 round (U1 to U5, and three smaller findings listed as U6 to U8) read the block,
 the weights and the plans for the sampler, the agreement and the crossings
-before the block was assembled. The fifth (V1 to V5) and sixth (W1 to W3)
-rounds read the comparator, the front end, the views and the records of release
-0.3 before any of them was drawn. The review of release 0.2 (X1 to X6) ran the
-finished block and found the repairs that come before release 0.3, and Y1 to Y3
-were found while the front end was built. This table
-gives each finding with the case that fails, its severity, what was done about
-it, and the test or run that covers it now. Where the part is not built yet, the
-covering entry is the row of ``signoff/pending`` that holds it. Every CI run
-prints that list, and no release is cut while it holds a row.
+before the block was assembled. The fifth (V1 to V5) and sixth (W1 to W3) rounds
+read the comparator, the front end, the views and the records of release 0.3
+before any of them was drawn. The review of release 0.2 (X1 to X6) ran the
+finished block and found the repairs that come before release 0.3, Y1 to Y3 were
+found while the front end was built, and Y4 in its documents afterwards. This
+table gives each finding with the case that fails, its severity, what was done
+about it, and the test or run that covers it now. Where the part is not built
+yet, the covering entry is the row of ``signoff/pending`` that holds it. Every
+CI run prints that list, and no release is cut while it holds a row.
 
 Severity is high where the block would miss its specification or where sign-off
 could not notice a fault, medium where a figure would be measured wrongly, and
@@ -552,6 +552,13 @@ attempt.
        (ratio 4) still fails. A local run gave 2.064 +- 0.158. A source scaled
        by the square root of 2 would pass when the error is near its bound.
      - ``tests/test_comparator_noise.py::test_a_source_twice_as_large_doubles_the_noise``.
+   * - Y4
+     - The front end's documents gave the block's VIN range and omitted four
+       failing conditions: VDD apart from VREF, soft VCM or VIN sources, and
+       the first conversion after power-up.
+     - High
+     - Stated in ``doc/cells.md`` and the README.
+     - No bench runs these cases.
 
 
 Probe runs of the second round

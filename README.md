@@ -157,7 +157,9 @@ gate above VIN as a share of VREF (`boost_share`), which the own rows
 assumes. `droop` applies the converged code after each sample and prints the largest TOP
 change over the 800 ns conversion. `stress` prints the largest device voltage of
 the sampler over both SAMPLE edges with 10 ps steps. The `weights` and `settle`
-benches start from a real 200 ns sample of VREF/2.
+benches start from a real 200 ns sample of VREF/2. Every bench drives VIN from
+an ideal source, so a design that uses the block must drive VIN from a
+low-impedance source with a capacitor at the pin.
 
 ## Energy and crossings
 
@@ -250,9 +252,22 @@ through one conversion of the last signoff run.
 
 When CLK rises, the input pair draws charge from the floating TOP, which gave
 the front end an offset of +6.6 to +15.7 LSB. The cell `sar_kick_cancel` returns
-that charge at the same edge, so the clock must rise in under 0.3 ns at the
-comparator. See `doc/cells.md` for the canceller, the input range and the
-figures.
+that charge at the same edge.
+
+The front end's figures hold only under the conditions of its benches, which a
+design that reuses it must meet:
+
+- VDD equal to VREF. With the two apart, the offset and conversion rows fail.
+- VCM from a stiff source at the comparator, as VREF must be, and VIN from a
+  low-impedance source with a capacitor at the pin. The benches drive both from
+  ideal sources.
+- CLK rising in under 0.3 ns at the comparator.
+- VIN within the input range in `doc/cells.md`, 0.041 to 0.959 VREF at tt.
+
+The sampler's bootstrap capacitor is charged only while SAMPLE is low. If SAMPLE
+is high through the supply ramp, or low only briefly after it, the first
+conversion after power-up is wrong and must be discarded. See `doc/cells.md` for
+the canceller, the input range and the figures.
 
 ## Tools
 

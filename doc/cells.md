@@ -244,7 +244,7 @@ The D9 lead is 1.2 um wide and the others 0.4 um.
 
 | Port | Layer | Description |
 |---|---|---|
-| VIN | met3 | analog input, on the sampler's input track |
+| VIN | met3 | analog input, on the sampler's input track, from a low-impedance source with a capacitor at the pin |
 | TOP | met4 | top plate, at the array's exit in the middle of the top edge |
 | SAMPLE, SAMPLE_B | met3 | sampling control in the VDD domain, SAMPLE high tracks, on the sampler's tracks |
 | D9 to D0 | met3 | code bits in the VDD domain, at the bottom edge |
@@ -362,6 +362,12 @@ second read (`turn_off_lsb`), and each of them signed for every case.
 | `boost_share`, `boost_share_cold` | | 0.933 | | 0.917 | at least 0.915 |
 | `stress_worst` at 1.32 V | 1.540 V | 1.536 V | 1.553 V | | 1.8 V |
 | `stress_worst_cold`, ss at -40 C and 1.32 V | | | | 1.603 V | 1.8 V |
+
+The `track` bench drives VIN from an ideal source, and the figures above are
+taken with it. VIN must be driven from a low-impedance source with a capacitor
+at the pin. A resistance in series with VIN leaves more of the switch's channel
+charge on TOP at turn-off and adds to the turn-off step, while a capacitor at
+the pin holds VIN's side of the switch still as it turns off.
 
 The turn-off step holds every row. It is largest at VIN = VREF, where the gate
 falls from about 2 VREF to VREF as the plate drops and the switch turns off
@@ -562,8 +568,8 @@ another when the time step is limited to 1 ns at ngspice's default trtol. The
 offset and decision benches therefore run with trtol = 1 and 0.5 ns, which held
 the trip point within 0.02 LSB of runs at 0.1 ns in less than half their time.
 
-The pair draws 93 fC from an ideal INP at tt during the high phase, which the
-front end must judge (`plumb:kickback_edge`).
+The pair draws 93 fC from an ideal INP at tt during the high phase. In the front
+end the kickback canceller returns it on TOP (see Front end).
 
 ## Noise
 
@@ -668,13 +674,31 @@ its xschem schematic, and `signoff run signoff/sar_frontend.toml` judges it.
 
 | Port | Description |
 |---|---|
-| VIN, SAMPLE, SAMPLE_B, D9 to D0, VREF | as in `cdac10` |
-| VCM | VREF/2, to the comparator's INN |
-| CLK, OUTP, OUTN | as in `sar_comparator` |
-| VDD, VSS | supply and ground |
+| VIN | analog input over the range of the Input range table below (0.041 to 0.959 VREF at tt), driven as in `cdac10` |
+| SAMPLE, SAMPLE_B, D9 to D0 | as in `cdac10` |
+| VREF | reference, equal to VDD |
+| VCM | VREF/2 to the comparator's INN, from a stiff source at the comparator, as VREF must be |
+| CLK, OUTP, OUTN | as in `sar_comparator`, with CLK rising in under 0.3 ns |
+| VDD | supply, equal to VREF. With the two apart, the offset and conversion rows fail |
+| VSS | ground |
 
 The net that joins TOP to INP is labelled `TOP` in the top cell, so a testbench
 can read it as `xdut.top`.
+
+The input pair draws charge from INN at every rising CLK edge, as it does from
+TOP, and the sizing run measured 93 fC from an ideal INP at tt (83.5 fC at ss and
+103.0 fC at ff, the `[kickback]` table of `records/sar_comparator.toml`). The
+canceller below acts on TOP alone, so VCM's source must take that charge without
+moving during a decision. The front end's figures are taken with an ideal VCM
+source, and with VIN from an ideal source.
+
+The sampler's bootstrap capacitor is charged only while SAMPLE is low. If SAMPLE
+is high through the supply ramp, or low only briefly after it, the first sample
+after power-up has no boost on the switch gate, and the first conversion is
+wrong and must be discarded. Every bench that holds the sampler starts its
+transient from an operating point with SAMPLE low, where the bootstrap is
+already charged, so no bench runs the first conversion after power-up or
+measures how long SAMPLE must first be low.
 
 ## Kickback canceller
 
@@ -690,11 +714,19 @@ of each decision, after the reset has returned the charge.
 
 The canceller returns the same charge at the same edge. It holds a copy of one
 side of the input pair, nfet_01v8_lvt at the pair's length and finger count,
-with its gates on CLK and its source and drain on TOP. When CLK rises its channel
-forms from TOP, which raises TOP by about what the pair takes, and it tracks the
-pair over process, supply and temperature because it is the same device at the
-same overdrive. Its fingers are 0.916 of the pair's (6.79 um), because the drawn
-cell adds about 5.6 fF of coupling from CLK to TOP, worth about 0.8 LSB more.
+with its gates on CLK and its source and drain on TOP. When CLK rises its
+channel forms from TOP, which raises TOP by about what the pair takes. Its
+channel forms between CLK at VDD and TOP near VREF/2, while the pair's forms
+between its gates near VREF/2 and its tail at VSS, so the two overdrives are
+equal only while VDD equals VREF. The canceller then tracks the pair over
+process and temperature, because it is the same device at the same overdrive.
+The front end's figures hold with VDD equal to VREF, and with the two apart its
+offset and conversion rows fail. The conversion bench ties VREF to VDD, so the
+front end's rows never run that case. When
+VDD is below VREF, TOP can also rise above VDD near the top of the input range,
+where it forward-biases the linearizer's p+ junctions into their n-well on VDD.
+Its fingers are 0.916 of the pair's (6.79 um), because the drawn cell adds about
+5.6 fF of coupling from CLK to TOP, worth about 0.8 LSB more.
 
 The canceller's n+ junctions on TOP bend the transfer. With the pair's gate,
 TOP's charge against voltage leaves its line by about 1 LSB over the input
