@@ -720,11 +720,6 @@ channel forms between CLK at VDD and TOP near VREF/2, while the pair's forms
 between its gates near VREF/2 and its tail at VSS, so the two overdrives are
 equal only while VDD equals VREF. The canceller then tracks the pair over
 process and temperature, because it is the same device at the same overdrive.
-The front end's figures hold with VDD equal to VREF, and with the two apart its
-offset and conversion rows fail. The conversion bench ties VREF to VDD, so the
-front end's rows never run that case. When
-VDD is below VREF, TOP can also rise above VDD near the top of the input range,
-where it forward-biases the linearizer's p+ junctions into their n-well on VDD.
 Its fingers are 0.916 of the pair's (6.79 um), because the drawn cell adds about
 5.6 fF of coupling from CLK to TOP, worth about 0.8 LSB more.
 
@@ -736,6 +731,12 @@ drain on TOP and gate and body on VDD, is always off, and its p+ junctions and
 overlap have the opposite slope. It brings the conversion error back within the
 row. Both devices are drawn in one cell of 5.8 x 54.0 um, the canceller in a
 p-tap ring at the bottom and the linearizer in an n-well above it.
+
+The front end's figures hold with VDD equal to VREF, and with the two apart its
+offset and conversion rows fail. The conversion bench ties VREF to VDD, so the
+front end's rows never run that case. When VDD is below VREF, TOP can also rise
+above VDD near the top of the input range, where it forward-biases the
+linearizer's p+ junctions into their n-well on VDD.
 
 | Port | Description |
 |---|---|
